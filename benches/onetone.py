@@ -1,0 +1,80 @@
+"""Stepped single-tone sweep of the whole macro: P1dB, PAE and gain, read at the 50 ohm load."""
+
+import numpy as np
+
+import rfbench
+from measure import Spectrum, at_compression, mean_value, p1db, pae_percent, read_wrdata
+
+LEVELS_DBM = [-16, -12, -8, -5, -3, -2, -1, 0, 1, 2, 3, 4]
+LEVEL_TIME = 40e-9
+WINDOW = 20e-9
+RAMP = 1e-9
+STEP = 5e-12
+
+
+def stepped_source(levels, level_time=LEVEL_TIME, ramp=RAMP, frequency=rfbench.CARRIER):
+    points = ["0", f"{rfbench.emf_amplitude(levels[0]):.6g}"]
+    for index in range(1, len(levels)):
+        edge = index * level_time
+        points += [f"{edge - ramp:.6g}", f"{rfbench.emf_amplitude(levels[index - 1]):.6g}",
+                   f"{edge:.6g}", f"{rfbench.emf_amplitude(levels[index]):.6g}"]
+    return f"bsrc src 0 v = pwl(time, {', '.join(points)}) * sin(6.283185307*{frequency:.6g}*time)"
+
+
+def sweep(corner, code, adapt, name, levels=LEVELS_DBM):
+    """Run the stepped sweep and return per-level output power, DC power and node statistics."""
+    stop = len(levels) * LEVEL_TIME
+    deck = rfbench.harness(corner, stepped_source(levels), code=code, adapt=adapt,
+                           title="shapacg stepped one-tone sweep")
+    deck += "\n".join([
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(sec) i(vdd) i(vddrf) i(vdvdd) v(rfout_p) v(rfout_n) v(xdut.xpa.mid_p) v(xdut.xpa.mid_n) v(xdut.vcg)",
+        f"tran {STEP:.3g} {stop:.4g} 0 {STEP:.3g}",
+        f"wrdata {name}.txt v(sec) i(vdd) i(vddrf) i(vdvdd) v(rfout_p) v(rfout_n) v(xdut.xpa.mid_p) v(xdut.xpa.mid_n) v(xdut.vcg)",
+        ".endc", ".end"]) + "\n"
+    rfbench.run(corner, name, deck)
+    wave = read_wrdata(corner.folder / f"{name}.txt")
+    time = wave["time"]
+    result = {key: [] for key in ("pout", "pdc", "drain", "cs_min", "vcg", "hv_peak", "lv_peak")}
+    for index in range(len(levels)):
+        start = index * LEVEL_TIME + (LEVEL_TIME - WINDOW)
+        inside = (time >= start) & (time <= start + WINDOW)
+        spectrum = Spectrum(time, wave["v(sec)"], start, WINDOW)
+        result["pout"].append(spectrum.power_dbm(rfbench.CARRIER, load=50.0))
+        supply = -(mean_value(time, wave["i(vdd)"], start, WINDOW) + mean_value(time, wave["i(vddrf)"], start, WINDOW))
+        result["pdc"].append(corner.vdd * supply - corner.dvdd * mean_value(time, wave["i(vdvdd)"], start, WINDOW))
+        result["drain"].append(mean_value(time, wave["v(rfout_p)"], start, WINDOW))
+        mids = np.concatenate([wave["v(xdut.xpa.mid_p)"][inside], wave["v(xdut.xpa.mid_n)"][inside]])
+        result["cs_min"].append(float(mids.min()))
+        result["vcg"].append(mean_value(time, wave["v(xdut.vcg)"], start, WINDOW))
+        hv = np.maximum(wave["v(rfout_p)"][inside] - wave["v(xdut.xpa.mid_p)"][inside],
+                        wave["v(rfout_n)"][inside] - wave["v(xdut.xpa.mid_n)"][inside])
+        result["hv_peak"].append(float(hv.max()))
+        result["lv_peak"].append(float(mids.max()))
+    return {key: np.array(value) for key, value in result.items()}
+
+
+def main():
+    corner = rfbench.Corner()
+    code, iq = rfbench.find_code(corner)
+    levels = np.array(LEVELS_DBM, dtype=float)
+    result = sweep(corner, code, 1, "onetone")
+    point = p1db(levels, result["pout"])
+    pae = pae_percent(result["pout"], levels, result["pdc"])
+
+    rfbench.figure("trim_code", code)
+    rfbench.figure("trim_iq_ma", iq * 1e3)
+    rfbench.figure("p1db_dbm", point.output_dbm)
+    rfbench.figure("p1db_input_dbm", point.input_dbm)
+    rfbench.figure("gain_db", point.small_signal_gain_db)
+    rfbench.figure("pae_pct", at_compression(pae, point))
+    rfbench.figure("drain_dc_v", at_compression(result["drain"], point))
+    rfbench.figure("cs_drain_min_v", at_compression(result["cs_min"], point))
+    rfbench.figure("vcg_p1db_v", at_compression(result["vcg"], point))
+    rfbench.figure("vcg_small_v", result["vcg"][0])
+
+
+if __name__ == "__main__":
+    main()

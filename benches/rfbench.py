@@ -1,0 +1,155 @@
+"""Shared harness of the command testbenches: deck text, ngspice runs and the DC code search."""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+TARGET_IQ = 12e-3
+NOMINAL_CODE = 11
+CARRIER = 2.4e9
+CODE_BITS = 5
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or left no usable result."""
+
+
+class Corner:
+    """What signoff tells a command bench about its run."""
+
+    def __init__(self):
+        try:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.dvdd = float(os.environ["SIGNOFF_DVDD"])
+        except KeyError as missing:
+            raise BenchError(f"signoff variable {missing} is not set") from None
+
+
+def emf_amplitude(available_dbm, source_ohm=50.0):
+    """Peak open-circuit voltage of a source that makes available_dbm."""
+    return 2.0 * math.sqrt(2.0 * source_ohm * 1e-3 * 10.0 ** (available_dbm / 10.0))
+
+
+def code_bits(code):
+    if not 0 <= code < 2**CODE_BITS:
+        raise BenchError(f"code {code} is out of range")
+    return [(code >> bit) & 1 for bit in range(CODE_BITS)]
+
+
+def harness(corner, source, code=NOMINAL_CODE, half=1, adapt=1, title="shapacg testbench", ports=None):
+    """Deck text up to .control: the macro, supplies, static logic inputs and its RF ports.
+
+    By default the source feeds the input balun through 50 ohm and the output
+    balun drives a 50 ohm load; ports replaces both. The centre tap of the
+    output balun has its own supply (vddrf), so the cell current can be read
+    apart from the rest of the macro.
+    """
+    bits = code_bits(code)
+    lines = [
+        title,
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT}/circuits/shapacg.spice",
+        f".include {ROOT}/benches/baluns.spice",
+        ".option method=gear reltol=1e-4",
+        f".param {' '.join(f'c{bit}={value}' for bit, value in enumerate(bits))} hf={half} ad={adapt}",
+        "",
+        "vdd vdd 0 {vdd}",
+        "vddrf vddrf 0 {vdd}",
+        "vdvdd dvdd 0 {dvdd}",
+        "",
+        "vadapt adapt_s 0 {ad*dvdd}",
+        "radapt adapt_s adapt_en 100",
+        "vhalf half_s 0 {hf*dvdd}",
+        "rhalf half_s half 100",
+        "vtrim trim_s 0 0",
+        "rtrim trim_s trim_en 100",
+        "vclk clk_s 0 0",
+        "rclk clk_s cmp_clk 100",
+    ]
+    for bit in range(CODE_BITS):
+        lines += [f"vc{bit} c{bit}s 0 {{c{bit}*dvdd}}", f"rc{bit} c{bit}s code{bit} 100"]
+    lines += ["ccmp cmp_out 0 25f", "ritrim itrim 0 100k", ""]
+    if ports is None:
+        ports = "\n".join([
+            source,
+            "rsrc src pri 50",
+            "xbin pri rfin_p rfin_n ctin balun_in",
+            "vctin ctin 0 0",
+            "xbout rfout_p rfout_n vddrf sec balun_out",
+            "rload sec 0 50",
+        ])
+    lines += [
+        ports,
+        "",
+        "xdut rfin_p rfin_n rfout_p rfout_n vdd dvdd 0 adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk half cmp_out itrim shapacg",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run(corner, name, deck):
+    """Run one deck in the corner's folder and return its log; any ngspice error is fatal."""
+    path = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    path.write_text(deck)
+    with open(log, "w") as out:
+        result = subprocess.run(
+            ["ngspice", "-b", path.name], cwd=corner.folder, stdout=out, stderr=subprocess.STDOUT
+        )
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {path}")
+    for line in text.splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
+            raise BenchError(f"{path}: {line.strip()}")
+    return text
+
+
+def logged_value(text, key):
+    match = re.findall(rf"^{re.escape(key)}\s*=\s*(\S+)", text, re.MULTILINE)
+    if not match:
+        raise BenchError(f"no '{key}' in the ngspice log")
+    try:
+        return float(match[-1])
+    except ValueError:
+        raise BenchError(f"'{key}' is not a number: {match[-1]}") from None
+
+
+def find_code(corner, adapt=1, target=TARGET_IQ):
+    """Successive-approximation search of the code for the cell's quiescent current, at DC.
+
+    The half step is off during the search and on afterwards, so the final
+    current is the nearest step to the target, as the logic does at test.
+    """
+    control = [".control", "let code = 0"]
+    for weight in (16, 8, 4, 2, 1):
+        control += [f"let trial = code + {weight}"]
+        for bit in range(CODE_BITS):
+            control += [f"let bit{bit} = floor(trial/{2**bit}) - 2*floor(trial/{2**(bit + 1)})",
+                        f"alterparam c{bit} = $&bit{bit}"]
+        control += ["reset", "op", "let icell = -i(vddrf)",
+                    f"if icell le {target}", "let code = trial", "end"]
+    for bit in range(CODE_BITS):
+        control += [f"let bit{bit} = floor(code/{2**bit}) - 2*floor(code/{2**(bit + 1)})",
+                    f"alterparam c{bit} = $&bit{bit}"]
+    control += ["alterparam hf = 1", "reset", "op", "let icell = -i(vddrf)",
+                "echo \"search_code = $&code\"", "echo \"search_iq = $&icell\"", ".endc", ".end"]
+    deck = harness(corner, "vsrc src 0 0", code=0, half=0, adapt=adapt,
+                   title="shapacg dc code search") + "\n".join(control) + "\n"
+    text = run(corner, f"search_adapt{adapt}", deck)
+    return int(round(logged_value(text, "search_code"))), logged_value(text, "search_iq")
+
+
+def figure(name, value, digits=4):
+    """Print one figure for signoff."""
+    print(f"{name} = {value:.{digits}g}")

@@ -1,0 +1,115 @@
+"""Rollett K and |Delta| of the power cell from 0.1 to 10 GHz, and the damping of its common-mode bias loop.
+
+Each vcg level is reached through adapt_en: high gives vcg high, low holds vcg at its compression value.
+K is taken twice at each level: at the 50 ohm ports through the baluns, and at the cell's own
+differential ports, where no balun loss can hide a conditionally stable cell.
+"""
+
+import numpy as np
+
+import rfbench
+from measure import mixed_mode, read_sparameters, read_wrdata, stability_factors
+
+SWEEP = "dec 40 0.1g 10g"
+CM_SWEEP = "dec 40 1meg 10g"
+
+
+def balun_ports(corner, code, adapt):
+    ports = "\n".join([
+        "vp1 pri 0 dc 0 ac 1 portnum 1 z0 50",
+        "xbin pri rfin_p rfin_n ctin balun_in",
+        "vctin ctin 0 0",
+        "xbout rfout_p rfout_n vddrf sec balun_out",
+        "vp2 sec 0 dc 0 ac 1 portnum 2 z0 50",
+    ])
+    deck = rfbench.harness(corner, None, code=code, adapt=adapt, ports=ports,
+                           title="shapacg s-parameters through the baluns")
+    name = f"sp_balun_adapt{adapt}"
+    deck += "\n".join([".control", "set wr_singlescale", "set wr_vecnames", f"sp {SWEEP}",
+                       f"wrdata {name}.txt s_1_1 s_1_2 s_2_1 s_2_2", ".endc", ".end"]) + "\n"
+    rfbench.run(corner, name, deck)
+    return read_sparameters(corner.folder / f"{name}.txt")
+
+
+def cell_ports(corner, code, adapt):
+    """Four single-ended ports on rfin_p/n and rfout_p/n. The drains are fed through an ideal bias tee
+    of the test fixture (10 uH, 1 uF), which is transparent from 0.1 GHz up."""
+    ports = "\n".join([
+        "vp1 rfin_p 0 dc 0 ac 1 portnum 1 z0 50",
+        "vp2 rfin_n 0 dc 0 ac 1 portnum 2 z0 50",
+        "lfeedp vddrf rfout_p 10u",
+        "lfeedn vddrf rfout_n 10u",
+        "cblockp rfout_p outp 1u",
+        "cblockn rfout_n outn 1u",
+        "vp3 outp 0 dc 0 ac 1 portnum 3 z0 50",
+        "vp4 outn 0 dc 0 ac 1 portnum 4 z0 50",
+    ])
+    deck = rfbench.harness(corner, None, code=code, adapt=adapt, ports=ports,
+                           title="shapacg s-parameters at the cell's own ports")
+    name = f"sp_cell_adapt{adapt}"
+    entries = " ".join(f"s_{row}_{column}" for row in range(1, 5) for column in range(1, 5))
+    deck += "\n".join([".control", "set wr_singlescale", "set wr_vecnames", f"sp {SWEEP}",
+                       f"wrdata {name}.txt {entries}", ".endc", ".end"]) + "\n"
+    rfbench.run(corner, name, deck)
+    frequency, s = read_sparameters(corner.folder / f"{name}.txt")
+    return frequency, mixed_mode(s).sdd
+
+
+def damping_from_peaking(magnitude):
+    """Damping of the dominant pole pair from the peaking of a transfer magnitude over its low-frequency value.
+
+    Without peaking the damping is at least 1/sqrt(2), which is what is returned.
+    """
+    peaking = float(np.max(magnitude) / magnitude[0])
+    if peaking <= 1.0:
+        return 1.0 / np.sqrt(2.0), peaking
+    zeta_squared = (1.0 - np.sqrt(1.0 - 1.0 / peaking**2)) / 2.0
+    return float(np.sqrt(zeta_squared)), peaking
+
+
+def common_mode_loop(corner, code, adapt):
+    """Common-mode current into both drains and into both inputs, read on vcg, vcs and the cs gates."""
+    results = {}
+    probes = {"vcg": "v(xdut.vcg)", "vcs": "v(xdut.vcs)", "gates": "v(xdut.gate_p)+v(xdut.gate_n)"}
+    for label, pair in (("drains", ("rfout_p", "rfout_n")), ("inputs", ("rfin_p", "rfin_n"))):
+        deck = rfbench.harness(corner, "vsrc src 0 0", code=code, adapt=adapt,
+                               title="shapacg common-mode bias loop")
+        name = f"cm_{label}_adapt{adapt}"
+        deck += f"iinjp 0 {pair[0]} dc 0 ac 1\niinjn 0 {pair[1]} dc 0 ac 1\n"
+        lets = [f"let {probe} = mag({vector})" for probe, vector in probes.items()]
+        deck += "\n".join([".control", "set wr_singlescale", "set wr_vecnames", f"ac {CM_SWEEP}", *lets,
+                           f"wrdata {name}.txt {' '.join(probes)}", ".endc", ".end"]) + "\n"
+        rfbench.run(corner, name, deck)
+        wave = read_wrdata(corner.folder / f"{name}.txt", list(probes), scale="frequency")
+        for probe in probes:
+            results[f"{label}_{probe}"] = damping_from_peaking(wave[probe])
+    return results
+
+
+def main():
+    corner = rfbench.Corner()
+    code, iq = rfbench.find_code(corner)
+    rfbench.figure("trim_code", code)
+    rfbench.figure("trim_iq_ma", iq * 1e3)
+
+    worst_k, worst_delta, worst_damping = np.inf, 0.0, np.inf
+    for adapt in (1, 0):
+        for label, (frequency, s) in (("balun", balun_ports(corner, code, adapt)),
+                                      ("cell", cell_ports(corner, code, adapt))):
+            k, delta = stability_factors(s)
+            rfbench.figure(f"k_min_{label}_adapt{adapt}", float(np.min(k)))
+            rfbench.figure(f"k_min_{label}_adapt{adapt}_ghz", float(frequency[np.argmin(k)] / 1e9))
+            rfbench.figure(f"delta_max_{label}_adapt{adapt}", float(np.max(delta)))
+            worst_k = min(worst_k, float(np.min(k)))
+            worst_delta = max(worst_delta, float(np.max(delta)))
+        for label, (zeta, peaking) in common_mode_loop(corner, code, adapt).items():
+            rfbench.figure(f"cm_peaking_{label}_adapt{adapt}", peaking)
+            worst_damping = min(worst_damping, zeta)
+
+    rfbench.figure("k_min", worst_k)
+    rfbench.figure("delta_max", worst_delta)
+    rfbench.figure("cm_damping_min", worst_damping)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,38 @@
+shapacg start-up from a supply ramp
+.include $ROOT/circuits/shapacg.spice
+.include $ROOT/benches/baluns.spice
+
+* supplies ramp from zero in 10 us; every node starts discharged
+vdd vdd 0 pwl(0 0 10u {vdd})
+vddrf vddrf 0 pwl(0 0 10u {vdd})
+vdvdd dvdd 0 pwl(0 0 10u {dvdd})
+
+* nominal code 11 with the half step, adaptive mode, logic inputs follow dvdd
+radapt dvdd adapt_en 100
+rtrim 0 trim_en 100
+rclk 0 cmp_clk 100
+rhalf dvdd half 100
+rc4 0 code4 100
+rc3 dvdd code3 100
+rc2 0 code2 100
+rc1 dvdd code1 100
+rc0 dvdd code0 100
+ccmp cmp_out 0 25f
+ritrim itrim 0 100k
+
+rsrc pri 0 50
+xbin pri rfin_p rfin_n ctin balun_in
+vctin ctin 0 0
+xbout rfout_p rfout_n vddrf sec balun_out
+rload sec 0 50
+
+xdut rfin_p rfin_n rfout_p rfout_n vdd dvdd 0 adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk half cmp_out itrim shapacg
+
+.control
+tran 20n 50u uic
+meas tran icell avg i(vddrf) from=45u to=50u
+let ratio = -icell / 12m
+echo "iq_ratio = $&ratio"
+meas tran vref_end find v(xdut.xbias.ra) at=50u
+.endc
+.end

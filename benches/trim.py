@@ -1,0 +1,91 @@
+"""Quiescent-current trim of the undriven macro: a successive-approximation search that strobes
+trim_cmp in a short transient at each step, then the cell current with the code found.
+
+The whole search runs in one ngspice session, so every step of a mismatch sample sees the same draw.
+The half step is off during the search and on afterwards, as in sar_trim.
+"""
+
+import os
+
+import rfbench
+
+ITRIM = 3.0e-3
+SETTLE = 20e-9
+STROBE = 60e-9
+EDGE = 0.2e-9
+
+
+def strobe_source():
+    """cmp_clk low while the step settles from its operating point, then high for the strobe."""
+    rise = SETTLE
+    fall = SETTLE + STROBE
+    return f"vclk clk_s 0 pwl(0 0 {rise:.4g} 0 {rise + EDGE:.4g} {{dvdd}} {fall:.4g} {{dvdd}} {fall + EDGE:.4g} 0)"
+
+
+def set_code(variable):
+    """Control lines that apply the code held in the ngspice variable of that name."""
+    lines = []
+    for bit in range(rfbench.CODE_BITS):
+        lines += [f"let bit{bit} = floor(${variable}/{2**bit}) - 2*floor(${variable}/{2**(bit + 1)})",
+                  f"alterparam c{bit} = $&bit{bit}"]
+    return lines
+
+
+def search_control(label, threshold):
+    """Control lines of one search; cmp_out high means the replica draws more than four times itrim.
+
+    Codes are kept in ngspice variables because every analysis opens a new plot.
+    """
+    lines = ["alterparam hf = 0", "alterparam te = 1", "set code = 0"]
+    for weight in (16, 8, 4, 2, 1):
+        lines += [f"let trial = $code + {weight}", "set trial = \"$&trial\"", *set_code("trial"), "reset",
+                  f"tran 0.5n {SETTLE + STROBE:.4g}",
+                  f"meas tran decision_{label}_{weight} find v(cmp_out) at={SETTLE + STROBE - EDGE:.4g}",
+                  f"if decision_{label}_{weight} lt {threshold:.4g}", "set code = $trial", "end"]
+    lines += [f"set code_{label} = $code"]
+    return lines
+
+
+def main():
+    corner = rfbench.Corner()
+    with_absent = os.environ.get("SIGNOFF_SEED", "") in ("", "1")
+    deck = rfbench.harness(corner, "vsrc src 0 0", title="shapacg quiescent-current trim")
+    deck = deck.replace("vtrim trim_s 0 0", "vtrim trim_s 0 {te*dvdd}")
+    deck = deck.replace("vclk clk_s 0 0", strobe_source())
+    deck = deck.replace("ritrim itrim 0 100k", "ritrim itrim 0 100k\niitrim itrim 0 {it}")
+    deck = deck.replace(".param ", ".param te=0 it=0 ", 1)
+
+    threshold = 0.5 * corner.dvdd
+    control = [".control", "op", "let iq = -i(vddrf)", "set iq_untrimmed = \"$&iq\""]
+    if with_absent:
+        control += ["alterparam it = 0", *search_control("absent", threshold)]
+    control += [f"alterparam it = {ITRIM}", *search_control("trim", threshold),
+                *set_code("code_trim"), "alterparam hf = 1", "alterparam te = 0", "alterparam it = 0",
+                "reset", "op", "let iq = -i(vddrf)",
+                "echo \"result_code = $code_trim\"", "echo \"result_untrimmed = $iq_untrimmed\"",
+                "echo \"result_trimmed = $&iq\""]
+    if with_absent:
+        control += ["echo \"result_absent = $code_absent\""]
+    control += [".endc", ".end"]
+    text = rfbench.run(corner, "trim", deck + "\n".join(control) + "\n")
+
+    code = int(round(rfbench.logged_value(text, "result_code")))
+    untrimmed = rfbench.logged_value(text, "result_untrimmed")
+    trimmed = rfbench.logged_value(text, "result_trimmed")
+    error = 100.0 * (trimmed - rfbench.TARGET_IQ) / rfbench.TARGET_IQ
+    untrimmed_error = 100.0 * (untrimmed - rfbench.TARGET_IQ) / rfbench.TARGET_IQ
+
+    rfbench.figure("code", code)
+    rfbench.figure("iq_trimmed_ma", trimmed * 1e3)
+    rfbench.figure("iq_error_pct", abs(error))
+    rfbench.figure("iq_error_signed_pct", error)
+    rfbench.figure("iq_untrimmed_error_pct", abs(untrimmed_error))
+    rfbench.figure("iq_untrimmed_signed_pct", untrimmed_error)
+    if with_absent:
+        absent = int(round(rfbench.logged_value(text, "result_absent")))
+        rfbench.figure("code_without_itrim", absent)
+        rfbench.figure("trim_sat_without_itrim", int(absent in (0, 2**rfbench.CODE_BITS - 1)))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,48 @@
+"""Peak drain-source voltages of the cascode at 12 dBm output, in adaptive and in fixed mode."""
+
+import numpy as np
+
+import onetone
+import rfbench
+
+OUTPUT_DBM = 12.0
+SEARCH_LEVELS_DBM = [-14, -10, -7, -5, -3, -1, 1]
+TOLERANCE = 0.1
+ATTEMPTS = 3
+
+
+def peaks_at_output(corner, code, adapt, label):
+    """Find the drive for OUTPUT_DBM, then return the device peaks of a run at that drive."""
+    sweep = onetone.sweep(corner, code, adapt, f"vdspeak_sweep_{label}", SEARCH_LEVELS_DBM)
+    if not sweep["pout"][0] < OUTPUT_DBM < sweep["pout"][-1]:
+        raise rfbench.BenchError(f"{label}: {OUTPUT_DBM} dBm is outside the sweep's output range")
+    drive = float(np.interp(OUTPUT_DBM, sweep["pout"], SEARCH_LEVELS_DBM))
+    for attempt in range(ATTEMPTS):
+        run = onetone.sweep(corner, code, adapt, f"vdspeak_{label}_{attempt}", [drive])
+        error = OUTPUT_DBM - run["pout"][0]
+        if abs(error) <= TOLERANCE:
+            return run["pout"][0], run["hv_peak"][0], run["lv_peak"][0]
+        drive += error
+    raise rfbench.BenchError(f"{label}: output still {error:+.2f} dB from {OUTPUT_DBM} dBm")
+
+
+def main():
+    corner = rfbench.Corner()
+    code, iq = rfbench.find_code(corner)
+    adaptive = peaks_at_output(corner, code, 1, "adaptive")
+    fixed = peaks_at_output(corner, code, 0, "fixed")
+
+    rfbench.figure("trim_code", code)
+    rfbench.figure("trim_iq_ma", iq * 1e3)
+    rfbench.figure("pout_adaptive_dbm", adaptive[0])
+    rfbench.figure("pout_fixed_dbm", fixed[0])
+    rfbench.figure("vds_hv_adaptive_v", adaptive[1])
+    rfbench.figure("vds_hv_fixed_v", fixed[1])
+    rfbench.figure("vds_lv_adaptive_v", adaptive[2])
+    rfbench.figure("vds_lv_fixed_v", fixed[2])
+    rfbench.figure("vds_hv_v", max(adaptive[1], fixed[1]))
+    rfbench.figure("vds_lv_v", max(adaptive[2], fixed[2]))
+
+
+if __name__ == "__main__":
+    main()

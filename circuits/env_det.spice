@@ -1,0 +1,25 @@
+.subckt env_det gate_p gate_n vcs env envref vdd vss
+
+* rf followers
+* both cs gates drive one source node, so it rectifies full wave at 4.8 ghz
+xfp vdd gate_p srf vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 15 ff on each cs gate
+xfn vdd gate_n srf vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xlrf srf vss vss rppd w=1u l=77u ; 20 k keeps the followers just below cut-off at vcs
+
+* reference follower without rf
+* two instances match the pair above in width and in the load they share
+xrp vdd vcs sref vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xrn vdd vcs sref vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xlref sref vss vss rppd w=1u l=77u
+
+* two-pole load, 200 mhz each
+xr1rf srf m1rf vss rppd w=1u l=38u ; 10 k
+xc1rf m1rf vss cap_cmim w=7.3u l=7.3u ; 80 ff
+xr2rf m1rf env vss rppd w=1u l=38u
+xc2rf env vss cap_cmim w=7.3u l=7.3u
+
+xr1ref sref m1ref vss rppd w=1u l=38u
+xc1ref m1ref vss cap_cmim w=7.3u l=7.3u
+xr2ref m1ref envref vss rppd w=1u l=38u
+xc2ref envref vss cap_cmim w=7.3u l=7.3u
+.ends env_det

@@ -1,0 +1,72 @@
+.subckt pa_cell rfin_p rfin_n rfout_p rfout_n gate_p gate_n vcs vcg vss
+
+* common source, p side
+* twenty separate 20 um units make 400 um, so each unit draws its own mismatch like the replica's
+xcsp00 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp01 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp02 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp03 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp04 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp05 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp06 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp07 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp08 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp09 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp10 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp11 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp12 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp13 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp14 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp15 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp16 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp17 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp18 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp19 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+
+* common gate, p side
+xcgp rfout_p vcg mid_p vss sg13_hv_nmos w=500u l=0.45u ng=50 as=98p ad=95p ps=539.6u pd=519u ; 60 ua/um at the 30 ma crest keeps vgs near 1.3 v
+
+* feedback and input, p side
+xrfbp rfout_p fb_p vss rppd w=2u l=7.4u ; 1 k shunt feedback sets gain near 15 db and the input near 600 ohm
+xcfbp fb_p gate_p cap_cmim w=20u l=20u ; 0.6 pf, dc block of the feedback
+xcinp rfin_p gate_p cap_cmim w=45u l=45u ; 3 pf input dc block, 22 ohm at 2.4 ghz
+xrbp vcs gate_p vss rppd w=1u l=19u ; 5 k feed keeps the vcs node off the rf path
+cwp mid_p vss 30f ; cs to cg strap
+
+* common source, n side
+* twenty separate 20 um units make 400 um, so each unit draws its own mismatch like the replica's
+xcsn00 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn01 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn02 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn03 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn04 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn05 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn06 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn07 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn08 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn09 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn10 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn11 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn12 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn13 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn14 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn15 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn16 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn17 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn18 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn19 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+
+* common gate, n side
+xcgn rfout_n vcg mid_n vss sg13_hv_nmos w=500u l=0.45u ng=50 as=98p ad=95p ps=539.6u pd=519u ; 60 ua/um at the 30 ma crest keeps vgs near 1.3 v
+
+* feedback and input, n side
+xrfbn rfout_n fb_n vss rppd w=2u l=7.4u ; 1 k shunt feedback sets gain near 15 db and the input near 600 ohm
+xcfbn fb_n gate_n cap_cmim w=20u l=20u ; 0.6 pf, dc block of the feedback
+xcinn rfin_n gate_n cap_cmim w=45u l=45u ; 3 pf input dc block, 22 ohm at 2.4 ghz
+xrbn vcs gate_n vss rppd w=1u l=19u ; 5 k feed keeps the vcs node off the rf path
+cwn mid_n vss 30f ; cs to cg strap
+
+* vcg bypass
+xcbyp1 vcg vss cap_cmim w=58u l=58u ; two 5 pf plates hold the cg gates at rf ground
+xcbyp2 vcg vss cap_cmim w=58u l=58u
+.ends pa_cell

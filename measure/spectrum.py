@@ -1,0 +1,152 @@
+"""Coherent spectra of transient waveforms, tone powers and two-tone IMD3."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .waveform import MeasureError, WaveformError, resample, window_points
+
+BIN_TOLERANCE = 1e-6
+
+
+class CoherenceError(MeasureError):
+    """A tone does not fall on a bin of the analysis window."""
+
+
+def watts_to_dbm(watts):
+    with np.errstate(divide="ignore"):
+        return 10.0 * np.log10(np.asarray(watts, dtype=float)) + 30.0
+
+
+def dbm_to_watts(dbm):
+    return 10.0 ** ((np.asarray(dbm, dtype=float) - 30.0) / 10.0)
+
+
+def peak_to_dbm(amplitude, load):
+    """Power in dBm of a sine of peak amplitude (V) across a resistor load (ohm)."""
+    if load <= 0:
+        raise MeasureError(f"load resistance must be positive, got {load}")
+    amplitude = np.asarray(amplitude, dtype=float)
+    return watts_to_dbm(amplitude**2 / (2.0 * load))
+
+
+class Spectrum:
+    """Rectangular-window FFT of a waveform over [start, start + duration).
+
+    The waveform is resampled onto points uniform samples (by default about
+    the median time step inside the window). The window must hold a whole
+    number of periods of every tone that is looked up, and every lookup
+    checks this.
+    """
+
+    def __init__(self, time, values, start, duration, points=None):
+        if points is None:
+            points = window_points(time, start, duration)
+        _, samples = resample(time, values, start, duration, points)
+        self.start = start
+        self.duration = duration
+        self.points = points
+        self.bins = np.fft.rfft(samples) / points
+
+    def bin_index(self, frequency):
+        position = frequency * self.duration
+        index = int(round(position))
+        if abs(position - index) > BIN_TOLERANCE:
+            raise CoherenceError(
+                f"{frequency:.9g} Hz makes {position:.9f} periods in a "
+                f"{self.duration:.9g} s window, not a whole number"
+            )
+        if index < 1 or index >= self.points // 2:
+            raise CoherenceError(
+                f"{frequency:.9g} Hz is outside (0, {0.5 * self.points / self.duration:.6g}) Hz"
+            )
+        return index
+
+    def phasor(self, frequency):
+        """Complex peak phasor of the tone, cosine reference at the window start."""
+        return 2.0 * self.bins[self.bin_index(frequency)]
+
+    def amplitude(self, frequency):
+        """Peak amplitude of the tone at frequency, in the unit of the waveform."""
+        return float(abs(self.phasor(frequency)))
+
+    def power_dbm(self, frequency, load):
+        """Power in dBm into a resistor load (ohm) of the tone at frequency."""
+        return float(peak_to_dbm(self.amplitude(frequency), load))
+
+
+def mean_value(time, values, start, duration):
+    """Mean of the linearly interpolated waveform over [start, start + duration]."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or np.any(np.diff(time) <= 0):
+        raise WaveformError("time must increase strictly and match values in length")
+    stop = start + duration
+    slack = 1e-9 * duration
+    if duration <= 0 or start < time[0] - slack or stop > time[-1] + slack:
+        raise WaveformError(
+            f"window [{start:.6g}, {stop:.6g}] s is not inside the waveform "
+            f"[{time[0]:.6g}, {time[-1]:.6g}] s"
+        )
+    inside = (time > start) & (time < stop)
+    knots = np.concatenate(([start], time[inside], [stop]))
+    levels = np.interp(knots, time, values)
+    area = np.sum(0.5 * (levels[1:] + levels[:-1]) * np.diff(knots))
+    return float(area / duration)
+
+
+def tone_power_dbm(time, values, frequency, load, start, duration, points=None):
+    """Power in dBm into load (ohm) of one tone of the voltage values across it."""
+    return Spectrum(time, values, start, duration, points).power_dbm(frequency, load)
+
+
+@dataclass(frozen=True)
+class TwoToneResult:
+    """Two-tone figures, powers in dBm and ratios in dB or dBc.
+
+    IMD3 in dBc is the third-order product power in dBm minus the mean of the
+    two tone powers in dBm.
+    """
+
+    lower_tone_dbm: float
+    upper_tone_dbm: float
+    total_dbm: float
+    imd3_lower_dbm: float
+    imd3_upper_dbm: float
+    imd3_lower_dbc: float
+    imd3_upper_dbc: float
+    imd3_worst_dbc: float
+    imd3_asymmetry_db: float
+
+
+def two_tone(spectrum, lower, upper, load):
+    """IMD3 figures from a Spectrum of the load voltage, tones lower < upper (Hz)."""
+    if not lower < upper:
+        raise MeasureError(f"tones must be ordered, got {lower} and {upper} Hz")
+
+    lower_dbm = spectrum.power_dbm(lower, load)
+    upper_dbm = spectrum.power_dbm(upper, load)
+    imd3_lower_dbm = spectrum.power_dbm(2 * lower - upper, load)
+    imd3_upper_dbm = spectrum.power_dbm(2 * upper - lower, load)
+
+    carrier_dbm = 0.5 * (lower_dbm + upper_dbm)
+    imd3_lower_dbc = imd3_lower_dbm - carrier_dbm
+    imd3_upper_dbc = imd3_upper_dbm - carrier_dbm
+    total_dbm = float(watts_to_dbm(dbm_to_watts(lower_dbm) + dbm_to_watts(upper_dbm)))
+
+    return TwoToneResult(
+        lower_tone_dbm=lower_dbm,
+        upper_tone_dbm=upper_dbm,
+        total_dbm=total_dbm,
+        imd3_lower_dbm=imd3_lower_dbm,
+        imd3_upper_dbm=imd3_upper_dbm,
+        imd3_lower_dbc=imd3_lower_dbc,
+        imd3_upper_dbc=imd3_upper_dbc,
+        imd3_worst_dbc=max(imd3_lower_dbc, imd3_upper_dbc),
+        imd3_asymmetry_db=abs(imd3_lower_dbc - imd3_upper_dbc),
+    )
+
+
+def two_tone_imd3(time, values, lower, upper, load, start, duration, points=None):
+    """Two-tone figures straight from a waveform of the load voltage."""
+    return two_tone(Spectrum(time, values, start, duration, points), lower, upper, load)

@@ -1,0 +1,109 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import (
+    CoherenceError,
+    Spectrum,
+    mean_value,
+    peak_to_dbm,
+    tone_power_dbm,
+    two_tone,
+    two_tone_imd3,
+)
+
+START = 10e-9
+DURATION = 200e-9
+LOAD = 100.0
+A1, A2, A3 = 4.0, 0.5, -6.0
+
+
+def uneven_time(stop, seed):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.4e-12, 2.0e-12, size=int(stop / 0.4e-12) + 1)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop], stop)
+
+
+def amplifier(x):
+    return A1 * x + A2 * x**2 + A3 * x**3
+
+
+def dbm(amplitude, load=LOAD):
+    return 10 * math.log10(amplitude**2 / (2 * load) / 1e-3)
+
+
+def test_power_of_known_amplitude():
+    assert peak_to_dbm(1.0, 50.0) == pytest.approx(10.0, abs=1e-12)
+    assert peak_to_dbm(2.0, 100.0) == pytest.approx(10 * math.log10(20.0), abs=1e-12)
+
+
+def test_one_tone_polynomial():
+    time = uneven_time(START + DURATION, seed=1)
+    amplitude = 0.2
+    output = amplifier(amplitude * np.cos(2 * np.pi * 2.4e9 * time + 0.3))
+    spectrum = Spectrum(time, output, START, DURATION)
+
+    fundamental = A1 * amplitude + 0.75 * A3 * amplitude**3
+    assert spectrum.power_dbm(2.4e9, LOAD) == pytest.approx(dbm(fundamental), abs=0.01)
+    assert spectrum.amplitude(4.8e9) == pytest.approx(0.5 * A2 * amplitude**2, rel=2e-3)
+    assert spectrum.amplitude(7.2e9) == pytest.approx(0.25 * abs(A3) * amplitude**3, rel=2e-3)
+    assert mean_value(time, output, START, DURATION) == pytest.approx(0.5 * A2 * amplitude**2, rel=1e-3)
+    assert tone_power_dbm(time, output, 2.4e9, LOAD, START, DURATION) == pytest.approx(
+        dbm(fundamental), abs=0.01
+    )
+
+
+def test_two_tone_polynomial():
+    time = uneven_time(START + DURATION, seed=2)
+    amplitude = 0.1
+    drive = amplitude * (np.cos(2 * np.pi * 2.395e9 * time) + np.cos(2 * np.pi * 2.405e9 * time + 1.0))
+    output = amplifier(drive)
+    result = two_tone_imd3(time, output, 2.395e9, 2.405e9, LOAD, START, DURATION)
+
+    fundamental = A1 * amplitude + 2.25 * A3 * amplitude**3
+    product = 0.75 * abs(A3) * amplitude**3
+    assert result.lower_tone_dbm == pytest.approx(dbm(fundamental), abs=0.01)
+    assert result.upper_tone_dbm == pytest.approx(dbm(fundamental), abs=0.01)
+    assert result.imd3_lower_dbm == pytest.approx(dbm(product), abs=0.01)
+    assert result.imd3_upper_dbm == pytest.approx(dbm(product), abs=0.01)
+    assert result.imd3_lower_dbc == pytest.approx(20 * math.log10(product / fundamental), abs=0.01)
+    assert result.imd3_worst_dbc == pytest.approx(20 * math.log10(product / fundamental), abs=0.01)
+    assert result.imd3_asymmetry_db < 0.01
+    assert result.total_dbm == pytest.approx(dbm(fundamental) + 10 * math.log10(2), abs=0.01)
+
+
+def synthetic_two_tone(lower_product, upper_product):
+    time = uneven_time(START + DURATION, seed=3)
+    tones = [(2.395e9, 1.0), (2.405e9, 0.5), (2.385e9, lower_product), (2.415e9, upper_product)]
+    output = sum(amplitude * np.sin(2 * np.pi * frequency * time) for frequency, amplitude in tones)
+    return Spectrum(time, output, START, DURATION)
+
+
+def test_imd3_lower_side_worse():
+    result = two_tone(synthetic_two_tone(0.01, 0.003), 2.395e9, 2.405e9, 50.0)
+    carrier = 0.5 * (10.0 + dbm(0.5, 50.0))
+    assert result.lower_tone_dbm == pytest.approx(10.0, abs=0.01)
+    assert result.imd3_lower_dbc == pytest.approx(dbm(0.01, 50.0) - carrier, abs=0.01)
+    assert result.imd3_upper_dbc == pytest.approx(dbm(0.003, 50.0) - carrier, abs=0.01)
+    assert result.imd3_worst_dbc == pytest.approx(result.imd3_lower_dbc)
+    assert result.imd3_asymmetry_db == pytest.approx(20 * math.log10(0.01 / 0.003), abs=0.01)
+    assert result.total_dbm == pytest.approx(10 * math.log10(10.0 + 2.5), abs=0.01)
+
+
+def test_imd3_upper_side_worse():
+    result = two_tone(synthetic_two_tone(0.003, 0.01), 2.395e9, 2.405e9, 50.0)
+    carrier = 0.5 * (10.0 + dbm(0.5, 50.0))
+    assert result.imd3_upper_dbc == pytest.approx(dbm(0.01, 50.0) - carrier, abs=0.01)
+    assert result.imd3_worst_dbc == pytest.approx(result.imd3_upper_dbc)
+    assert result.imd3_asymmetry_db == pytest.approx(20 * math.log10(0.01 / 0.003), abs=0.01)
+
+
+def test_incoherent_tone_raises():
+    time = uneven_time(START + DURATION, seed=4)
+    spectrum = Spectrum(time, np.cos(2 * np.pi * 2.4e9 * time), START, DURATION)
+    with pytest.raises(CoherenceError, match="not a whole number"):
+        spectrum.amplitude(2.4025e9)
+    with pytest.raises(CoherenceError, match="outside"):
+        spectrum.amplitude(1e15)
