@@ -13,6 +13,8 @@ STEP = 5e-12
 
 
 def stepped_source(levels, level_time=LEVEL_TIME, ramp=RAMP, frequency=rfbench.CARRIER):
+    if len(levels) == 1:
+        return f"vsrc src 0 dc 0 sin(0 {rfbench.emf_amplitude(levels[0]):.6g} {frequency:.6g})"
     points = ["0", f"{rfbench.emf_amplitude(levels[0]):.6g}"]
     for index in range(1, len(levels)):
         edge = index * level_time

@@ -11,7 +11,9 @@ import rfbench
 from measure import mixed_mode, read_sparameters, read_wrdata, stability_factors
 
 SWEEP = "dec 40 0.1g 10g"
-CM_SWEEP = "dec 40 1meg 10g"
+CM_STEP = 50e-3
+CM_STEP_TIME = 10e-9
+CM_STOP = 300e-9
 
 
 def balun_ports(corner, code, adapt):
@@ -55,35 +57,45 @@ def cell_ports(corner, code, adapt):
     return frequency, mixed_mode(s).sdd
 
 
-def damping_from_peaking(magnitude):
-    """Damping of the dominant pole pair from the peaking of a transfer magnitude over its low-frequency value.
+def damping_from_ringing(time, values, step_time):
+    """Damping of the ringing after a step, from two successive extremes of the same sign.
 
-    Without peaking the damping is at least 1/sqrt(2), which is what is returned.
+    The deviation from the settled value must cross zero twice for a full period to exist; for a
+    second-order response the extremes then shrink by exp(-2 pi zeta / sqrt(1 - zeta^2)). A response
+    that crosses fewer times does not ring and is reported as 1, at least critically damped.
     """
-    peaking = float(np.max(magnitude) / magnitude[0])
-    if peaking <= 1.0:
-        return 1.0 / np.sqrt(2.0), peaking
-    zeta_squared = (1.0 - np.sqrt(1.0 - 1.0 / peaking**2)) / 2.0
-    return float(np.sqrt(zeta_squared)), peaking
+    after = time > step_time
+    deviation = values[after] - values[after][-1]
+    scale = np.max(np.abs(deviation))
+    if scale == 0.0:
+        return 1.0
+    crossings = np.flatnonzero(np.diff(np.sign(deviation[np.abs(deviation) > 0.05 * scale])) != 0)
+    if crossings.size < 2:
+        return 1.0
+    significant = deviation[np.abs(deviation) > 0.05 * scale]
+    segments = np.split(significant, crossings + 1)
+    first = np.max(np.abs(segments[0]))
+    third = np.max(np.abs(segments[2])) if len(segments) > 2 else 0.0
+    if third <= 0.0 or third >= first:
+        return 0.0 if third >= first else 1.0
+    log_ratio = np.log(third / first)
+    return float(-log_ratio / np.sqrt(4 * np.pi**2 + log_ratio**2))
 
 
 def common_mode_loop(corner, code, adapt):
-    """Common-mode current into both drains and into both inputs, read on vcg, vcs and the cs gates."""
-    results = {}
-    probes = {"vcg": "v(xdut.vcg)", "vcs": "v(xdut.vcs)", "gates": "v(xdut.gate_p)+v(xdut.gate_n)"}
-    for label, pair in (("drains", ("rfout_p", "rfout_n")), ("inputs", ("rfin_p", "rfin_n"))):
-        deck = rfbench.harness(corner, "vsrc src 0 0", code=code, adapt=adapt,
-                               title="shapacg common-mode bias loop")
-        name = f"cm_{label}_adapt{adapt}"
-        deck += f"iinjp 0 {pair[0]} dc 0 ac 1\niinjn 0 {pair[1]} dc 0 ac 1\n"
-        lets = [f"let {probe} = mag({vector})" for probe, vector in probes.items()]
-        deck += "\n".join([".control", "set wr_singlescale", "set wr_vecnames", f"ac {CM_SWEEP}", *lets,
-                           f"wrdata {name}.txt {' '.join(probes)}", ".endc", ".end"]) + "\n"
-        rfbench.run(corner, name, deck)
-        wave = read_wrdata(corner.folder / f"{name}.txt", list(probes), scale="frequency")
-        for probe in probes:
-            results[f"{label}_{probe}"] = damping_from_peaking(wave[probe])
-    return results
+    """A 50 mV step on both supplies, the common-mode disturbance that reaches every bias node,
+    read on vcg and vcs."""
+    probes = {"vcg": "v(xdut.vcg)", "vcs": "v(xdut.vcs)"}
+    step = f"pwl(0 {{vdd}} {CM_STEP_TIME:.3g} {{vdd}} {CM_STEP_TIME + 1e-9:.4g} {{vdd+{CM_STEP:.3g}}})"
+    deck = rfbench.harness(corner, "vsrc src 0 0", code=code, adapt=adapt, title="shapacg bias-node step")
+    deck = deck.replace("vdd vdd 0 {vdd}", f"vdd vdd 0 {step}").replace("vddrf vddrf 0 {vdd}", f"vddrf vddrf 0 {step}")
+    name = f"cm_step_adapt{adapt}"
+    deck += "\n".join([".control", "set wr_singlescale", "set wr_vecnames",
+                       f"save {' '.join(probes.values())}", f"tran 0.1n {CM_STOP:.3g}",
+                       f"wrdata {name}.txt {' '.join(probes.values())}", ".endc", ".end"]) + "\n"
+    rfbench.run(corner, name, deck)
+    wave = read_wrdata(corner.folder / f"{name}.txt")
+    return {probe: damping_from_ringing(wave["time"], wave[vector], CM_STEP_TIME) for probe, vector in probes.items()}
 
 
 def main():
@@ -102,8 +114,8 @@ def main():
             rfbench.figure(f"delta_max_{label}_adapt{adapt}", float(np.max(delta)))
             worst_k = min(worst_k, float(np.min(k)))
             worst_delta = max(worst_delta, float(np.max(delta)))
-        for label, (zeta, peaking) in common_mode_loop(corner, code, adapt).items():
-            rfbench.figure(f"cm_peaking_{label}_adapt{adapt}", peaking)
+        for label, zeta in common_mode_loop(corner, code, adapt).items():
+            rfbench.figure(f"cm_damping_{label}_adapt{adapt}", zeta)
             worst_damping = min(worst_damping, zeta)
 
     rfbench.figure("k_min", worst_k)

@@ -13,24 +13,24 @@ xrthr lsthr lsref vss rppd w=1u l=15.1u ; 4 k threshold, about 0.1 v
 
 * pair
 * the env side pulls the level node down once env passes the threshold
-xq1 lvl lsenv tail vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xq2 vdd lsthr tail vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xq1 lvl lsenv tail vss sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 120 ua tail
+xq2 vdd lsthr tail vss sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * level node
 * a replica cg device on a replica cs drain: lvl = iR * rs + vgs, so vcg - vgs of the cg sits at iR * rs
-xpa lvl ibsh vdd vdd sg13_hv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; 100 ua
-xrep lvl lvl srep vss sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 12 ua/um as the cg at rest
-xrs srep vss vss rppd w=1u l=37.8u ; 9.9 k, 1 v at 100 ua
+xpa lvl ibsh vdd vdd sg13_hv_pmos w=160u l=1u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u ; 400 ua, so the level node's 2.5 k charges the follower's gate in about 1 ns
+xrep lvl lvl srep vss sg13_hv_nmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; 12 ua/um as the cg at rest
+xrs srep vss vss rppd w=2u l=18.77u ; 2.48 k, 1 v at 400 ua
 
 * vsg cancellation
 * the pmos diode drops lvl by one vsg at the follower's density, and the follower adds it back
 xpb lvl ibsh vdd vdd sg13_hv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 50 ua
-xpd lvl gf gf vdd sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; one fourteenth of the follower
+xpd lvl gf gf vdd sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; one twentieth of the follower
 xpc nc ibsh vdd vdd sg13_hv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xnc nc nc vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xng gf nc vss vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; takes the diode's 50 ua
 
 * vcg follower
-xpf vcg ibsh vdd vdd sg13_hv_pmos w=280u l=1u ng=28 as=56.2p ad=53.2p ps=311.2u pd=290.6u ; 700 ua
-xf vss gf vcg vdd sg13_hv_pmos w=140u l=0.45u ng=14 as=29.6p ad=26.6p ps=165.9u pd=145.3u ; 1/gm near 130 ohm puts the vcg pole above 100 mhz
+xpf vcg ibsh vdd vdd sg13_hv_pmos w=400u l=1u ng=40 as=79p ad=76p ps=435.8u pd=415.2u ; 1 ma
+xf vss gf vcg vdd sg13_hv_pmos w=200u l=0.45u ng=20 as=41p ad=38p ps=228.2u pd=207.6u ; 1/gm near 100 ohm puts the vcg pole near 150 mhz with the 10 pf bypass
 .ends cg_shaper

@@ -12,14 +12,14 @@ xrp vdd vcs sref vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u p
 xrn vdd vcs sref vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xlref sref vss vss rppd w=1u l=77u
 
-* two-pole load, 200 mhz each
-xr1rf srf m1rf vss rppd w=1u l=38u ; 10 k
+* two-pole load
+xr1rf srf m1rf vss rppd w=1u l=26.65u ; 7 k and 80 ff per section, 3rc of loaded delay is 1.7 ns
 xc1rf m1rf vss cap_cmim w=7.3u l=7.3u ; 80 ff
-xr2rf m1rf env vss rppd w=1u l=38u
+xr2rf m1rf env vss rppd w=1u l=26.65u
 xc2rf env vss cap_cmim w=7.3u l=7.3u
 
-xr1ref sref m1ref vss rppd w=1u l=38u
+xr1ref sref m1ref vss rppd w=1u l=26.65u
 xc1ref m1ref vss cap_cmim w=7.3u l=7.3u
-xr2ref m1ref envref vss rppd w=1u l=38u
+xr2ref m1ref envref vss rppd w=1u l=26.65u
 xc2ref envref vss cap_cmim w=7.3u l=7.3u
 .ends env_det

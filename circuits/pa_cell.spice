@@ -28,7 +28,7 @@ xcgp rfout_p vcg mid_p vss sg13_hv_nmos w=500u l=0.45u ng=50 as=98p ad=95p ps=53
 
 * feedback and input, p side
 xrfbp rfout_p fb_p vss rppd w=2u l=7.4u ; 1 k shunt feedback sets gain near 15 db and the input near 600 ohm
-xcfbp fb_p gate_p cap_cmim w=20u l=20u ; 0.6 pf, dc block of the feedback
+xcfbp fb_p gate_p cap_cmim w=73u l=73u ; 8 pf keeps the feedback acting down to 20 mhz, where the bare cell was only conditionally stable
 xcinp rfin_p gate_p cap_cmim w=45u l=45u ; 3 pf input dc block, 22 ohm at 2.4 ghz
 xrbp vcs gate_p vss rppd w=1u l=19u ; 5 k feed keeps the vcs node off the rf path
 cwp mid_p vss 30f ; cs to cg strap
@@ -61,7 +61,7 @@ xcgn rfout_n vcg mid_n vss sg13_hv_nmos w=500u l=0.45u ng=50 as=98p ad=95p ps=53
 
 * feedback and input, n side
 xrfbn rfout_n fb_n vss rppd w=2u l=7.4u ; 1 k shunt feedback sets gain near 15 db and the input near 600 ohm
-xcfbn fb_n gate_n cap_cmim w=20u l=20u ; 0.6 pf, dc block of the feedback
+xcfbn fb_n gate_n cap_cmim w=73u l=73u ; 8 pf keeps the feedback acting down to 20 mhz, where the bare cell was only conditionally stable
 xcinn rfin_n gate_n cap_cmim w=45u l=45u ; 3 pf input dc block, 22 ohm at 2.4 ghz
 xrbn vcs gate_n vss rppd w=1u l=19u ; 5 k feed keeps the vcs node off the rf path
 cwn mid_n vss 30f ; cs to cg strap

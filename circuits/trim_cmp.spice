@@ -21,10 +21,10 @@ xstrobe_n strobe strobe_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.3
 * vdd rather than at strobe, so the branch never floats and leaks low in reset.
 xamp_tail amp_tail strobe vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, current set by amp_res
 xamp_res amp_src amp_tail vss rppd w=0.5u l=75u $ 39 kohm, 21 to 38 ua over the corners
-xamp_in_rep amp_mid_rep sense_rep amp_src vss sg13_hv_nmos w=200u l=2u ng=20 as=41p ad=38p ps=228u pd=208u $ 7 mv um / sqrt(400 um2) = 0.35 mv each, 0.50 mv for the pair, weak inversion for gm
-xamp_in_ref amp_mid_ref sense_ref amp_src vss sg13_hv_nmos w=200u l=2u ng=20 as=41p ad=38p ps=228u pd=208u $ same as amp_in_rep
-xamp_cas_rep amp_rep vdd amp_mid_rep vss sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u $ weak inversion keeps 0.35 v across it at ff
-xamp_cas_ref amp_ref vdd amp_mid_ref vss sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u $ same as amp_cas_rep
+xamp_in_rep amp_mid_rep sense_rep amp_src vss sg13_hv_nmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u pd=207.6u $ 7 mv um / sqrt(400 um2) = 0.35 mv each, 0.50 mv for the pair, weak inversion for gm
+xamp_in_ref amp_mid_ref sense_ref amp_src vss sg13_hv_nmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u pd=207.6u $ same as amp_in_rep
+xamp_cas_rep amp_rep vdd amp_mid_rep vss sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ weak inversion keeps 0.35 v across it at ff
+xamp_cas_ref amp_ref vdd amp_mid_ref vss sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ same as amp_cas_rep
 xamp_load_rep vdd amp_rep vss rppd w=1u l=108u $ 28 kohm for a gain of 8, 1.5 %um / sqrt(108 um2) = 0.14 % each, 0.2 % of 0.38 v / 8 = 0.09 mv
 xamp_load_ref vdd amp_ref vss rppd w=1u l=108u $ same as amp_load_rep
 
@@ -48,10 +48,10 @@ xfire_n fire fire_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=
 
 * strongarm latch
 xtail tail fire vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak on purpose, a strong tail kicks amp_rep and amp_ref by 0.7 v
-xin_rep drain_rep amp_rep tail vss sg13_hv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u $ 7 / sqrt(80) = 0.78 mv each, 1.1 mv pair x 0.12 = 0.13 mv
-xin_ref drain_ref amp_ref tail vss sg13_hv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u $ same as in_rep
-xlatch_n_rep latch_rep latch_ref drain_rep vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ 7 / 4 = 1.75 mv each, 2.5 mv pair x 0.05 = 0.12 mv
-xlatch_n_ref latch_ref latch_rep drain_ref vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u $ same as latch_n_rep
+xin_rep drain_rep amp_rep tail vss sg13_hv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ 7 / sqrt(80) = 0.78 mv each, 1.1 mv pair x 0.12 = 0.13 mv
+xin_ref drain_ref amp_ref tail vss sg13_hv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ same as in_rep
+xlatch_n_rep latch_rep latch_ref drain_rep vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 7 / 4 = 1.75 mv each, 2.5 mv pair x 0.05 = 0.12 mv
+xlatch_n_ref latch_ref latch_rep drain_ref vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ same as latch_n_rep
 xlatch_p_rep latch_rep latch_ref vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4.5 / 2 = 2.25 mv each, 3.2 mv pair x 0.01 = 0.03 mv
 xlatch_p_ref latch_ref latch_rep vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as latch_p_rep
 xreset_latch_rep latch_rep fire vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,0 +1,41 @@
+"""Delay of the envelope path from rfin to vcg at the 10 MHz beat, and its ripple rejection at 4.8 GHz."""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from measure import Spectrum, read_wrdata  # noqa: E402
+
+BEAT = 10e6
+RIPPLE = 4.8e9
+START = 50e-9
+WINDOW = 200e-9
+
+
+def main():
+    wave = read_wrdata(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "envelope.txt")
+    time = wave["time"]
+    drive = wave["v(rfin_p)"] - wave["v(rfin_n)"]
+
+    # the squared drive carries the beat with the envelope's own phase
+    envelope = Spectrum(time, drive**2, START, WINDOW).phasor(BEAT)
+    vcg = Spectrum(time, wave["v(xdut.vcg)"], START, WINDOW).phasor(BEAT)
+
+    # vcg falls as the envelope rises, so its beat is compared in antiphase
+    lag = np.angle(envelope) - np.angle(-vcg)
+    delay = np.mod(lag, 2 * np.pi) / (2 * np.pi * BEAT)
+
+    rectified = Spectrum(time, wave["v(xdut.xenv.srf)"], START, WINDOW).amplitude(RIPPLE)
+    ripple = Spectrum(time, wave["v(xdut.env)"], START, WINDOW).amplitude(RIPPLE)
+
+    print(f"delay_ns = {delay * 1e9:.4g}")
+    print(f"vcg_beat_mv = {abs(vcg) * 1e3:.4g}")
+    print(f"ripple_rejection_db = {20 * np.log10(rectified / ripple):.4g}")
+    print(f"env_ripple_mv = {ripple * 1e3:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,64 @@
+shapacg with sar_trim acting: trim at test, then three rf levels
+.include $ROOT/circuits/shapacg.spice
+.include $ROOT/benches/baluns.spice
+.include $ROOT/benches/sar_trim_cosim.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vddrf vddrf 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+
+* tester: 5 MHz trim clock, reset, start, and the 3.0 mA reference while it trims
+vclk clk_s 0 pulse(0 {dvdd} 100n 0.2n 0.2n 99.8n 200n)
+rclk clk_s clk 50
+vrst rst_s 0 pwl(0 0 200n 0 200.2n {dvdd})
+rrst rst_s rst_n 50
+vstart start_s 0 pwl(0 0 400n 0 400.2n {dvdd} 800n {dvdd} 800.2n 0)
+rstart start_s trim_start 50
+vload load_s 0 0
+rload_in load_s code_load 50
+rin4 load_s code_in4 50
+rin3 load_s code_in3 50
+rin2 load_s code_in2 50
+rin1 load_s code_in1 50
+rin0 load_s code_in0 50
+iitrim itrim 0 pwl(0 0 300n 0 310n 3m 7.5u 3m 7.51u 0)
+ritrim itrim 0 100k
+
+* adaptive mode
+vadapt adapt_s 0 {dvdd}
+radapt adapt_s adapt_en 100
+
+* rf: three levels of 40 ns each from 8.6 us, -16, -6 and +2 dBm available
+bsrc src 0 v = pwl(time, 0, 0, 8.6e-6, 0, 8.601e-6, 0.1002, 8.639e-6, 0.1002, 8.64e-6, 0.317, 8.679e-6, 0.317, 8.68e-6, 0.7962) * sin(6.283185307*2.4e9*time)
+rsrc src pri 50
+xbin pri rfin_p rfin_n ctin balun_in
+vctin ctin 0 0
+xbout rfout_p rfout_n vddrf sec balun_out
+rload sec 0 50
+
+xlogic clk rst_n trim_start cmp_out code_in4 code_in3 code_in2 code_in1 code_in0 code_load
++ code4 code3 code2 code1 code0 half trim_en cmp_clk trim_done trim_sat dvdd 0 sar_trim_cosim
+xdut rfin_p rfin_n rfout_p rfout_n vdd dvdd 0 adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk half cmp_out itrim shapacg
+
+.control
+tran 0.5n 8.72u
+let high = 0.5*v(dvdd)
+let code_value = 16*(v(code4) gt high) + 8*(v(code3) gt high) + 4*(v(code2) gt high) + 2*(v(code1) gt high) + (v(code0) gt high)
+meas tran code_final find code_value at=8.4u
+meas tran half_final find v(half) at=8.4u
+meas tran sat_final find v(trim_sat) at=8.4u
+meas tran done_final find v(trim_done) at=8.4u
+meas tran icell avg i(vddrf) from=8.0u to=8.5u
+let iq_error = abs(-icell - 12m) / 12m * 100
+echo "iq_error_pct = $&iq_error"
+meas tran vout_small rms v(sec) from=8.62u to=8.64u
+meas tran vout_high rms v(sec) from=8.70u to=8.72u
+let gain = 10*log10(vout_small^2/50/1m) + 16
+echo "gain_db = $&gain"
+meas tran vcg_small avg v(xdut.vcg) from=8.62u to=8.64u
+meas tran vcg_high avg v(xdut.vcg) from=8.70u to=8.72u
+let drop = (vcg_small - vcg_high) * 1000
+echo "vcg_drop_mv = $&drop"
+.endc
+.end
