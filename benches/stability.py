@@ -1,4 +1,4 @@
-"""Rollett K and |Delta| of the power cell from 0.1 to 10 GHz, and the damping of its common-mode bias loop.
+"""Rollett K and |Delta| of the power cell from 0.1 to 10 GHz, and the damping of vcg and vcs after a supply step.
 
 Each vcg level is reached through adapt_en: high gives vcg high, low holds vcg at its compression value.
 K is taken twice at each level: at the 50 ohm ports through the baluns, and at the cell's own
@@ -16,6 +16,15 @@ CM_STEP_TIME = 10e-9
 CM_STOP = 300e-9
 
 
+def sparameters(corner, code, adapt, ports, count, name, title):
+    deck = rfbench.harness(corner, None, code=code, adapt=adapt, ports=ports, title=title)
+    entries = " ".join(f"s_{row}_{column}" for row in range(1, count + 1) for column in range(1, count + 1))
+    deck += "\n".join([".control", "set wr_singlescale", "set wr_vecnames", f"sp {SWEEP}",
+                       f"wrdata {name}.txt {entries}", ".endc", ".end"]) + "\n"
+    rfbench.run(corner, name, deck)
+    return read_sparameters(corner.folder / f"{name}.txt")
+
+
 def balun_ports(corner, code, adapt):
     ports = "\n".join([
         "vp1 pri 0 dc 0 ac 1 portnum 1 z0 50",
@@ -24,13 +33,8 @@ def balun_ports(corner, code, adapt):
         "xbout rfout_p rfout_n vddrf sec balun_out",
         "vp2 sec 0 dc 0 ac 1 portnum 2 z0 50",
     ])
-    deck = rfbench.harness(corner, None, code=code, adapt=adapt, ports=ports,
-                           title="shapacg s-parameters through the baluns")
-    name = f"sp_balun_adapt{adapt}"
-    deck += "\n".join([".control", "set wr_singlescale", "set wr_vecnames", f"sp {SWEEP}",
-                       f"wrdata {name}.txt s_1_1 s_1_2 s_2_1 s_2_2", ".endc", ".end"]) + "\n"
-    rfbench.run(corner, name, deck)
-    return read_sparameters(corner.folder / f"{name}.txt")
+    return sparameters(corner, code, adapt, ports, 2, f"sp_balun_adapt{adapt}",
+                       "shapacg s-parameters through the baluns")
 
 
 def cell_ports(corner, code, adapt):
@@ -46,14 +50,8 @@ def cell_ports(corner, code, adapt):
         "vp3 outp 0 dc 0 ac 1 portnum 3 z0 50",
         "vp4 outn 0 dc 0 ac 1 portnum 4 z0 50",
     ])
-    deck = rfbench.harness(corner, None, code=code, adapt=adapt, ports=ports,
-                           title="shapacg s-parameters at the cell's own ports")
-    name = f"sp_cell_adapt{adapt}"
-    entries = " ".join(f"s_{row}_{column}" for row in range(1, 5) for column in range(1, 5))
-    deck += "\n".join([".control", "set wr_singlescale", "set wr_vecnames", f"sp {SWEEP}",
-                       f"wrdata {name}.txt {entries}", ".endc", ".end"]) + "\n"
-    rfbench.run(corner, name, deck)
-    frequency, s = read_sparameters(corner.folder / f"{name}.txt")
+    frequency, s = sparameters(corner, code, adapt, ports, 4, f"sp_cell_adapt{adapt}",
+                               "shapacg s-parameters at the cell's own ports")
     return frequency, mixed_mode(s).sdd
 
 

@@ -12,6 +12,7 @@ SETTLE = 30e-9
 WINDOW = 200e-9
 STEP = 5e-12
 BACK_OFF = 6.0
+SWEEP_DBM = [-16, -12, -6, -2, 0, 1, 2, 3, 4]
 TOLERANCE = 0.1
 ATTEMPTS = 4
 
@@ -31,22 +32,27 @@ def two_tone_run(corner, code, adapt, total_input_dbm, name):
 
 
 def at_total_output(corner, code, adapt, target_dbm, first_input_dbm, label):
-    """Adjust the drive until the total output is within TOLERANCE of target_dbm."""
+    """Adjust the drive until the total output is within TOLERANCE of target_dbm, by secant steps."""
     drive = first_input_dbm
+    slope = 1.0
+    previous = None
     for attempt in range(ATTEMPTS):
         result = two_tone_run(corner, code, adapt, drive, f"twotone_{label}_{attempt}")
         error = target_dbm - result.total_dbm
         if abs(error) <= TOLERANCE:
             return drive, result
-        drive += error
+        if previous is not None and drive != previous[0]:
+            slope = max((result.total_dbm - previous[1]) / (drive - previous[0]), 0.2)
+        previous = (drive, result.total_dbm)
+        drive += error / slope
     raise rfbench.BenchError(f"{label}: total output still {error:+.2f} dB from {target_dbm:.2f} dBm after {ATTEMPTS} runs")
 
 
 def main():
     corner = rfbench.Corner()
     code, iq = rfbench.find_code(corner)
-    levels = np.array(onetone.LEVELS_DBM, dtype=float)
-    sweep = onetone.sweep(corner, code, 1, "twotone_sweep")
+    levels = np.array(SWEEP_DBM, dtype=float)
+    sweep = onetone.sweep(corner, code, 1, "twotone_sweep", SWEEP_DBM)
     point = p1db(levels, sweep["pout"])
     target = point.output_dbm - BACK_OFF
     gain = np.interp(target, sweep["pout"], sweep["pout"] - levels)

@@ -8,7 +8,7 @@ import rfbench
 OUTPUT_DBM = 12.0
 SEARCH_LEVELS_DBM = [-14, -10, -7, -5, -3, -1, 1]
 TOLERANCE = 0.1
-ATTEMPTS = 3
+ATTEMPTS = 4
 
 
 def peaks_at_output(corner, code, adapt, label):
@@ -17,12 +17,18 @@ def peaks_at_output(corner, code, adapt, label):
     if not sweep["pout"][0] < OUTPUT_DBM < sweep["pout"][-1]:
         raise rfbench.BenchError(f"{label}: {OUTPUT_DBM} dBm is outside the sweep's output range")
     drive = float(np.interp(OUTPUT_DBM, sweep["pout"], SEARCH_LEVELS_DBM))
+    slope = 1.0
+    previous = None
     for attempt in range(ATTEMPTS):
         run = onetone.sweep(corner, code, adapt, f"vdspeak_{label}_{attempt}", [drive])
-        error = OUTPUT_DBM - run["pout"][0]
+        output = run["pout"][0]
+        error = OUTPUT_DBM - output
         if abs(error) <= TOLERANCE:
-            return run["pout"][0], run["hv_peak"][0], run["lv_peak"][0]
-        drive += error
+            return output, run["hv_peak"][0], run["lv_peak"][0]
+        if previous is not None and drive != previous[0]:
+            slope = max((output - previous[1]) / (drive - previous[0]), 0.2)
+        previous = (drive, output)
+        drive += error / slope
     raise rfbench.BenchError(f"{label}: output still {error:+.2f} dB from {OUTPUT_DBM} dBm")
 
 
