@@ -6,7 +6,7 @@ xpl1 lsenv ibsh vdd vdd sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u p
 xpl2 lsthr ibsh vdd vdd sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * level shift and threshold
-* both inputs move up one pmos vsg so the pair sits near 1 v, and the reference side also gets 25 ua x 4 k
+* both inputs move up one pmos vsg so the pair sits near 1.4 v, and the reference side also gets 25 ua x 2 k
 xsenv lsenv env vss vdd sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xsref lsref envref vss vdd sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrthr lsthr lsref vss rppd w=1u l=7.42u ; 2 k, a 50 mv threshold puts the knee near 8 db below p1db in drive

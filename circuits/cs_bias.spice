@@ -19,7 +19,7 @@ xnb nb nb vss vss sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.7
 cnb nb vss 20f
 
 * current dac, unit 6.25 ua
-* i = iu (36 + code + half/2) into a 1 : 4 pmos mirror; the lv switches sit under hv sinks, so code is driven straight from dvdd
+* i = iu (36 + code + half/2) into a 1 : 3.17 pmos mirror; the lv switches sit under hv sinks, so code is driven straight from dvdd
 xd0 dsum nb db vss sg13_hv_nmos w=90u l=2u ng=36 as=17.85p ad=17.1p ps=109.3u pd=103.7u ; 36 units
 xw0 db dvdd vss vss sg13_lv_nmos w=54u l=0.13u ng=36 as=10.71p ad=10.26p ps=71.28u pd=67.68u ; always on, same drop as the switches
 xd1 dsum nb d1 vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u

@@ -54,8 +54,9 @@ finding. The other corners come with the corner runs of the whole configuration.
    * - R7
      - The envelope delay budget did not add up (6.8 ns against 6 ns).
      - medium
-     - Two detector poles near 200 MHz, the vcg pole above 100 MHz, 4 ns in all.
-     - ``envelope`` prints the delay and the ripple rejection
+     - Two detector poles near 200 MHz, the vcg pole above 100 MHz, 4 ns in all. The first cut lags
+       8.3 ns at tt, so the budget is still open and listed.
+     - ``envelope`` prints the delay (stretch row ``envelope_delay``) and the ripple rejection
    * - R8
      - The trim bench as first planned could not give the figure that iq_trim defines.
      - medium

@@ -32,6 +32,7 @@ bypass.
 Changes made. The RC sections use 7 kohm instead of 10 kohm. The level node runs at 400 uA with a
 2.48 kohm replica source resistor, and the follower at 1 mA.
 
-The path still lags about 8 ns. The remaining fix is to drive the follower's gate from a buffer rather
+The path still lags 8.3 ns at tt_2v5_27c, 8.7 ns at ss_2v3_m40c and 7.4 ns at ff_2v7_105c (``envelope``
+bench with the 2 kohm threshold, all three corners). The remaining fix is to drive the follower's gate from a buffer rather
 than from the level node through the pmos diode, or to give up the vsg cancellation and let the
 follower's own pmos threshold into vcg. This is listed as open in signoff/pending.
