@@ -2,19 +2,19 @@
 
 * vgs/r reference, 25 ua
 * 2.5/1 um sits near the zero-tc point at 25 ua, so the current follows only rppd's 170 ppm/k
-xr1 rb ra vss vss sg13_lv_nmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xr2 rc rb ra vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xr1 rb ra vss vss sg13_lv_nmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; its vgs sets the current
+xr2 rc rb ra vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; hv, its drain sits near vdd - vsg
 xrref ra vss vss rppd w=1u l=72.8u ; 19 k, 0.47 v / 25 ua
-xr3 rc rc vdd vdd sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xr4 rb rc vdd vdd sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xr3 rc rc vdd vdd sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; long pmos pair for the 1 : 1 mirror
+xr4 rb rc vdd vdd sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; same as xr3
 
 * start-up
 xs1 su vss vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 1 ua pull-up
 xs2 su rb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; overpowers xs1 once rb is up
-xs3 rc su vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs3 rc su vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; pulls the mirror gate down until xs2 releases it
 
 * nmos bias line
-xr5 nb rc vdd vdd sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xr5 nb rc vdd vdd sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; copies the 25 ua to the nmos bias line
 xnb nb nb vss vss sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 25 ua, four dac units
 cnb nb vss 20f
 
@@ -22,18 +22,18 @@ cnb nb vss 20f
 * i = iu (36 + code + half/2) into a 1 : 3.17 pmos mirror; the lv switches sit under hv sinks, so code is driven straight from dvdd
 xd0 dsum nb db vss sg13_hv_nmos w=90u l=2u ng=36 as=17.85p ad=17.1p ps=109.3u pd=103.7u ; 36 units
 xw0 db dvdd vss vss sg13_lv_nmos w=54u l=0.13u ng=36 as=10.71p ad=10.26p ps=71.28u pd=67.68u ; always on, same drop as the switches
-xd1 dsum nb d1 vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xw1 d1 code0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xd2 dsum nb d2 vss sg13_hv_nmos w=5u l=2u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
-xw2 d2 code1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-xd3 dsum nb d3 vss sg13_hv_nmos w=10u l=2u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
-xw3 d3 code2 vss vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
-xd4 dsum nb d4 vss sg13_hv_nmos w=20u l=2u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
-xw4 d4 code3 vss vss sg13_lv_nmos w=12u l=0.13u ng=8 as=2.73p ad=2.28p ps=18.64u pd=15.04u
-xd5 dsum nb d5 vss sg13_hv_nmos w=40u l=2u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u
-xw5 d5 code4 vss vss sg13_lv_nmos w=24u l=0.13u ng=16 as=5.01p ad=4.56p ps=33.68u pd=30.08u
+xd1 dsum nb d1 vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; one unit
+xw1 d1 code0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; switch sized for the same drop per unit as xw0
+xd2 dsum nb d2 vss sg13_hv_nmos w=5u l=2u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u ; two units
+xw2 d2 code1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; two switch units
+xd3 dsum nb d3 vss sg13_hv_nmos w=10u l=2u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u ; four units
+xw3 d3 code2 vss vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u ; four switch units
+xd4 dsum nb d4 vss sg13_hv_nmos w=20u l=2u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u ; eight units
+xw4 d4 code3 vss vss sg13_lv_nmos w=12u l=0.13u ng=8 as=2.73p ad=2.28p ps=18.64u pd=15.04u ; eight switch units
+xd5 dsum nb d5 vss sg13_hv_nmos w=40u l=2u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u ; sixteen units
+xw5 d5 code4 vss vss sg13_lv_nmos w=24u l=0.13u ng=16 as=5.01p ad=4.56p ps=33.68u pd=30.08u ; sixteen switch units
 xdh dsum nb dh vss sg13_hv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u ; half unit
-xwh dh half vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xwh dh half vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; half switch unit for the half-width sink
 xm1 dsum dsum vdd vdd sg13_hv_pmos w=31.5u l=1u ng=2 as=10.71p ad=5.985p ps=64.36u pd=32.26u ; 1 : 3.17, the cell runs 20% above ten diodes because its cs sees 1 v, not 0.55 v
 xm2 vcs dsum vdd vdd sg13_hv_pmos w=100u l=1u ng=8 as=22.75p ad=19p ps=128.6u pd=103u ; 1 ma at code 11 with half
 cds dsum vss 50f
@@ -94,29 +94,29 @@ crep sense_rep vss 100f
 
 * sense loads, 4 : 1 from four 83 ohm units
 * 12 ma in 41.7 ohm and 3 ma in 166.7 ohm both drop 0.5 v when the replica is four times itrim
-xla vdd sense_rep vss rppd w=20u l=6.14u
-xlb vdd sense_rep vss rppd w=20u l=6.14u
-xlc vdd lref vss rppd w=20u l=6.14u
-xld lref itrim vss rppd w=20u l=6.14u
+xla vdd sense_rep vss rppd w=20u l=6.14u ; 83 ohm unit, 20 um wide for 6 ma
+xlb vdd sense_rep vss rppd w=20u l=6.14u ; second unit in parallel, 41.7 ohm for the replica
+xlc vdd lref vss rppd w=20u l=6.14u ; two units in series, 166.7 ohm for itrim
+xld lref itrim vss rppd w=20u l=6.14u ; second series unit
 
 * trim_en to vdd
-xi1 ten_b trim_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xi2 ten_b trim_en dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xi1 ten_b trim_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter on dvdd
+xi2 ten_b trim_en dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos for equal edges
 xl1 lsa trim_en vss vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; strong, only 1.08 v of gate at ss
-xl2 lsb ten_b vss vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xl3 lsa lsb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xl4 lsb lsa vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xl2 lsb ten_b vss vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; same as xl1
+xl3 lsa lsb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak cross-coupled load so the pull-downs win
+xl4 lsb lsa vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as xl3
 
 * replica cascode gate
 xg1 rcg lsa vcg vdd sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; passes vcg while trimming
-xg2 rcg ten_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xg2 rcg ten_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the replica cascode off out of trim
 
 * shaper currents
-xa1 ad_b adapt_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa2 ad_b adapt_en dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa1 ad_b adapt_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter on dvdd
+xa2 ad_b adapt_en dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos for equal edges
 xbs ibsh nb vss vss sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 25 ua shaper reference
 xbt itail nb bt vss sg13_hv_nmos w=48u l=2u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; 120 ua tail, adaptive mode
-xst bt adapt_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xst bt adapt_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch, a few mv of drop at 120 ua
 xbh ihold nb bh vss sg13_hv_nmos w=48u l=2u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; the same 120 ua held on the level node in fixed mode
-xsh bh ad_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsh bh ad_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as xst
 .ends cs_bias

@@ -68,5 +68,5 @@ cwn mid_n vss 30f ; cs to cg strap
 
 * vcg bypass
 xcbyp1 vcg vss cap_cmim w=58u l=58u ; two 5 pf plates hold the cg gates at rf ground
-xcbyp2 vcg vss cap_cmim w=58u l=58u
+xcbyp2 vcg vss cap_cmim w=58u l=58u ; second 5 pf plate
 .ends pa_cell

@@ -1,18 +1,18 @@
 .subckt trim_cmp sense_rep sense_ref cmp_clk cmp_out vdd dvdd vss
 
 * clock level shifter
-xclk_inv_p clk_b cmp_clk dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xclk_inv_n clk_b cmp_clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xclk_inv_p clk_b cmp_clk dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter on dvdd
+xclk_inv_n clk_b cmp_clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter on dvdd
 xshift_pull_b shift_b cmp_clk vss vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; only 1.08 v of gate drive at ss -40 c, so wide against the loads
 xshift_pull shift clk_b vss vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; same as shift_pull_b
 xshift_load_b shift_b shift vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, long so the pull-downs always win
 xshift_load shift shift_b vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; same as shift_load_b
 
 * strobe buffer
-xstrobe_b_p strobe_b shift vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xstrobe_b_n strobe_b shift vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xstrobe_p strobe strobe_b vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xstrobe_n strobe strobe_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xstrobe_b_p strobe_b shift vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; buffer on vdd, sized for the tail switch and the clamps
+xstrobe_b_n strobe_b shift vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same buffer
+xstrobe_p strobe strobe_b vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same buffer
+xstrobe_n strobe strobe_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same buffer
 
 * preamplifier
 * it draws current only while cmp_clk is high. the cascodes keep latch kickback
@@ -39,12 +39,12 @@ xamp_clamp_ref amp_ref strobe vdd vdd sg13_hv_pmos w=4u l=0.45u ng=2 as=1.36p ad
 * the latch fires 17 to 26 ns after the clock edge, once the amplifier and the
 * sense nodes have settled from the turn-on kick. reset follows the clock at once.
 xdelay_res strobe delay vss rppd w=0.5u l=100u ; 52 kohm with 0.6 pf, 31 ns at tt
-xdelay_cap delay vss cap_cmim w=20u l=20u
-xdelay_clear delay strobe_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdelay_cap delay vss cap_cmim w=20u l=20u ; 0.6 pf of the strobe delay
+xdelay_clear delay strobe_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; resets the delay node at once when cmp_clk falls
 xfire_b_p fire_b delay vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small to limit crowbar current on the slow ramp
 xfire_b_n fire_b delay vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; same as fire_b_p
-xfire_p fire fire_b vdd vdd sg13_hv_pmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xfire_n fire fire_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfire_p fire fire_b vdd vdd sg13_hv_pmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; drives the latch tail and the four reset devices
+xfire_n fire fire_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same
 
 * strongarm latch
 xtail tail fire vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak on purpose, a strong tail kicks amp_rep and amp_ref by 0.7 v
@@ -54,28 +54,28 @@ xlatch_n_rep latch_rep latch_ref drain_rep vss sg13_hv_nmos w=8u l=2u ng=2 as=2.
 xlatch_n_ref latch_ref latch_rep drain_ref vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; same as latch_n_rep
 xlatch_p_rep latch_rep latch_ref vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 4.5 / 2 = 2.25 mv each, 3.2 mv pair x 0.01 = 0.03 mv
 xlatch_p_ref latch_ref latch_rep vdd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same as latch_p_rep
-xreset_latch_rep latch_rep fire vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xreset_latch_ref latch_ref fire vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xreset_drain_rep drain_rep fire vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xreset_drain_ref drain_ref fire vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xreset_latch_rep latch_rep fire vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum reset device
+xreset_latch_ref latch_ref fire vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum reset device
+xreset_drain_rep drain_rep fire vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum reset device
+xreset_drain_ref drain_ref fire vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum reset device
 
 * decision flags
 xflag_rep_p flag_rep latch_rep vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; low threshold, ignores the common-mode dip of the latch outputs
-xflag_rep_n flag_rep latch_rep vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xflag_rep_n flag_rep latch_rep vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; three times the pmos for a low switching point
 xflag_ref_p flag_ref latch_ref vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; same as flag_rep, equal load on both latch outputs
-xflag_ref_n flag_ref latch_ref vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xflag_ref_n flag_ref latch_ref vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; same as xflag_rep_n
 
 * sr latch and output buffer
 xset_hold_b hold_b flag_rep vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; hv for the vdd gate, and it overpowers the 0.5u lv pmos
 xset_hold hold flag_ref vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as set_hold_b
-xhold_p hold hold_b dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xhold_n hold hold_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xhold_b_p hold_b hold dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xhold_b_n hold_b hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xout_b_p out_b hold dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xout_b_n out_b hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhold_p hold hold_b dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum latch device, overpowered by the hv set devices
+xhold_n hold hold_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum latch device
+xhold_b_p hold_b hold dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum latch device, overpowered by the hv set devices
+xhold_b_n hold_b hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum latch device
+xout_b_p out_b hold dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small first buffer keeps the latch load light
+xout_b_n out_b hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small first buffer keeps the latch load light
 xout_p cmp_out out_b dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 25 ff load in under 0.3 ns
-xout_n cmp_out out_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xout_n cmp_out out_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half of xout_p
 
 * wire load estimate
 cwire_shift shift vss 5f

@@ -22,7 +22,31 @@ is found at test by a successive-approximation search against a reference curren
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the `signoff run` of commit e97eff0 in CI on 2026-12-20 (`.ci/run` in a fresh
+clone, 28 minutes on 8 cores). Every figure is from the schematic at transistor level: no block is drawn
+yet, and the model is not built. The worst value over the corners is given, with the corner where it
+occurred. The verdict of that run was SIGNOFF OPEN: every miss is on the list of open items.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| P1dB at 2.3 V | at least 12 dBm | 12.46 dBm | ff_2v7_105c | met |
+| IMD3 at P1dB - 6 dB, adaptive | at most -30 dBc | -33.05 dBc | tt_2v5_27c | met on the schematic, extraction open |
+| IMD3 improvement, adaptive over fixed | at least 4 dB | -2.26 dB | tt_2v5_27c | missed, open |
+| PAE at P1dB | at least 20% | 21.97% | ff_2v7_105c | met |
+| Iq error after trim, 40 samples per corner | at most 5% | 3.22% | tt_2v5_27c sample 25 | met |
+| Iq error before trim (printed) | | 11.03% | | measured |
+| peak VDS of the sg13_hv CG at 12 dBm, 2.7 V | at most 3.63 V | 2.96 V | ff_2v7_105c | met |
+| peak VDS of the sg13_lv CS at 12 dBm, 2.7 V | at most 1.32 V | 1.25 V | ss_2v3_m40c | met |
+| supply current undriven, 2.5 V | at most 28 mA | 14.92 mA | tt_2v5_27c | met |
+| Rollett K, 0.1 to 10 GHz, with baluns and at the cell's own ports | at least 1 | 1.020 | ss_2v3_m40c | met |
+| abs(Delta), 0.1 to 10 GHz | at most 1 | 0.974 | ss_2v3_m40c | met |
+| Iq after a supply ramp, share of 12 mA | 0.5 to 1.5 | 0.925 | ss_2v3_m40c | met |
+| whole macro with sar_trim, Iq error after its own trim | at most 5% | 1.19% | tt_2v5_27c | met |
+| whole macro with sar_trim, small-signal gain | at least 10 dB | 13.0 dB | ff_2v7_105c | met |
+| small-signal gain at the slow corner (stretch) | at least 14 dB | 15.27 dB | ss_2v3_m40c | met |
+| IMD3 sideband asymmetry (stretch) | at most 1.5 dB | 0.19 dB | ss_2v3_m40c | met |
+| envelope delay at the 10 MHz beat (printed) | 4 ns budget | 8.66 ns | ss_2v3_m40c | missed, open |
+| model gain error, logic bench, reset test, flow | | | | not built yet, open |
 
 ## Blocks
 
