@@ -46,13 +46,15 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(CODE_BITS)]
 
 
-def harness(corner, source, code=NOMINAL_CODE, half=1, adapt=1, title="shapacg testbench", ports=None):
-    """Deck text up to .control: the macro, supplies, static logic inputs and its RF ports.
+def harness(corner, source, code=NOMINAL_CODE, half=1, adapt=1, title="shapacg testbench", ports=None,
+            trim="0", strobe="0", itrim=None, params=""):
+    """Deck text up to .control: the macro, supplies, logic inputs, the tester's itrim and the RF ports.
 
     By default the source feeds the input balun through 50 ohm and the output
-    balun drives a 50 ohm load; ports replaces both. The centre tap of the
-    output balun has its own supply (vddrf), so the cell current can be read
-    apart from the rest of the macro.
+    balun drives a 50 ohm load; ports replaces both. trim and strobe are the
+    source values of trim_en and cmp_clk, and itrim the tester's current
+    sunk from the pin. The centre tap of the output balun has its own supply
+    (vddrf), so the cell current can be read apart from the rest of the macro.
     """
     bits = code_bits(code)
     lines = [
@@ -62,7 +64,7 @@ def harness(corner, source, code=NOMINAL_CODE, half=1, adapt=1, title="shapacg t
         f".include {ROOT}/circuits/shapacg.spice",
         f".include {ROOT}/benches/baluns.spice",
         ".option method=gear reltol=1e-4",
-        f".param {' '.join(f'c{bit}={value}' for bit, value in enumerate(bits))} hf={half} ad={adapt}",
+        f".param {' '.join(f'c{bit}={value}' for bit, value in enumerate(bits))} hf={half} ad={adapt} {params}",
         "",
         "vdd vdd 0 {vdd}",
         "vddrf vddrf 0 {vdd}",
@@ -72,14 +74,17 @@ def harness(corner, source, code=NOMINAL_CODE, half=1, adapt=1, title="shapacg t
         "radapt adapt_s adapt_en 100",
         "vhalf half_s 0 {hf*dvdd}",
         "rhalf half_s half 100",
-        "vtrim trim_s 0 0",
+        f"vtrim trim_s 0 {trim}",
         "rtrim trim_s trim_en 100",
-        "vclk clk_s 0 0",
+        f"vclk clk_s 0 {strobe}",
         "rclk clk_s cmp_clk 100",
     ]
     for bit in range(CODE_BITS):
         lines += [f"vc{bit} c{bit}s 0 {{c{bit}*dvdd}}", f"rc{bit} c{bit}s code{bit} 100"]
-    lines += ["ccmp cmp_out 0 25f", "ritrim itrim 0 100k", ""]
+    lines += ["ccmp cmp_out 0 25f", "ritrim itrim 0 100k"]
+    if itrim is not None:
+        lines += [f"iitrim itrim 0 {itrim}"]
+    lines += [""]
     if ports is None:
         ports = "\n".join([
             source,
@@ -125,29 +130,64 @@ def logged_value(text, key):
         raise BenchError(f"'{key}' is not a number: {match[-1]}") from None
 
 
+def apply_code(variable):
+    """Control lines that apply the code held in the ngspice variable of that name.
+
+    Codes are kept in variables, not vectors, because every analysis opens a new plot.
+    """
+    lines = []
+    for bit in range(CODE_BITS):
+        lines += [f"let bit{bit} = floor(${variable}/{2**bit}) - 2*floor(${variable}/{2**(bit + 1)})",
+                  f"alterparam c{bit} = $&bit{bit}"]
+    return lines
+
+
+def search_lines(step, keep):
+    """Control lines of a successive-approximation search, MSB first, with the half step off.
+
+    step runs one trial with the code in $trial applied; keep is the condition,
+    on what step measured, under which the trial bit stays set.
+    """
+    lines = ["alterparam hf = 0", "set code = 0"]
+    for weight in (16, 8, 4, 2, 1):
+        lines += [f"let trial = $code + {weight}", "set trial = \"$&trial\"", *apply_code("trial"), "reset",
+                  *step(weight), f"if {keep(weight)}", "set code = $trial", "end"]
+    return lines
+
+
 def find_code(corner, adapt=1, target=TARGET_IQ):
-    """Successive-approximation search of the code for the cell's quiescent current, at DC.
+    """Search of the code for the cell's quiescent current, at DC.
 
     The half step is off during the search and on afterwards, so the final
     current is the nearest step to the target, as the logic does at test.
     """
-    control = [".control", "let code = 0"]
-    for weight in (16, 8, 4, 2, 1):
-        control += [f"let trial = code + {weight}"]
-        for bit in range(CODE_BITS):
-            control += [f"let bit{bit} = floor(trial/{2**bit}) - 2*floor(trial/{2**(bit + 1)})",
-                        f"alterparam c{bit} = $&bit{bit}"]
-        control += ["reset", "op", "let icell = -i(vddrf)",
-                    f"if icell le {target}", "let code = trial", "end"]
-    for bit in range(CODE_BITS):
-        control += [f"let bit{bit} = floor(code/{2**bit}) - 2*floor(code/{2**(bit + 1)})",
-                    f"alterparam c{bit} = $&bit{bit}"]
-    control += ["alterparam hf = 1", "reset", "op", "let icell = -i(vddrf)",
-                "echo \"search_code = $&code\"", "echo \"search_iq = $&icell\"", ".endc", ".end"]
+    control = [".control",
+               *search_lines(lambda weight: ["op", f"let icell{weight} = -i(vddrf)"],
+                             lambda weight: f"icell{weight} le {target}"),
+               *apply_code("code"), "alterparam hf = 1", "reset", "op", "let icell = -i(vddrf)",
+               "echo \"search_code = $code\"", "echo \"search_iq = $&icell\"", ".endc", ".end"]
     deck = harness(corner, "vsrc src 0 0", code=0, half=0, adapt=adapt,
                    title="shapacg dc code search") + "\n".join(control) + "\n"
     text = run(corner, f"search_adapt{adapt}", deck)
     return int(round(logged_value(text, "search_code"))), logged_value(text, "search_iq")
+
+
+def reach_output(measure, target_dbm, first_drive_dbm, label, tolerance=0.1, attempts=4):
+    """Adjust the drive by secant steps until measure(drive, attempt) gives an output power
+    within tolerance of target_dbm; returns the drive and what measure returned."""
+    drive = first_drive_dbm
+    slope = 1.0
+    previous = None
+    for attempt in range(attempts):
+        output_dbm, result = measure(drive, attempt)
+        error = target_dbm - output_dbm
+        if abs(error) <= tolerance:
+            return drive, result
+        if previous is not None and drive != previous[0]:
+            slope = max((output_dbm - previous[1]) / (drive - previous[0]), 0.2)
+        previous = (drive, output_dbm)
+        drive += error / slope
+    raise BenchError(f"{label}: output still {error:+.2f} dB from {target_dbm:.2f} dBm after {attempts} runs")
 
 
 def figure(name, value, digits=4):

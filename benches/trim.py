@@ -19,48 +19,29 @@ def strobe_source():
     """cmp_clk low while the step settles from its operating point, then high for the strobe."""
     rise = SETTLE
     fall = SETTLE + STROBE
-    return f"vclk clk_s 0 pwl(0 0 {rise:.4g} 0 {rise + EDGE:.4g} {{dvdd}} {fall:.4g} {{dvdd}} {fall + EDGE:.4g} 0)"
-
-
-def set_code(variable):
-    """Control lines that apply the code held in the ngspice variable of that name."""
-    lines = []
-    for bit in range(rfbench.CODE_BITS):
-        lines += [f"let bit{bit} = floor(${variable}/{2**bit}) - 2*floor(${variable}/{2**(bit + 1)})",
-                  f"alterparam c{bit} = $&bit{bit}"]
-    return lines
+    return f"pwl(0 0 {rise:.4g} 0 {rise + EDGE:.4g} {{dvdd}} {fall:.4g} {{dvdd}} {fall + EDGE:.4g} 0)"
 
 
 def search_control(label, threshold):
-    """Control lines of one search; cmp_out high means the replica draws more than four times itrim.
-
-    Codes are kept in ngspice variables because every analysis opens a new plot.
-    """
-    lines = ["alterparam hf = 0", "alterparam te = 1", "set code = 0"]
-    for weight in (16, 8, 4, 2, 1):
-        lines += [f"let trial = $code + {weight}", "set trial = \"$&trial\"", *set_code("trial"), "reset",
-                  f"tran 0.5n {SETTLE + STROBE:.4g}",
-                  f"meas tran decision_{label}_{weight} find v(cmp_out) at={SETTLE + STROBE - EDGE:.4g}",
-                  f"if decision_{label}_{weight} lt {threshold:.4g}", "set code = $trial", "end"]
-    lines += [f"set code_{label} = $code"]
-    return lines
+    """Control lines of one search; cmp_out high means the replica draws more than four times itrim."""
+    step = lambda weight: [f"tran 0.5n {SETTLE + STROBE:.4g}",
+                           f"meas tran decision_{label}_{weight} find v(cmp_out) at={SETTLE + STROBE - EDGE:.4g}"]
+    keep = lambda weight: f"decision_{label}_{weight} lt {threshold:.4g}"
+    return ["alterparam te = 1", *rfbench.search_lines(step, keep), f"set code_{label} = $code"]
 
 
 def main():
     corner = rfbench.Corner()
     with_absent = os.environ.get("SIGNOFF_SEED", "") in ("", "1")
-    deck = rfbench.harness(corner, "vsrc src 0 0", title="shapacg quiescent-current trim")
-    deck = deck.replace("vtrim trim_s 0 0", "vtrim trim_s 0 {te*dvdd}")
-    deck = deck.replace("vclk clk_s 0 0", strobe_source())
-    deck = deck.replace("ritrim itrim 0 100k", "ritrim itrim 0 100k\niitrim itrim 0 {it}")
-    deck = deck.replace(".param ", ".param te=0 it=0 ", 1)
+    deck = rfbench.harness(corner, "vsrc src 0 0", title="shapacg quiescent-current trim",
+                           trim="{te*dvdd}", strobe=strobe_source(), itrim="{it}", params="te=0 it=0")
 
     threshold = 0.5 * corner.dvdd
     control = [".control", "op", "let iq = -i(vddrf)", "set iq_untrimmed = \"$&iq\""]
     if with_absent:
         control += ["alterparam it = 0", *search_control("absent", threshold)]
     control += [f"alterparam it = {ITRIM}", *search_control("trim", threshold),
-                *set_code("code_trim"), "alterparam hf = 1", "alterparam te = 0", "alterparam it = 0",
+                *rfbench.apply_code("code_trim"), "alterparam hf = 1", "alterparam te = 0", "alterparam it = 0",
                 "reset", "op", "let iq = -i(vddrf)",
                 "echo \"result_code = $code_trim\"", "echo \"result_untrimmed = $iq_untrimmed\"",
                 "echo \"result_trimmed = $&iq\""]

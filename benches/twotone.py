@@ -32,20 +32,11 @@ def two_tone_run(corner, code, adapt, total_input_dbm, name):
 
 
 def at_total_output(corner, code, adapt, target_dbm, first_input_dbm, label):
-    """Adjust the drive until the total output is within TOLERANCE of target_dbm, by secant steps."""
-    drive = first_input_dbm
-    slope = 1.0
-    previous = None
-    for attempt in range(ATTEMPTS):
+    """The two-tone run whose total output is within TOLERANCE of target_dbm."""
+    def measure(drive, attempt):
         result = two_tone_run(corner, code, adapt, drive, f"twotone_{label}_{attempt}")
-        error = target_dbm - result.total_dbm
-        if abs(error) <= TOLERANCE:
-            return drive, result
-        if previous is not None and drive != previous[0]:
-            slope = max((result.total_dbm - previous[1]) / (drive - previous[0]), 0.2)
-        previous = (drive, result.total_dbm)
-        drive += error / slope
-    raise rfbench.BenchError(f"{label}: total output still {error:+.2f} dB from {target_dbm:.2f} dBm after {ATTEMPTS} runs")
+        return result.total_dbm, result
+    return rfbench.reach_output(measure, target_dbm, first_input_dbm, label, TOLERANCE, ATTEMPTS)
 
 
 def main():

@@ -16,20 +16,14 @@ def peaks_at_output(corner, code, adapt, label):
     sweep = onetone.sweep(corner, code, adapt, f"vdspeak_sweep_{label}", SEARCH_LEVELS_DBM)
     if not sweep["pout"][0] < OUTPUT_DBM < sweep["pout"][-1]:
         raise rfbench.BenchError(f"{label}: {OUTPUT_DBM} dBm is outside the sweep's output range")
-    drive = float(np.interp(OUTPUT_DBM, sweep["pout"], SEARCH_LEVELS_DBM))
-    slope = 1.0
-    previous = None
-    for attempt in range(ATTEMPTS):
+    first = float(np.interp(OUTPUT_DBM, sweep["pout"], SEARCH_LEVELS_DBM))
+
+    def measure(drive, attempt):
         run = onetone.sweep(corner, code, adapt, f"vdspeak_{label}_{attempt}", [drive])
-        output = run["pout"][0]
-        error = OUTPUT_DBM - output
-        if abs(error) <= TOLERANCE:
-            return output, run["hv_peak"][0], run["lv_peak"][0]
-        if previous is not None and drive != previous[0]:
-            slope = max((output - previous[1]) / (drive - previous[0]), 0.2)
-        previous = (drive, output)
-        drive += error / slope
-    raise rfbench.BenchError(f"{label}: output still {error:+.2f} dB from {OUTPUT_DBM} dBm")
+        return run["pout"][0], run
+
+    _, run = rfbench.reach_output(measure, OUTPUT_DBM, first, label, TOLERANCE, ATTEMPTS)
+    return run["pout"][0], run["hv_peak"][0], run["lv_peak"][0]
 
 
 def main():

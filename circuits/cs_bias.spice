@@ -16,7 +16,7 @@ xs3 rc su vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68
 * nmos bias line
 xr5 nb rc vdd vdd sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; copies the 25 ua to the nmos bias line
 xnb nb nb vss vss sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 25 ua, four dac units
-cnb nb vss 20f
+cnb nb vss 20f ; estimated wire, the bias line runs to every sink
 
 * current dac, unit 6.25 ua
 * i = iu (36 + code + half/2) into a 1 : 3.17 pmos mirror; the lv switches sit under hv sinks, so code is driven straight from dvdd
@@ -36,7 +36,7 @@ xdh dsum nb dh vss sg13_hv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u p
 xwh dh half vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; half switch unit for the half-width sink
 xm1 dsum dsum vdd vdd sg13_hv_pmos w=31.5u l=1u ng=2 as=10.71p ad=5.985p ps=64.36u pd=32.26u ; 1 : 3.17, the cell runs 20% above ten diodes because its cs sees 1 v, not 0.55 v
 xm2 vcs dsum vdd vdd sg13_hv_pmos w=100u l=1u ng=8 as=22.75p ad=19p ps=128.6u pd=103u ; 1 ma at code 11 with half
-cds dsum vss 50f
+cds dsum vss 50f ; estimated wire of the dac sum
 
 * vcs diode, one tenth of the cell
 * four of the cell's own 20 um units, separate so their mismatch to the cell is drawn
@@ -90,7 +90,7 @@ xqn17 rm_n vcs vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u
 xqn18 rm_n vcs vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xqn19 rm_n vcs vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 xqcn sense_rep rcg rm_n vss sg13_hv_nmos w=500u l=0.45u ng=50 as=98p ad=95p ps=539.6u pd=519u ; the cell's cascode, so the cs drains sit alike
-crep sense_rep vss 100f
+crep sense_rep vss 100f ; estimated wire across the replica array
 
 * sense loads, 4 : 1 from four 83 ohm units
 * 12 ma in 41.7 ohm and 3 ma in 166.7 ohm both drop 0.5 v when the replica is four times itrim
