@@ -24,9 +24,15 @@ def main():
     envelope = Spectrum(time, drive**2, START, WINDOW).phasor(BEAT)
     vcg = Spectrum(time, wave["v(xdut.vcg)"], START, WINDOW).phasor(BEAT)
 
-    # vcg falls as the envelope rises, so its beat is compared in antiphase
-    lag = np.angle(envelope) - np.angle(-vcg)
-    delay = np.mod(lag, 2 * np.pi) / (2 * np.pi * BEAT)
+    # the level node and vcg fall as the envelope rises, so their beat is compared in antiphase
+    def lag_ns(vector, sign):
+        phasor = sign * Spectrum(time, wave[vector], START, WINDOW).phasor(BEAT)
+        return np.mod(np.angle(envelope) - np.angle(phasor), 2 * np.pi) / (2 * np.pi * BEAT) * 1e9
+
+    for name, vector, sign in (("source", "v(xdut.xenv.srf)", 1), ("env", "v(xdut.env)", 1),
+                               ("level", "v(xdut.ihold)", -1)):
+        print(f"delay_{name}_ns = {lag_ns(vector, sign):.4g}")
+    delay = lag_ns("v(xdut.vcg)", -1) * 1e-9
 
     rectified = Spectrum(time, wave["v(xdut.xenv.srf)"], START, WINDOW).amplitude(RIPPLE)
     ripple = Spectrum(time, wave["v(xdut.env)"], START, WINDOW).amplitude(RIPPLE)

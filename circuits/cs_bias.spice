@@ -114,9 +114,9 @@ xg2 rcg ten_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * shaper currents
 xa1 ad_b adapt_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter on dvdd
 xa2 ad_b adapt_en dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos for equal edges
-xbs ibsh nb vss vss sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 25 ua shaper reference
-xbt itail nb bt vss sg13_hv_nmos w=48u l=2u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; 120 ua tail, adaptive mode
-xst bt adapt_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch, a few mv of drop at 120 ua
-xbh ihold nb bh vss sg13_hv_nmos w=48u l=2u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; the same 120 ua held on the level node in fixed mode
+xbs ibsh nb vss vss sg13_hv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; 25 ua shaper reference, long so the shaper's levels barely move with vdd
+xbt itail nb bt vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 40 ua tail, adaptive mode
+xst bt adapt_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch, a few mv of drop at 40 ua
+xbh ihold nb bh vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; the same 40 ua held on the level node in fixed mode
 xsh bh ad_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as xst
 .ends cs_bias

@@ -67,6 +67,7 @@ xrbn vcs gate_n vss rppd w=1u l=19u ; 5 k feed keeps the vcs node off the rf pat
 cwn mid_n vss 30f ; cs to cg strap
 
 * vcg bypass
-xcbyp1 vcg vss cap_cmim w=58u l=58u ; two 5 pf plates hold the cg gates at rf ground
-xcbyp2 vcg vss cap_cmim w=58u l=58u ; second 5 pf plate
+* the differential currents of the cg gates cancel at vcg, so the plate only carries the even harmonics
+* and is kept small, because the vcg driver must move this node within 1.2 ns
+xcbyp vcg vss cap_cmim w=44u l=44u ; 3 pf, 11 ohm at 4.8 ghz
 .ends pa_cell
