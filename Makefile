@@ -2,12 +2,16 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYPICAL := tt_2v5_27c
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUTS := env_det
 
 include rtl/rtl.mk
 
-.PHONY: all typical unit signoff test clean
+.PHONY: all typical layout pictures unit signoff test clean
 
-all: rtl
+all: rtl layout
 
 # the driver at the typical corner: idle current, trim with the logic acting, one-tone sweep
 typical: rtl
@@ -15,10 +19,21 @@ typical: rtl
 	signoff sim signoff/shapacg.toml system --corner $(TYPICAL)
 	signoff sim signoff/shapacg.toml onetone --corner $(TYPICAL)
 
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	$(KLAYOUT) -zz -r $<
+
+# committed pictures of the layouts
+pictures: $(LAYOUTS:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds layout/snapshot.py
+	$(KLAYOUT) -zz -rd gds=$< -rd png=$@ -r layout/snapshot.py
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: unit signoff
