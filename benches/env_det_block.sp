@@ -1,16 +1,17 @@
 env_det block: detector alone with its level-shifter load, two tones in antiphase on the cs gates
-.param bias=0.53 tone=0.13
+.param tone=0.13
 
 vdd vdd 0 {vdd}
 vshift vshift 0 {vdd}
-vvcs vcs_s 0 {bias}
+vvcs vcs_s 0 {vcs_dc}
 rvcs vcs_s vcs 50
 
 * each gate sits at vcs with 2.395 and 2.405 ghz on top, n side in antiphase; the envelope peaks at 0, 100 and 200 ns
-vpl gp_mid 0 dc {bias} sin({bias} {tone} 2.395g 0 0 90)
+* 0.13 v per tone is what the cs gates see at the two-tone test level
+vpl gp_mid 0 dc {vcs_dc} sin({vcs_dc} {tone} 2.395g 0 0 90)
 vph gp_src gp_mid 0 sin(0 {tone} 2.405g 0 0 90)
 rgp gp_src gate_p 50
-vnl gn_mid 0 dc {bias} sin({bias} {-tone} 2.395g 0 0 90)
+vnl gn_mid 0 dc {vcs_dc} sin({vcs_dc} {-tone} 2.395g 0 0 90)
 vnh gn_src gn_mid 0 sin(0 {-tone} 2.405g 0 0 90)
 rgn gn_src gate_n 50
 

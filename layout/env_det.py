@@ -35,6 +35,7 @@ LAYERS = {
     "Metal1.pin": (8, 2),
     "Metal2": (10, 0),
     "Metal2.pin": (10, 2),
+    "Metal3": (30, 0),
     "Metal5": (67, 0),
     "TopMetal1": (126, 0),
     "ThickGateOx": (44, 0),
@@ -80,6 +81,13 @@ def label(layer, net, x1, y1, x2, y2):
     box(layer + ".pin", x1, y1, x2, y2)
     index = layout.layer(*LAYERS[layer + ".pin"])
     top.shapes(index).insert(pya.DText(net, pya.DTrans(snap((x1 + x2) / 2), snap((y1 + y2) / 2))))
+
+
+def resistor(params, left, y):
+    length = microns(params["l"])
+    cell, trans = place("rppd", params, left + length, y - 0.5, rotation=1)
+    heads = shapes_of(cell, trans, "Metal1")
+    return heads[0], heads[-1]
 
 
 def tap(x1, y1, x2, y2):
@@ -134,15 +142,7 @@ for net in GATE_TRACKS:
 box("Metal2", port_x, strap_y["vdd"] - 0.35, row_right, strap_y["vdd"] + 0.35)
 label("Metal2", "vdd", port_x, strap_y["vdd"] - 0.35, port_x + 0.6, strap_y["vdd"] + 0.35)
 
-
-# rc filter, drawn once for each path
-def resistor(params, left, y):
-    length = microns(params["l"])
-    cell, trans = place("rppd", params, left + length, y - 0.5, rotation=1)
-    heads = shapes_of(cell, trans, "Metal1")
-    return heads[0], heads[-1]
-
-
+# rc filters, drawn alike side by side
 section_length = microns(SIZES["section"]["l"])
 cap_size = microns(SIZES["cap"]["w"])
 block_width = max(section_length + 3.0, 2 * cap_size + 3.5)
@@ -173,24 +173,27 @@ def rc_filter(x, source, output):
         box("Metal1", head.center().x, cap_via_y - 0.31, via_x, cap_via_y + 0.31)
     box("Metal1", lower_mid.left, lower_mid.bottom, upper_mid.right, upper_mid.top)
     label("Metal1", output, output_head.left, output_head.bottom, output_head.right, output_head.top)
-    return [plate for plate, _ in caps]
+    return [plate for plate, _ in caps], input_head
 
 
-plates = rc_filter(filter_x, "srf", "env") + rc_filter(filter_x + block_width, "sref", "envref")
-filter_right = filter_x + 2 * block_width
+plates, inputs = [], {}
+for index, (source, output) in enumerate((("srf", "env"), ("sref", "envref"))):
+    filter_plates, inputs[source] = rc_filter(filter_x + index * block_width, source, output)
+    plates += filter_plates
 
-# loads run under the row, fed at their right ends
-link_x = {"sref": filter_right + 1.0, "srf": filter_right + 2.0}
+# loads run under the row, fed at their left ends through metal3
+load_x = -2.0
+link_x = {"sref": load_x, "srf": load_x - 0.8}
 load_y = {"sref": row_tap.bottom - 2.0, "srf": row_tap.bottom - 4.5}
-load_length = microns(SIZES["load"]["l"])
-load_heads = {}
+load_ends = []
 for net in ("sref", "srf"):
-    box("Metal2", 0, strap_y[net] - 0.35, link_x[net] + 0.35, strap_y[net] + 0.35)
-    via("Metal1", "Metal2", link_x[net], strap_y[net])
-    head, feed = resistor(SIZES["load"], link_x["sref"] - 0.3 - load_length, load_y[net])
-    box("Metal1", link_x[net] - 0.105, strap_y[net], link_x[net] + 0.105, feed.center().y)
-    box("Metal1", feed.left, feed.bottom, link_x[net] + 0.105, feed.top)
-    load_heads[net] = head
+    feed, end = resistor(SIZES["load"], load_x + 0.28, load_y[net])
+    box("Metal2", link_x[net] - 0.35, strap_y[net] - 0.35, inputs[net].right, strap_y[net] + 0.35)
+    via("Metal2", "Metal3", link_x[net], strap_y[net])
+    box("Metal3", link_x[net] - 0.1, feed.center().y, link_x[net] + 0.1, strap_y[net])
+    via("Metal1", "Metal3", link_x[net], feed.center().y, columns=2, rows=2)
+    box("Metal1", link_x[net], feed.bottom, feed.right, feed.top)
+    load_ends.append(end)
 
 # substrate ring and its vss ties
 bounds = top.dbbox()
@@ -198,17 +201,15 @@ left = bounds.left - 1.5
 right = bounds.right + 1.5
 bottom = bounds.bottom - 1.5
 upper = max(plate.top for plate in plates) + 2.0
-ring = [
-    tap(left, bottom, left + 0.78, upper + 0.78),
-    tap(right - 0.78, bottom, right, upper + 0.78),
-    tap(left + 1.2, bottom, right - 1.2, bottom + 0.78),
-    tap(left + 1.2, upper, right - 1.2, upper + 0.78),
-]
+tap(left, bottom, left + 0.78, upper + 0.78)
+tap(right - 0.78, bottom, right, upper + 0.78)
+tap(left + 1.2, bottom, right - 1.2, bottom + 0.78)
+tap(left + 1.2, upper, right - 1.2, upper + 0.78)
 box("Metal1", left, bottom + 0.2, right, bottom + 0.58)
 box("Metal1", left, upper + 0.2, right, upper + 0.58)
 box("Metal1", left, row_tap.bottom, row_tap.left, row_tap.top)
-for head in load_heads.values():
-    box("Metal1", left, head.bottom, head.right, head.top)
+for end in load_ends:
+    box("Metal1", end.left, end.bottom, right, end.top)
 for plate in plates:
     box("Metal5", plate.left + 1.0, plate.top, plate.left + 2.0, upper + 0.39)
     via("Metal1", "Metal5", plate.left + 1.5, upper + 0.39, columns=2, rows=2)
