@@ -4,9 +4,9 @@ import pya
 
 # device sizes, set here and nowhere else
 SIZES = {
-    "follower": {"w": "10u", "l": "0.45u", "ng": "2"},
-    "load": {"w": "1u", "l": "77u"},
-    "section": {"w": "1u", "l": "26.65u"},
+    "follower": {"w": "16u", "l": "0.45u", "ng": "2"},
+    "load": {"w": "1u", "l": "9.6u"},
+    "section": {"w": "1u", "l": "14u"},
     "cap": {"w": "7.3u", "l": "7.3u"},
 }
 
