@@ -42,9 +42,10 @@ def main():
         control += ["alterparam it = 0", *search_control("absent", threshold)]
     control += [f"alterparam it = {ITRIM}", *search_control("trim", threshold),
                 *rfbench.apply_code("code_trim"), "alterparam hf = 1", "alterparam te = 0", "alterparam it = 0",
-                "reset", "op", "let iq = -i(vddrf)",
+                "reset", "op", "let iq = -i(vddrf)", "set iq_trimmed = \"$&iq\"",
+                "alterparam ad = 0", "reset", "op", "let iq = -i(vddrf)",
                 "echo \"result_code = $code_trim\"", "echo \"result_untrimmed = $iq_untrimmed\"",
-                "echo \"result_trimmed = $&iq\""]
+                "echo \"result_trimmed = $iq_trimmed\"", "echo \"result_fixed = $&iq\""]
     if with_absent:
         control += ["echo \"result_absent = $code_absent\""]
     control += [".endc", ".end"]
@@ -53,13 +54,17 @@ def main():
     code = int(round(rfbench.logged_value(text, "result_code")))
     untrimmed = rfbench.logged_value(text, "result_untrimmed")
     trimmed = rfbench.logged_value(text, "result_trimmed")
+    fixed = rfbench.logged_value(text, "result_fixed")
     error = 100.0 * (trimmed - rfbench.TARGET_IQ) / rfbench.TARGET_IQ
+    fixed_error = 100.0 * (fixed - rfbench.TARGET_IQ) / rfbench.TARGET_IQ
     untrimmed_error = 100.0 * (untrimmed - rfbench.TARGET_IQ) / rfbench.TARGET_IQ
 
     rfbench.figure("code", code)
     rfbench.figure("iq_trimmed_ma", trimmed * 1e3)
     rfbench.figure("iq_error_pct", abs(error))
     rfbench.figure("iq_error_signed_pct", error)
+    rfbench.figure("iq_fixed_error_pct", abs(fixed_error))
+    rfbench.figure("iq_fixed_error_signed_pct", fixed_error)
     rfbench.figure("iq_untrimmed_error_pct", abs(untrimmed_error))
     rfbench.figure("iq_untrimmed_signed_pct", untrimmed_error)
     if with_absent:

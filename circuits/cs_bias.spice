@@ -36,6 +36,14 @@ xdh dsum nb dh vss sg13_hv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u p
 xwh dh half vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; half switch unit for the half-width sink
 xm1 dsum dsum vdd vdd sg13_hv_pmos w=31.5u l=1u ng=2 as=10.71p ad=5.985p ps=64.36u pd=32.26u ; 1 : 3.17, the cell runs 20% above ten diodes because its cs sees 1 v, not 0.55 v
 xm2 vcs dsum vdd vdd sg13_hv_pmos w=100u l=1u ng=8 as=22.75p ad=19p ps=128.6u pd=103u ; 1 ma at code 11 with half
+
+* fixed-mode share
+* vcg low puts the cell's cs drains 0.14 v lower, which costs 7.5% of iq at every corner, so in fixed mode
+* a copy of the dac sum is added back into it, which raises the vcs current by the same share at every code
+xm3 n3 dsum vdd vdd sg13_hv_pmos w=2.8u l=1u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; 9% of xm1
+xn3 n3 n3 vss vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; diode of the added share
+xn4 dsum n3 s4 vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; sinks the share from the dac sum
+xsw s4 ad_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; on in fixed mode
 cds dsum vss 50f ; estimated wire of the dac sum
 
 * vcs diode, one tenth of the cell
