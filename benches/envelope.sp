@@ -50,9 +50,9 @@ let level = v(xdut.vcg)
 set vcg_up = "$&level"
 alterparam supply = {vdd}
 reset
-save v(rfin_p) v(rfin_n) v(xdut.vcg) v(xdut.env) v(xdut.xenv.srf) v(xdut.ihold)
+save v(rfin_p) v(rfin_n) v(xdut.vcg) v(xdut.env) v(xdut.xenv.srf) v(xdut.xshape.lvl)
 tran 5p 250n 0 5p
-wrdata envelope.txt v(rfin_p) v(rfin_n) v(xdut.vcg) v(xdut.env) v(xdut.xenv.srf) v(xdut.ihold)
+wrdata envelope.txt v(rfin_p) v(rfin_n) v(xdut.vcg) v(xdut.env) v(xdut.xenv.srf) v(xdut.xshape.lvl)
 let sensitivity = ($vcg_up - $vcg_high) / 0.2 * 1000
 echo "vcg_supply_mv_per_v = $&sensitivity"
 .endc

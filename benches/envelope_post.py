@@ -30,7 +30,7 @@ def main():
         return np.mod(np.angle(envelope) - np.angle(phasor), 2 * np.pi) / (2 * np.pi * BEAT) * 1e9
 
     for name, vector, sign in (("source", "v(xdut.xenv.srf)", 1), ("env", "v(xdut.env)", 1),
-                               ("level", "v(xdut.ihold)", -1)):
+                               ("level", "v(xdut.xshape.lvl)", -1)):
         print(f"delay_{name}_ns = {lag_ns(vector, sign):.4g}")
     delay = lag_ns("v(xdut.vcg)", -1) * 1e-9
 

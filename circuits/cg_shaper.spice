@@ -1,26 +1,36 @@
-.subckt cg_shaper env envref vcg ibsh tail lvl vdd vss
+.subckt cg_shaper env envref vcg ibsh tail vdd vss
 
-* 25 ua mirror from cs_bias
-xp0 ibsh ibsh vdd vdd sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 25 ua diode, l = 2 um so the copies barely move with vdd
-xpl1 lsenv ibsh vdd vdd sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 25 ua each shifter
+* copies of cs_bias's reference
+* ibsh is the gate of the reference's own pmos mirror, so no nmos bias line lies between a supply step and the levels
 xcib ibsh vdd cap_cmim w=26u l=26u ; 1 pf holds every copy's vsg through a supply step
-xpl2 lsthr ibsh vdd vdd sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; same as xpl1
+xpp sp ibsh vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 100 ua first tail
 
-* level shift and threshold
-* both inputs move up one pmos vsg so the pair sits near 1.3 v, and the reference side also gets 25 ua x 2 k
-xsenv lsenv env vss vdd sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 25 ua in 10 um keeps the pole near 1 ghz
-xsref lsref envref vss vdd sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; matched to xsenv
-xrthr lsthr lsref vss rppd w=1u l=7.42u ; 2 k, the knee threshold
+* preamplifier
+* two resistively loaded pmos pairs in moderate inversion with a gain near 3.5 each, so the steering pair
+* turns over within about 10 mv of env; the reference side's source resistor sets the threshold
+xa1 oe env sp sp sg13_hv_pmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; env side, own well so the pair's vsg stays near 0.75 v
+xa2 or envref st sp sg13_hv_pmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; reference side
+xrt sp st vss rppd w=2u l=2u ; 250 ohm, a threshold near 20 mv of env
+xre oe vss vss rppd w=1u l=25u ; 6.5 k, 0.33 v at 50 ua
+xrr or vss vss rppd w=1u l=25u ; same as xre
+xpp2 sb ibsh vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 100 ua second tail
+xb1 pe or sb sb sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; follows env
+xb2 pr oe sb sb sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; follows the reference
+xrpe pe vss vss rppd w=1u l=30u ; 7.8 k, 0.39 v at 50 ua
+xrpr pr vss vss rppd w=1u l=30u ; same as xrpe
 
-* pair
-* the env side steals up to the whole tail from the level node once env passes the threshold
-xq1 lvl lsenv tail vss sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 40 ua tail
-xq2 vdd lsthr tail vss sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; matched to xq1
+* steering pair
+* its tail is a copy of cs_bias's tail sink, which is off in fixed mode; the reference side feeds the
+* level node, so a rising env moves the tail away from it
+xtd tail tail vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 40 ua diode on cs_bias's tail sink
+xtt ss tail vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; steering tail
+xq1 lvl pr ss ss sg13_hv_pmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; feeds the level node while env is low, own well
+xq2 vss pe ss ss sg13_hv_pmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; takes the tail once env passes the threshold
 
 * level node
-* vlvl is the cs drain voltage at rest, so the cg gate sits one replica vgs above it
-xpa lvl ibsh vdd vdd sg13_hv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; 200 ua
-xrl lvl vss vss rppd w=2u l=34.2u ; 4.5 k, 0.91 v at rest, and a 40 ua steal takes it down 0.18 v
+* the level is the cs drain voltage at rest, so the cg gate sits one replica vgs above it
+xpa lvl ibsh vdd vdd sg13_hv_pmos w=64u l=2u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; 160 ua
+xrl lvl vss vss rppd w=2u l=35.9u ; 4.5 k, 0.72 v from xpa alone (vcg low) and 0.9 v with the steering tail (vcg high)
 
 * replica cg device
 * a follower from vdd at the density of the cg at rest, so srep = vcg - vgs of the cg

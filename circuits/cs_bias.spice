@@ -1,20 +1,20 @@
-.subckt cs_bias vcs vcg sense_rep itrim ibsh itail ihold trim_en adapt_en half code4 code3 code2 code1 code0 vdd dvdd vss
+.subckt cs_bias vcs vcg sense_rep itrim ibsh itail trim_en adapt_en half code4 code3 code2 code1 code0 vdd dvdd vss
 
 * vgs/r reference, 25 ua
 * 2.5/1 um sits near the zero-tc point at 25 ua, so the current follows only rppd's 170 ppm/k
 xr1 rb ra vss vss sg13_lv_nmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; its vgs sets the current
-xr2 rc rb ra vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; hv, its drain sits near vdd - vsg
+xr2 ibsh rb ra vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; hv, its drain sits near vdd - vsg
 xrref ra vss vss rppd w=1u l=72.8u ; 19 k, 0.47 v / 25 ua
-xr3 rc rc vdd vdd sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; long pmos pair for the 1 : 1 mirror
-xr4 rb rc vdd vdd sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; same as xr3
+xr3 ibsh ibsh vdd vdd sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; long pmos pair for the 1 : 1 mirror, its gate is also the shaper's bias (ibsh)
+xr4 rb ibsh vdd vdd sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; same as xr3
 
 * start-up
 xs1 su vss vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 1 ua pull-up
 xs2 su rb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; overpowers xs1 once rb is up
-xs3 rc su vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; pulls the mirror gate down until xs2 releases it
+xs3 ibsh su vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; pulls the mirror gate down until xs2 releases it
 
 * nmos bias line
-xr5 nb rc vdd vdd sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; copies the 25 ua to the nmos bias line
+xr5 nb ibsh vdd vdd sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; copies the 25 ua to the nmos bias line
 xnb nb nb vss vss sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 25 ua, four dac units
 cnb nb vss 20f ; estimated wire, the bias line runs to every sink
 
@@ -122,9 +122,6 @@ xg2 rcg ten_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * shaper currents
 xa1 ad_b adapt_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter on dvdd
 xa2 ad_b adapt_en dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos for equal edges
-xbs ibsh nb vss vss sg13_hv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; 25 ua shaper reference, long so the shaper's levels barely move with vdd
-xbt itail nb bt vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 40 ua tail, adaptive mode
+xbt itail nb bt vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 40 ua steering tail of the shaper, adaptive mode only
 xst bt adapt_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch, a few mv of drop at 40 ua
-xbh ihold nb bh vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; the same 40 ua held on the level node in fixed mode
-xsh bh ad_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as xst
 .ends cs_bias

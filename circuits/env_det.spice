@@ -1,4 +1,4 @@
-.subckt env_det gate_p gate_n vcs env envref vdd vss
+.subckt env_det gate_p gate_n env envref vdd vss
 
 * rf followers
 * both cs gates drive one source node, so it rectifies full wave at 4.8 ghz
@@ -7,9 +7,13 @@ xfn vdd gate_n srf vss sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.3
 xlrf srf vss vss rppd w=1u l=9.6u ; 2.5 k discharges srf within 0.35 ns of the beat, the followers idle just below cut-off
 
 * reference follower without rf
+* its gate sits at the common mode of the cs gates, so env - envref rejects their common-mode drift
+xcm1 gate_p gcm vss rppd w=1u l=38u ; 10 k, light against the gate node
+xcm2 gate_n gcm vss rppd w=1u l=38u ; the fundamental cancels at gcm
+xccm gcm vss cap_cmim w=12u l=12u ; 0.2 pf takes out the even harmonics
 * two instances match the pair above in width and in the load they share
-xrp vdd vcs sref vss sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; one half of the reference follower
-xrn vdd vcs sref vss sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; other half, separate for layout matching
+xrp vdd gcm sref vss sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; one half of the reference follower
+xrn vdd gcm sref vss sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; other half, separate for layout matching
 xlref sref vss vss rppd w=1u l=9.6u ; same 2.5 k load as the rf followers
 
 * two-pole load
