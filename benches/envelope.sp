@@ -33,27 +33,69 @@ xdut rfin_p rfin_n rfout_p rfout_n vdd dvdd 0 adapt_en trim_en code4 code3 code2
 .control
 set wr_singlescale
 set wr_vecnames
+
+* levels and supply sensitivity in both modes
 op
 let level = v(xdut.vcg)
 set vcg_high = "$&level"
-alterparam ad = 0
-reset
-op
-let level = v(xdut.vcg)
-echo "vcg_low_v = $&level"
-echo "vcg_high_v = $vcg_high"
-alterparam ad = 1
+let headroom = v(vdd) - v(xdut.vcg)
+echo "vcg_headroom_v = $&headroom"
 alterparam supply = {vdd + 0.2}
 reset
 op
+let sensitivity = (v(xdut.vcg) - $vcg_high) / 0.2 * 1000
+echo "vcg_supply_mv_per_v = $&sensitivity"
+alterparam ad = 0
+alterparam supply = {vdd}
+reset
+op
 let level = v(xdut.vcg)
-set vcg_up = "$&level"
+set vcg_low = "$&level"
+alterparam supply = {vdd + 0.2}
+reset
+op
+let sensitivity = (v(xdut.vcg) - $vcg_low) / 0.2 * 1000
+echo "vcg_supply_fixed_mv_per_v = $&sensitivity"
+echo "vcg_high_v = $vcg_high"
+echo "vcg_low_v = $vcg_low"
+
+* dropout of the vcg driver in adaptive mode
+* the supply falls in 20 mv steps from 0.4 v above vcg high; the driver has dropped out where the
+* error between the replica and the level has moved 10 mv from its value at the top of the sweep
+alterparam ad = 1
+set reference = 1e9
+set dropout = 0
+foreach offset 0.40 0.38 0.36 0.34 0.32 0.30 0.28 0.26 0.24 0.22 0.20 0.18 0.16 0.14 0.12 0.10 0.08 0.06 0.04 0.02
+  let supply_now = $vcg_high + $offset
+  set supply_value = "$&supply_now"
+  alterparam supply = $supply_value
+  reset
+  op
+  let error = v(xdut.xshape.srep) - v(xdut.xshape.lvl)
+  let headroom = v(vdd) - v(xdut.vcg)
+  set last_headroom = "$&headroom"
+  if $reference > 1e8
+    set reference = "$&error"
+  end
+  let moved = abs(error - $reference)
+  if $dropout = 0
+    if moved > 0.01
+      set dropout = "$&headroom"
+    end
+  end
+end
+
+* a driver that never drops out within the sweep is given the last headroom, an upper bound
+if $dropout = 0
+  set dropout = $last_headroom
+end
+echo "vcg_dropout_v = $dropout"
+
+* envelope response at the beat
 alterparam supply = {vdd}
 reset
 save v(rfin_p) v(rfin_n) v(xdut.vcg) v(xdut.env) v(xdut.xenv.srf) v(xdut.xshape.lvl)
 tran 5p 250n 0 5p
 wrdata envelope.txt v(rfin_p) v(rfin_n) v(xdut.vcg) v(xdut.env) v(xdut.xenv.srf) v(xdut.xshape.lvl)
-let sensitivity = ($vcg_up - $vcg_high) / 0.2 * 1000
-echo "vcg_supply_mv_per_v = $&sensitivity"
 .endc
 .end
