@@ -2,10 +2,12 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYPICAL := tt_2v5_27c
+CORNER ?= tt_2v5_27c
+VCG ?=
 
 include rtl/rtl.mk
 
-.PHONY: all typical unit signoff test clean
+.PHONY: all typical unit signoff test clean cellmap cellmap-doc
 
 all: rtl
 
@@ -14,6 +16,15 @@ typical: rtl
 	signoff sim signoff/shapacg.toml idle --corner $(TYPICAL)
 	signoff sim signoff/shapacg.toml system --corner $(TYPICAL)
 	signoff sim signoff/shapacg.toml onetone --corner $(TYPICAL)
+
+# linearity map of pa_cell at one corner, a recorded run outside CI; VCG overrides the tt list of held values
+cellmap:
+	CELLMAP_VCG="$(VCG)" signoff sim signoff/records/cellmap.toml cellmap --corner $(CORNER)
+	mkdir -p build/cellmap
+	cp build/signoff/cellmap.sim.cellmap/spec/cellmap/$(CORNER)/cellmap.csv build/cellmap/$(CORNER).csv
+
+cellmap-doc:
+	$(PYTHON) benches/cellmap_doc.py build/cellmap/$(CORNER).csv
 
 unit:
 	$(PYTHON) -m pytest -q tests

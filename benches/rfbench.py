@@ -14,6 +14,7 @@ TARGET_IQ = 12e-3
 NOMINAL_CODE = 11
 CARRIER = 2.4e9
 CODE_BITS = 5
+SHAPER_OHM = 120.0  # output resistance of the shaper's vcg follower
 
 
 class BenchError(RuntimeError):
@@ -46,23 +47,10 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(CODE_BITS)]
 
 
-def harness(corner, source, code=NOMINAL_CODE, half=1, adapt=1, title="shapacg testbench", ports=None,
-            trim="0", strobe="0", itrim=None, params=""):
-    """Deck text up to .control: the macro, supplies, logic inputs, the tester's itrim and the RF ports.
-
-    By default the source feeds the input balun through 50 ohm and the output
-    balun drives a 50 ohm load; ports replaces both. trim and strobe are the
-    source values of trim_en and cmp_clk, and itrim the tester's current
-    sunk from the pin. The centre tap of the output balun has its own supply
-    (vddrf), so the cell current can be read apart from the rest of the macro.
-    """
+def supplies_and_logic(code, half, adapt, trim, strobe, params=""):
+    """Options, parameters, supplies and the logic inputs, each driven through 100 ohm."""
     bits = code_bits(code)
     lines = [
-        title,
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {ROOT}/circuits/shapacg.spice",
-        f".include {ROOT}/benches/baluns.spice",
         ".option method=gear reltol=1e-4",
         f".param {' '.join(f'c{bit}={value}' for bit, value in enumerate(bits))} hf={half} ad={adapt} {params}",
         "",
@@ -81,23 +69,86 @@ def harness(corner, source, code=NOMINAL_CODE, half=1, adapt=1, title="shapacg t
     ]
     for bit in range(CODE_BITS):
         lines += [f"vc{bit} c{bit}s 0 {{c{bit}*dvdd}}", f"rc{bit} c{bit}s code{bit} 100"]
-    lines += ["ccmp cmp_out 0 25f", "ritrim itrim 0 100k"]
+    return lines
+
+
+def board_ports(source):
+    """The source through 50 ohm into the input balun, and the output balun into a 50 ohm load."""
+    return "\n".join([
+        source,
+        "rsrc src pri 50",
+        "xbin pri rfin_p rfin_n ctin balun_in",
+        "vctin ctin 0 0",
+        "xbout rfout_p rfout_n vddrf sec balun_out",
+        "rload sec 0 50",
+    ])
+
+
+def harness(corner, source, code=NOMINAL_CODE, half=1, adapt=1, title="shapacg testbench", ports=None,
+            trim="0", strobe="0", itrim=None, params=""):
+    """Deck text up to .control: the macro, supplies, logic inputs, the tester's itrim and the RF ports.
+
+    By default the source feeds the input balun through 50 ohm and the output
+    balun drives a 50 ohm load; ports replaces both. trim and strobe are the
+    source values of trim_en and cmp_clk, and itrim the tester's current
+    sunk from the pin. The centre tap of the output balun has its own supply
+    (vddrf), so the cell current can be read apart from the rest of the macro.
+    """
+    lines = [
+        title,
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT}/circuits/shapacg.spice",
+        f".include {ROOT}/benches/baluns.spice",
+        *supplies_and_logic(code, half, adapt, trim, strobe, params),
+        "ccmp cmp_out 0 25f",
+        "ritrim itrim 0 100k",
+    ]
     if itrim is not None:
         lines += [f"iitrim itrim 0 {itrim}"]
     lines += [""]
     if ports is None:
-        ports = "\n".join([
-            source,
-            "rsrc src pri 50",
-            "xbin pri rfin_p rfin_n ctin balun_in",
-            "vctin ctin 0 0",
-            "xbout rfout_p rfout_n vddrf sec balun_out",
-            "rload sec 0 50",
-        ])
+        ports = board_ports(source)
     lines += [
         ports,
         "",
         "xdut rfin_p rfin_n rfout_p rfout_n vdd dvdd 0 adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk half cmp_out itrim shapacg",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def cell_harness(corner, source, vcg, code=NOMINAL_CODE, half=1, title="pa_cell testbench"):
+    """Deck text up to .control: pa_cell on the board with cs_bias and env_det as in the macro.
+
+    cg_shaper is left out. Its follower is replaced by the source vcgset behind
+    SHAPER_OHM, and the shaper's current inputs return to vdd. vcg is a
+    parameter (vcgset), so a control block can move it with alterparam.
+    """
+    lines = [
+        title,
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT}/benches/baluns.spice",
+        *supplies_and_logic(code, half, 1, "0", "0", f"vcgset={vcg:.6g}"),
+        "ritrim itrim 0 100k",
+        "",
+        "vvcg vcg_s 0 {vcgset}",
+        f"rvcg vcg_s vcg {SHAPER_OHM:g}",
+        "",
+        board_ports(source),
+        "",
+        "xpa rfin_p rfin_n rfout_p rfout_n gate_p gate_n vcs vcg 0 pa_cell",
+        "xenv gate_p gate_n vcs env envref vdd 0 env_det",
+        "xbias vcs vcg sense_rep itrim vdd vdd vdd trim_en adapt_en half code4 code3 code2 code1 code0 vdd dvdd 0 cs_bias",
+        "",
+        "cwvcs vcs 0 60f",
+        "cwvcg vcg 0 80f",
+        "cwenv env 0 10f",
+        "cwref envref 0 10f",
+        "cwrep sense_rep 0 40f",
+        "cwtrim itrim 0 40f",
+        "cwgp gate_p 0 15f",
+        "cwgn gate_n 0 15f",
     ]
     return "\n".join(lines) + "\n"
 
@@ -155,20 +206,22 @@ def search_lines(step, keep):
     return lines
 
 
-def find_code(corner, adapt=1, target=TARGET_IQ):
+def find_code(corner, adapt=1, target=TARGET_IQ, head=None, name=None):
     """Search of the code for the cell's quiescent current, at DC.
 
     The half step is off during the search and on afterwards, so the final
     current is the nearest step to the target, as the logic does at test.
+    head replaces the macro's deck text (it must start at code 0 with the
+    half step off), and name the run's name.
     """
     control = [".control",
                *search_lines(lambda weight: ["op", f"let icell{weight} = -i(vddrf)"],
                              lambda weight: f"icell{weight} le {target}"),
                *apply_code("code"), "alterparam hf = 1", "reset", "op", "let icell = -i(vddrf)",
                "echo \"search_code = $code\"", "echo \"search_iq = $&icell\"", ".endc", ".end"]
-    deck = harness(corner, "vsrc src 0 0", code=0, half=0, adapt=adapt,
-                   title="shapacg dc code search") + "\n".join(control) + "\n"
-    text = run(corner, f"search_adapt{adapt}", deck)
+    if head is None:
+        head = harness(corner, "vsrc src 0 0", code=0, half=0, adapt=adapt, title="shapacg dc code search")
+    text = run(corner, name or f"search_adapt{adapt}", head + "\n".join(control) + "\n")
     return int(round(logged_value(text, "search_code"))), logged_value(text, "search_iq")
 
 

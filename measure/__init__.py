@@ -1,4 +1,4 @@
-"""Measurement of RF testbench results: waveforms, spectra, compression and S-parameters."""
+"""Measurement of RF testbench results: waveforms, spectra, compression, S-parameters and quasi-static IMD3."""
 
 from .compression import (
     CompressionError,
@@ -9,6 +9,17 @@ from .compression import (
     pae_percent,
     small_signal_gain,
 )
+from .quasistatic import (
+    GainMap,
+    QuasiStaticError,
+    TwoTonePrediction,
+    drive_for_output,
+    one_tone,
+    ramp,
+    trajectory,
+    trajectory_p1db,
+)
+from .quasistatic import two_tone as quasistatic_two_tone
 from .spectrum import (
     CoherenceError,
     Spectrum,
@@ -18,6 +29,7 @@ from .spectrum import (
     peak_to_dbm,
     tone_power_dbm,
     two_tone,
+    two_tone_from_powers,
     two_tone_imd3,
     watts_to_dbm,
 )
@@ -37,18 +49,25 @@ __all__ = [
     "CompressionError",
     "CompressionPoint",
     "MeasureError",
+    "GainMap",
     "MixedMode",
+    "QuasiStaticError",
     "Spectrum",
+    "TwoTonePrediction",
     "TwoToneResult",
     "WaveformError",
     "at_compression",
     "compression_point",
     "dbm_to_watts",
+    "drive_for_output",
     "mean_value",
     "mixed_mode",
+    "one_tone",
     "p1db",
     "pae_percent",
     "peak_to_dbm",
+    "quasistatic_two_tone",
+    "ramp",
     "read_sparameters",
     "read_table",
     "read_wrdata",
@@ -56,7 +75,10 @@ __all__ = [
     "small_signal_gain",
     "stability_factors",
     "tone_power_dbm",
+    "trajectory",
+    "trajectory_p1db",
     "two_tone",
+    "two_tone_from_powers",
     "two_tone_imd3",
     "uniform_grid",
     "watts_to_dbm",

@@ -124,11 +124,16 @@ def two_tone(spectrum, lower, upper, load):
     if not lower < upper:
         raise MeasureError(f"tones must be ordered, got {lower} and {upper} Hz")
 
-    lower_dbm = spectrum.power_dbm(lower, load)
-    upper_dbm = spectrum.power_dbm(upper, load)
-    imd3_lower_dbm = spectrum.power_dbm(2 * lower - upper, load)
-    imd3_upper_dbm = spectrum.power_dbm(2 * upper - lower, load)
+    return two_tone_from_powers(
+        spectrum.power_dbm(lower, load),
+        spectrum.power_dbm(upper, load),
+        spectrum.power_dbm(2 * lower - upper, load),
+        spectrum.power_dbm(2 * upper - lower, load),
+    )
 
+
+def two_tone_from_powers(lower_dbm, upper_dbm, imd3_lower_dbm, imd3_upper_dbm):
+    """IMD3 figures from the powers (dBm) of the two tones and of the lower and upper products."""
     carrier_dbm = 0.5 * (lower_dbm + upper_dbm)
     imd3_lower_dbc = imd3_lower_dbm - carrier_dbm
     imd3_upper_dbc = imd3_upper_dbm - carrier_dbm
