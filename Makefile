@@ -7,7 +7,7 @@ VCG ?=
 
 include rtl/rtl.mk
 
-.PHONY: all typical unit signoff test clean cellmap cellmap-doc
+.PHONY: all typical unit signoff test clean cellmap cellcheck cellmap-doc
 
 all: rtl
 
@@ -22,6 +22,12 @@ cellmap:
 	CELLMAP_VCG="$(VCG)" signoff sim signoff/records/cellmap.toml cellmap --corner $(CORNER)
 	mkdir -p build/cellmap
 	cp build/signoff/cellmap.sim.cellmap/spec/cellmap/$(CORNER)/cellmap.csv build/cellmap/$(CORNER).csv
+
+# two-tone runs of pa_cell at held vcg values, against which the quasi-static calculation is checked
+cellcheck:
+	signoff sim signoff/records/cellmap.toml cellcheck --corner $(CORNER)
+	mkdir -p build/cellmap
+	cp build/signoff/cellmap.sim.cellcheck/spec/cellcheck/$(CORNER)/cellcheck.csv build/cellmap/$(CORNER)-check.csv
 
 cellmap-doc:
 	$(PYTHON) benches/cellmap_doc.py build/cellmap/$(CORNER).csv

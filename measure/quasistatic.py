@@ -21,7 +21,7 @@ MIN_VCG = 2
 SPACING = 10e6
 POINTS = 1024
 FLOOR_DBM = -200.0
-VCG_SLACK = 1e-9
+SLACK = 1e-9
 TOLERANCE_DB = 1e-3
 COLUMNS = ("vcg_v", "input_dbm", "gain_db", "phase_deg")
 
@@ -125,9 +125,9 @@ class GainMap:
 
     def _position(self, grid, values, name, below_hold):
         values = np.asarray(values, dtype=float)
-        if not below_hold and np.any(values < grid[0] - VCG_SLACK):
+        if not below_hold and np.any(values < grid[0] - SLACK):
             raise QuasiStaticError(f"{name} {values.min():.4g} is below the map's {grid[0]:.4g}")
-        if np.any(values > grid[-1] + VCG_SLACK):
+        if np.any(values > grid[-1] + SLACK):
             raise QuasiStaticError(f"{name} {values.max():.4g} is above the map's {grid[-1]:.4g}")
         values = np.clip(values, grid[0], grid[-1])
         index = np.clip(np.searchsorted(grid, values, side="right") - 1, 0, grid.size - 2)
