@@ -7,9 +7,12 @@ PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUTS := env_det
 
+CORNER ?= tt_2v5_27c
+VCG ?=
+
 include rtl/rtl.mk
 
-.PHONY: all typical layout pictures unit signoff test clean
+.PHONY: all typical layout pictures unit signoff test clean cellmap cellcheck cellmap-doc
 
 all: rtl layout
 
