@@ -33,6 +33,21 @@ pictures: $(LAYOUTS:%=doc/%_layout.png)
 doc/%_layout.png: build/gds/%.gds layout/snapshot.py
 	$(KLAYOUT) -zz -rd gds=$< -rd png=$@ -r layout/snapshot.py
 
+# linearity map of pa_cell at one corner, a recorded run outside CI; VCG overrides the tt list of held values
+cellmap:
+	CELLMAP_VCG="$(VCG)" signoff sim signoff/records/cellmap.toml cellmap --corner $(CORNER)
+	mkdir -p build/cellmap
+	cp build/signoff/cellmap.sim.cellmap/spec/cellmap/$(CORNER)/cellmap.csv build/cellmap/$(CORNER).csv
+
+# two-tone runs of pa_cell at held vcg values, against which the quasi-static calculation is checked
+cellcheck:
+	signoff sim signoff/records/cellmap.toml cellcheck --corner $(CORNER)
+	mkdir -p build/cellmap
+	cp build/signoff/cellmap.sim.cellcheck/spec/cellcheck/$(CORNER)/cellcheck.csv build/cellmap/$(CORNER)-check.csv
+
+cellmap-doc:
+	$(PYTHON) benches/cellmap_doc.py build/cellmap/$(CORNER).csv
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
