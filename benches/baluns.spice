@@ -3,7 +3,7 @@
 * The centre-tapped winding is two halves coupled by kab; k is the coupling of the whole winding to the other one.
 
 .subckt balun_out p n ct sec
-.param lp=7.5n ls=3.3n kab=0.8 k=0.8 q=10 f0=2.4g cp=0.45p
+.param lp=6.0n ls=3.3n kab=0.8 k=0.8 q=10 f0=2.4g cp=0.62p
 .param lh={lp/(2*(1+kab))} kh={k*sqrt((1+kab)/2)}
 l1 p t1 {lh}
 r1 t1 ct 0.3

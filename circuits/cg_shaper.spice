@@ -6,16 +6,16 @@ xcib ibsh vdd cap_cmim w=26u l=26u ; 1 pf holds every copy's vsg through a suppl
 xpp sp ibsh vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 100 ua first tail
 
 * preamplifier
-* two resistively loaded pmos pairs in moderate inversion with a gain near 3.5 each, so the steering pair
-* turns over within about 10 mv of env; the reference side's source resistor sets the threshold
-xa1 oe env sp sp sg13_hv_pmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; env side, own well so the pair's vsg stays near 0.75 v
-xa2 or envref st sp sg13_hv_pmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; reference side
+* two resistively loaded lv pmos pairs with a gain near 3 each, short for speed, so the steering pair turns
+* over within about 15 mv of env; the reference side's source resistor sets the threshold
+xa1 oe env sp sp sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; env side, own well at the pair's source, every terminal under 0.8 v
+xa2 or envref st sp sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; reference side
 xrt sp st vss rppd w=2u l=2u ; 250 ohm, a threshold near 20 mv of env
 xre oe vss vss rppd w=1u l=25u ; 6.5 k, 0.33 v at 50 ua
 xrr or vss vss rppd w=1u l=25u ; same as xre
 xpp2 sb ibsh vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 100 ua second tail
-xb1 pe or sb sb sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; follows env
-xb2 pr oe sb sb sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; follows the reference
+xb1 pe or sb sb sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; follows env
+xb2 pr oe sb sb sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; follows the reference
 xrpe pe vss vss rppd w=1u l=30u ; 7.8 k, 0.39 v at 50 ua
 xrpr pr vss vss rppd w=1u l=30u ; same as xrpe
 
@@ -24,8 +24,8 @@ xrpr pr vss vss rppd w=1u l=30u ; same as xrpe
 * level node, so a rising env moves the tail away from it
 xtd tail tail vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 40 ua diode on cs_bias's tail sink
 xtt ss tail vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; steering tail
-xq1 lvl pr ss ss sg13_hv_pmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; feeds the level node while env is low, own well
-xq2 vss pe ss ss sg13_hv_pmos w=40u l=0.45u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; takes the tail once env passes the threshold
+xq1 lvl pr ss ss sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; feeds the level node while env is low, own well
+xq2 vss pe ss ss sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; takes the tail once env passes the threshold
 
 * level node
 * the level is the cs drain voltage at rest, so the cg gate sits one replica vgs above it
