@@ -30,7 +30,10 @@ xq2 vss pe ss ss sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=4
 * level node
 * the level is the cs drain voltage at rest, so the cg gate sits one replica vgs above it
 xpa lvl ibsh vdd vdd sg13_hv_pmos w=64u l=2u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; 160 ua
-xrl lvl vss vss rppd w=2u l=35.9u ; 4.5 k, 0.72 v from xpa alone (vcg low) and 0.9 v with the steering tail (vcg high)
+* the load is mostly rsil: its +3100 ppm/k lifts the level where the cs needs more headroom at its crest
+* (hot, fast) and lowers it where vcg nears vdd (cold, slow), against the reference's own process spread
+xrl lvl lm vss rppd w=2u l=2u ; 0.3 k
+xrls lm vss vss rsil w=0.5u l=32u b=9 ; 4.2 k, 0.72 v from xpa alone (vcg low) and 0.9 v with the steering tail (vcg high)
 
 * replica cg device
 * a follower from vdd at the density of the cg at rest, so srep = vcg - vgs of the cg
