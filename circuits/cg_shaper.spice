@@ -33,7 +33,7 @@ xpa lvl ibsh vdd vdd sg13_hv_pmos w=64u l=2u ng=8 as=14.56p ad=12.16p ps=83.64u 
 * the load is mostly rsil: its +3100 ppm/k lifts the level where the cs needs more headroom at its crest
 * (hot, fast) and lowers it where vcg nears vdd (cold, slow), against the reference's own process spread
 xrl lvl lm vss rppd w=2u l=2u ; 0.3 k
-xrls lm vss vss rsil w=0.5u l=32u b=9 ; 4.2 k, 0.72 v from xpa alone (vcg low) and 0.9 v with the steering tail (vcg high)
+xrls lm vss vss rsil w=0.5u l=35.5u b=9 ; 4.6 k, 0.82 v from xpa alone (vcg low) and 0.99 v with the steering tail (vcg high)
 
 * replica cg device
 * a follower from vdd at the density of the cg at rest, so srep = vcg - vgs of the cg

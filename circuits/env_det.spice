@@ -9,8 +9,7 @@ xlrf srf vss vss rppd w=1u l=9.6u ; 2.5 k discharges srf within 0.35 ns of the b
 * reference follower without rf
 * its gate sits at the common mode of the cs gates, so env - envref rejects their common-mode drift
 xcm1 gate_p gcm vss rppd w=1u l=38u ; 10 k, light against the gate node
-xcm2 gate_n gcm vss rppd w=1u l=38u ; the fundamental cancels at gcm
-xccm gcm vss cap_cmim w=12u l=12u ; 0.2 pf takes out the even harmonics
+xcm2 gate_n gcm vss rppd w=1u l=38u ; the fundamental cancels at gcm, and gcm moves with the gates as fast as srf does
 * two instances match the pair above in width and in the load they share
 xrp vdd gcm sref vss sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; one half of the reference follower
 xrn vdd gcm sref vss sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; other half, separate for layout matching
