@@ -1,12 +1,10 @@
-env_det block: detector alone with its level-shifter load, two tones in antiphase on the cs gates
+env_det block: detector alone with the preamplifier input of cg_shaper as load, two tones in antiphase on the cs gates
 .param tone=0.13
 
 vdd vdd 0 {vdd}
 vshift vshift 0 {vdd}
-vvcs vcs_s 0 {vcs_dc}
-rvcs vcs_s vcs 50
 
-* each gate sits at vcs with 2.395 and 2.405 ghz on top, n side in antiphase; the envelope peaks at 0, 100 and 200 ns
+* each gate sits at vcs_dc with 2.395 and 2.405 ghz on top, n side in antiphase; the envelope peaks at 0, 100 and 200 ns
 * 0.13 v per tone is what the cs gates see at the two-tone test level
 vpl gp_mid 0 dc {vcs_dc} sin({vcs_dc} {tone} 2.395g 0 0 90)
 vph gp_src gp_mid 0 sin(0 {tone} 2.405g 0 0 90)
@@ -15,13 +13,15 @@ vnl gn_mid 0 dc {vcs_dc} sin({vcs_dc} {-tone} 2.395g 0 0 90)
 vnh gn_src gn_mid 0 sin(0 {-tone} 2.405g 0 0 90)
 rgn gn_src gate_n 50
 
-xdut gate_p gate_n vcs env envref vdd 0 env_det
+xdut gate_p gate_n env envref vdd 0 env_det
 
-* level shifters of cg_shaper, biased near their 25 ua from their own supply so idd_ua is the detector's alone
-xsenv lsenv env 0 vdd sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-rsenv vshift lsenv 60k
-xsref lsref envref 0 vdd sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-rsref vshift lsref 60k
+* first preamplifier pair of cg_shaper, its 100 ua tail fed from its own supply so idd_ua is the detector's alone
+xa1 oe env sp sp sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xa2 or envref st sp sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xrt sp st 0 rppd w=2u l=2u
+xre oe 0 0 rppd w=1u l=25u
+xrr or 0 0 rppd w=1u l=25u
+itail vshift sp 100u
 
 .control
 set wr_singlescale

@@ -8,18 +8,20 @@ SIZES = {
     "load": {"w": "1u", "l": "9.6u"},
     "section": {"w": "1u", "l": "14u"},
     "cap": {"w": "7.3u", "l": "7.3u"},
+    "common": {"w": "1u", "l": "38u"},
 }
 
 # follower row, left to right: name, gate, source
 ROW = [
     ("dummy", "vss", "vss"),
     ("xfp", "gate_p", "srf"),
-    ("xrp", "vcs", "sref"),
-    ("xrn", "vcs", "sref"),
+    ("xrp", "gcm", "sref"),
+    ("xrn", "gcm", "sref"),
     ("xfn", "gate_n", "srf"),
     ("dummy", "vss", "vss"),
 ]
-GATE_TRACKS = ["gate_p", "vcs", "gate_n"]
+GATE_TRACKS = ["gate_p", "gcm", "gate_n"]
+GATE_PORTS = ["gate_p", "gate_n"]
 
 OUTPUT = "build/gds/env_det.gds"
 
@@ -134,8 +136,9 @@ for index, (name, gate, source) in enumerate(ROW):
 box("ThickGateOx", -0.27, -0.52, row_right + 0.27, width + 0.52)
 
 # gate tracks and vdd strap run left to the port labels
-port_x = -3.0
-for net in GATE_TRACKS:
+port_x = -5.6
+riser_x = {"gate_p": -3.6, "gate_n": -4.4}
+for net in GATE_PORTS:
     ends = [index * pitch + center for index, entry in enumerate(ROW) if entry[1] == net]
     box("Metal2", port_x, track_y[net] - 0.2, max(ends) + 0.35, track_y[net] + 0.2)
     label("Metal2", net, port_x, track_y[net] - 0.2, port_x + 0.6, track_y[net] + 0.2)
@@ -194,6 +197,27 @@ for net in ("sref", "srf"):
     via("Metal1", "Metal3", link_x[net], feed.center().y, columns=2, rows=2)
     box("Metal1", link_x[net], feed.bottom, feed.right, feed.top)
     load_ends.append(end)
+
+# common-mode resistors drawn alike under the loads, gate ends left and gcm ends joined at the right
+common_y = {"gate_p": load_y["srf"] - 2.5, "gate_n": load_y["srf"] - 5.0}
+common_ends = []
+for net in GATE_PORTS:
+    head, end = resistor(SIZES["common"], load_x + 0.28, common_y[net])
+    x = riser_x[net]
+    via("Metal1", "Metal3", x, head.center().y, columns=2, rows=2)
+    box("Metal1", x, head.bottom, head.right, head.top)
+    box("Metal3", x - 0.1, head.center().y, x + 0.1, track_y[net])
+    via("Metal2", "Metal3", x, track_y[net])
+    common_ends.append(end)
+
+# gcm rises beside the first filter to its own gate track
+gcm_x = max(end.right for end in common_ends) + 0.7
+box("Metal1", common_ends[0].left, common_ends[1].bottom, gcm_x + 0.39, common_ends[0].top)
+via("Metal1", "Metal3", gcm_x, common_ends[0].center().y, columns=2, rows=2)
+box("Metal3", gcm_x - 0.1, common_ends[0].center().y, gcm_x + 0.1, track_y["gcm"])
+via("Metal2", "Metal3", gcm_x, track_y["gcm"])
+gcm_left = min(index * pitch + center for index, entry in enumerate(ROW) if entry[1] == "gcm")
+box("Metal2", gcm_left - 0.35, track_y["gcm"] - 0.2, gcm_x + 0.35, track_y["gcm"] + 0.2)
 
 # substrate ring and its vss ties
 bounds = top.dbbox()
