@@ -5,7 +5,7 @@ TYPICAL := tt_2v5_27c
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-LAYOUTS := env_det
+LAYOUTS := env_det cg_shaper
 
 CORNER ?= tt_2v5_27c
 VCG ?=

@@ -17,6 +17,8 @@ while not layers.at_end():
         node.visible = False
     layers.next()
 
+# the longer side gets 900 pixels, which keeps the pictures small
 view.zoom_fit()
 box = view.active_cellview().cell.dbbox()
-view.save_image_with_options(png, 1000, round(1000 * box.height() / box.width()), 0, 0, 0, pya.DBox(), False)
+scale = 900 / max(box.width(), box.height())
+view.save_image_with_options(png, round(scale * box.width()), round(scale * box.height()), 0, 0, 0, pya.DBox(), False)
