@@ -1,5 +1,8 @@
 """Rollett K and |Delta| of the power cell from 0.1 to 10 GHz, and the damping of vcg and vcs after a supply step.
 
+The damping is that of the ringing mode fitted to the settling after the step (measure.settling), so a
+slow bias tail that never rings does not count as ringing.
+
 Each vcg level is reached through adapt_en: high gives vcg high, low holds vcg at its compression value.
 K is taken twice at each level: at the 50 ohm ports through the baluns, and at the cell's own
 differential ports, where no balun loss can hide a conditionally stable cell.
@@ -8,7 +11,7 @@ differential ports, where no balun loss can hide a conditionally stable cell.
 import numpy as np
 
 import rfbench
-from measure import mixed_mode, read_sparameters, read_wrdata, stability_factors
+from measure import mixed_mode, read_sparameters, read_wrdata, settling, stability_factors
 
 SWEEP = "dec 40 0.1g 10g"
 CM_STEP = 50e-3
@@ -52,32 +55,7 @@ def cell_ports(corner, code, adapt):
     ])
     frequency, s = sparameters(corner, code, adapt, ports, 4, f"sp_cell_adapt{adapt}",
                                "shapacg s-parameters at the cell's own ports")
-    return frequency, mixed_mode(s).sdd
-
-
-def damping_from_ringing(time, values, step_time):
-    """Damping of the ringing after a step, from two successive extremes of the same sign.
-
-    The deviation from the settled value must cross zero twice for a full period to exist; for a
-    second-order response the extremes then shrink by exp(-2 pi zeta / sqrt(1 - zeta^2)). A response
-    that crosses fewer times does not ring and is reported as 1, at least critically damped.
-    """
-    after = time > step_time
-    deviation = values[after] - values[after][-1]
-    scale = np.max(np.abs(deviation))
-    if scale == 0.0:
-        return 1.0
-    crossings = np.flatnonzero(np.diff(np.sign(deviation[np.abs(deviation) > 0.05 * scale])) != 0)
-    if crossings.size < 2:
-        return 1.0
-    significant = deviation[np.abs(deviation) > 0.05 * scale]
-    segments = np.split(significant, crossings + 1)
-    first = np.max(np.abs(segments[0]))
-    third = np.max(np.abs(segments[2])) if len(segments) > 2 else 0.0
-    if third <= 0.0 or third >= first:
-        return 0.0 if third >= first else 1.0
-    log_ratio = np.log(third / first)
-    return float(-log_ratio / np.sqrt(4 * np.pi**2 + log_ratio**2))
+    return frequency, mixed_mode(s)
 
 
 def common_mode_loop(corner, code, adapt):
@@ -93,7 +71,7 @@ def common_mode_loop(corner, code, adapt):
                        f"wrdata {name}.txt {' '.join(probes.values())}", ".endc", ".end"]) + "\n"
     rfbench.run(corner, name, deck)
     wave = read_wrdata(corner.folder / f"{name}.txt")
-    return {probe: damping_from_ringing(wave["time"], wave[vector], CM_STEP_TIME) for probe, vector in probes.items()}
+    return {probe: settling(wave["time"], wave[vector], CM_STEP_TIME).damping for probe, vector in probes.items()}
 
 
 def main():
@@ -102,23 +80,32 @@ def main():
     rfbench.figure("trim_code", code)
     rfbench.figure("trim_iq_ma", iq * 1e3)
 
-    worst_k, worst_delta, worst_damping = np.inf, 0.0, np.inf
+    worst_k, worst_delta, worst_damping, worst_vcg = np.inf, 0.0, np.inf, np.inf
     for adapt in (1, 0):
-        for label, (frequency, s) in (("balun", balun_ports(corner, code, adapt)),
-                                      ("cell", cell_ports(corner, code, adapt))):
+        frequency, cell = cell_ports(corner, code, adapt)
+
+        # the common mode of the cell is printed beside the differential figures, and judges nothing
+        for label, (frequency, s), judged in (("balun", balun_ports(corner, code, adapt), True),
+                                              ("cell", (frequency, cell.sdd), True),
+                                              ("cell_cm", (frequency, cell.scc), False)):
             k, delta = stability_factors(s)
             rfbench.figure(f"k_min_{label}_adapt{adapt}", float(np.min(k)))
             rfbench.figure(f"k_min_{label}_adapt{adapt}_ghz", float(frequency[np.argmin(k)] / 1e9))
             rfbench.figure(f"delta_max_{label}_adapt{adapt}", float(np.max(delta)))
-            worst_k = min(worst_k, float(np.min(k)))
-            worst_delta = max(worst_delta, float(np.max(delta)))
+            if judged:
+                worst_k = min(worst_k, float(np.min(k)))
+                worst_delta = max(worst_delta, float(np.max(delta)))
+
         for label, zeta in common_mode_loop(corner, code, adapt).items():
             rfbench.figure(f"cm_damping_{label}_adapt{adapt}", zeta)
             worst_damping = min(worst_damping, zeta)
+            if label == "vcg":
+                worst_vcg = min(worst_vcg, zeta)
 
     rfbench.figure("k_min", worst_k)
     rfbench.figure("delta_max", worst_delta)
     rfbench.figure("cm_damping_min", worst_damping)
+    rfbench.figure("vcg_damping", worst_vcg)
 
 
 if __name__ == "__main__":

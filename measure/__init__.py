@@ -33,6 +33,7 @@ from .spectrum import (
     two_tone_imd3,
     watts_to_dbm,
 )
+from .settling import Settling, settling
 from .twoport import MixedMode, mixed_mode, read_sparameters, stability_factors
 from .waveform import (
     MeasureError,
@@ -72,6 +73,8 @@ __all__ = [
     "read_table",
     "read_wrdata",
     "resample",
+    "settling",
+    "Settling",
     "small_signal_gain",
     "stability_factors",
     "tone_power_dbm",
