@@ -9,8 +9,6 @@ xcmp sense_rep itrim cmp_clk cmp_out vdd dvdd vss trim_cmp
 * estimated wire loads
 cwvcs vcs vss 60f
 cwvcg vcg vss 80f
-cwenv env vss 10f
-cwref envref vss 10f
 cwrep sense_rep vss 40f
 cwtrim itrim vss 40f
 cwgp gate_p vss 15f
