@@ -29,7 +29,13 @@ xq2 vss pe ss ss sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=4
 
 * level node
 * the level is the cs drain voltage at rest, so the cg gate sits one replica vgs above it
-xpa lvl ibsh vdd vdd sg13_hv_pmos w=64u l=2u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; 160 ua
+* a supply step reaches the level through xpa's drain-to-well junction, so xpa feeds it through a
+* cascode in its own well, and a plate on the cascode's source returns the step's charge to ground
+xpa pa ibsh vdd vdd sg13_hv_pmos w=64u l=2u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; 160 ua
+xpk lvl pcg pa pa sg13_hv_pmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; cascode, its source near 1.35 v
+xcpa pa vss cap_cmim w=26u l=26u ; 1 pf
+xpb pcg ibsh vdd vdd sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 25 ua
+xnb pcg pcg vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode gate near 0.5 v
 * the load is mostly rsil: its +3100 ppm/k lifts the level where the cs needs more headroom at its crest
 * (hot, fast) and lowers it where vcg nears vdd (cold, slow), against the reference's own process spread
 xrl lvl lm vss rppd w=2u l=2u ; 0.3 k

@@ -16,13 +16,13 @@ xrn vdd gcm sref vss sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u
 xlref sref vss vss rppd w=1u l=9.6u ; same 2.5 k load as the rf followers
 
 * two-pole load
-xr1rf srf m1rf vss rppd w=1u l=14u ; 3.7 k and 80 ff per section, about 1 ns of loaded delay and 40 db at 4.8 ghz
+xr1rf srf m1rf vss rppd w=1u l=12u ; 3.2 k and 80 ff per section, 0.9 ns of loaded delay and 38 db at 4.8 ghz
 xc1rf m1rf vss cap_cmim w=7.3u l=7.3u ; 80 ff
-xr2rf m1rf env vss rppd w=1u l=14u ; second section
+xr2rf m1rf env vss rppd w=1u l=12u ; second section
 xc2rf env vss cap_cmim w=7.3u l=7.3u ; 80 ff
 
-xr1ref sref m1ref vss rppd w=1u l=14u ; the reference path has the same filter, so env and envref lag alike
+xr1ref sref m1ref vss rppd w=1u l=12u ; the reference path has the same filter, so env and envref lag alike
 xc1ref m1ref vss cap_cmim w=7.3u l=7.3u ; 80 ff
-xr2ref m1ref envref vss rppd w=1u l=14u ; second section
+xr2ref m1ref envref vss rppd w=1u l=12u ; second section
 xc2ref envref vss cap_cmim w=7.3u l=7.3u ; 80 ff
 .ends env_det

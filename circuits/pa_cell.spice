@@ -69,5 +69,5 @@ cwn mid_n vss 30f ; cs to cg strap
 * vcg bypass
 * the differential currents of the cg gates cancel at vcg, so the plate only carries the even harmonics
 * and is kept small, because the vcg driver must move this node within 1.2 ns
-xcbyp vcg vss cap_cmim w=44u l=44u ; 3 pf, 11 ohm at 4.8 ghz
+xcbyp vcg vss cap_cmim w=52u l=52u ; 4 pf, 8 ohm at 4.8 ghz
 .ends pa_cell
