@@ -5,11 +5,11 @@ vdd vdd 0 {supply}
 vload dload 0 {supply}
 vsource sload 0 0.9
 
-* env and envref come from env_det's rc filters, 3.7 k each, and rest near 10 mv, the detector's idle output
+* env and envref come from env_det's rc filters, 3.2 k each, and rest near 10 mv, the detector's idle output
 vref ref_s 0 {rest}
-rref ref_s envref 3.7k
+rref ref_s envref 3.2k
 venv env_s 0 dc {rest + offset} sin({rest + offset} {swing} 10meg 0 0 0)
-renv env_s env 3.7k
+renv env_s env 3.2k
 
 * cs_bias's reference diode holds ibsh at 25 ua, and its tail sink takes 40 ua in adaptive mode only
 xref ibsh ibsh vdd vdd sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
@@ -22,11 +22,11 @@ itail tail 0 {40u * adapt}
 
 xdut env envref vcg ibsh tail vdd 0 cg_shaper
 
-* cg gates of pa_cell with their sources and drains held where the cell keeps them, and the 3 pf plate;
+* cg gates of pa_cell with their sources and drains held where the cell keeps them, and the 4 pf plate;
 * the drains have their own source at vdd, so idd_ma is the shaper's alone
 xcgp dload vcg sload 0 sg13_hv_nmos w=500u l=0.45u ng=50 as=98p ad=95p ps=539.6u pd=519u
 xcgn dload vcg sload 0 sg13_hv_nmos w=500u l=0.45u ng=50 as=98p ad=95p ps=539.6u pd=519u
-xcbyp vcg 0 cap_cmim w=44u l=44u
+xcbyp vcg 0 cap_cmim w=52u l=52u
 
 .control
 op

@@ -8,6 +8,8 @@ SIZES = {
     "xpp": {"w": "40u", "l": "2u", "ng": "4"},
     "xpp2": {"w": "40u", "l": "2u", "ng": "4"},
     "xpa": {"w": "64u", "l": "2u", "ng": "8"},
+    "xpk": {"w": "32u", "l": "0.45u", "ng": "4"},
+    "xpb": {"w": "10u", "l": "2u", "ng": "2"},
     "xpt": {"w": "10u", "l": "2u", "ng": "2"},
     "xpc": {"w": "10u", "l": "2u", "ng": "2"},
     "xtd": {"w": "16u", "l": "2u", "ng": "2"},
@@ -31,6 +33,7 @@ SIZES = {
     "xdm": {"w": "40u", "l": "0.45u", "ng": "4"},
     "xdb": {"w": "40u", "l": "0.45u", "ng": "4"},
     "xnd": {"w": "12u", "l": "0.45u", "ng": "2"},
+    "xnb": {"w": "2u", "l": "0.5u", "ng": "1"},
     "xm2": {"w": "200u", "l": "0.45u", "ng": "20"},
     "xsk": {"w": "60u", "l": "0.45u", "ng": "10"},
     "xrt": {"w": "2u", "l": "2u"},
@@ -42,13 +45,16 @@ SIZES = {
     "xrls": {"w": "0.5u", "l": "35.5u", "b": "9"},
     "xrs": {"w": "2u", "l": "37.7u"},
     "xcib": {"w": "26u", "l": "26u"},
+    "xcpa": {"w": "26u", "l": "26u"},
 }
 
 # drain, gate and source of every transistor, the two ends of every resistor (upper first on a straight one)
 NETS = {
     "xpp": ("sp", "ibsh", "vdd"),
     "xpp2": ("sb", "ibsh", "vdd"),
-    "xpa": ("lvl", "ibsh", "vdd"),
+    "xpa": ("pa", "ibsh", "vdd"),
+    "xpk": ("lvl", "pcg", "pa"),
+    "xpb": ("pcg", "ibsh", "vdd"),
     "xpt": ("nt", "ibsh", "vdd"),
     "xpc": ("vcas", "ibsh", "vdd"),
     "xtd": ("tail", "tail", "vdd"),
@@ -72,6 +78,7 @@ NETS = {
     "xdm": ("nd", "ea", "vdd"),
     "xdb": ("eb", "eb", "vdd"),
     "xnd": ("nd", "nd", "vss"),
+    "xnb": ("pcg", "pcg", "vss"),
     "xm2": ("vcg", "eb", "vdd"),
     "xsk": ("vcg", "nd", "vss"),
     "xrt": ("sp", "st"),
@@ -83,6 +90,7 @@ NETS = {
     "xrls": ("lm", "vss"),
     "xrs": ("srep", "vss"),
     "xcib": ("ibsh", "vdd"),
+    "xcpa": ("pa", "vss"),
 }
 
 PORTS = ["env", "envref", "vcg", "ibsh", "tail", "vdd", "vss"]
@@ -92,16 +100,19 @@ PORTS = ["env", "envref", "vcg", "ibsh", "tail", "vdd", "vss"]
 PMOS_LINES = [
     [("pmos", "sp", ["dummy", "xa1", "xa2", "xa2", "xa1", "dummy"]),
      ("pmos", "sb", ["dummy", "xb1", "xb2", "xb2", "xb1", "dummy"]),
+     ("pmosHV", "pa", ["xpk"]),
      ("pmosHV", "ss", ["dummy", "xq1", "xq2", "xq2", "xq1", "dummy"]),
      ("pmosHV", "vdd", ["dummy", "xdm", "xda", "xdb", "xm2", "dummy"])],
-    [("pmosHV", "vdd", ["dummy", "xpt", "xpp", "xpa", "xpa", "xpp2", "xpc", "dummy"]),
+    [("pmosHV", "vdd", ["dummy", "xpt", "xpp", "xpa", "xpa", "xpp2", "xpc", "xpb", "dummy"]),
      ("pmosHV", "vdd", ["dummy", "xtd", "xtt", "dummy"])],
 ]
 NMOS_LINES = [
     [("nmosHV", ["dummy", "xc1", "xc2", "xc2", "xc1", "dummy"]),
      ("nmosHV", ["xrep", "xsk", "xnd", "xk1", "xk2"])],
-    [("nmos", ["xnt", "xet", "dummy", "xe1", "xe2", "xe2", "xe1", "dummy"])],
+    [("nmos", ["xnt", "xet", "dummy", "xe1", "xe2", "xe2", "xe1", "dummy"]),
+     ("nmos", ["xnb"])],
 ]
+CAPS = ["xcpa", "xcib"]
 RESISTORS = ["dummy", "xre", "xrr", "dummy", "xrpe", "xrpr", "dummy", "xrt", "xrs", "xrl", "xrls"]
 
 OUTPUT = "build/gds/cg_shaper.gds"
@@ -134,6 +145,7 @@ DEVICE_GAP = 1.1
 RESISTOR_GAP = 1.2
 ROW_GAP = 1.2
 LINE_GAP = 3.0
+CAP_GAP = 2.0
 WELL_GAP = 4.0
 INNER_PITCH = 0.9
 TRACK_PITCH = 0.8
@@ -437,11 +449,11 @@ def draw_resistors(group, x0, y0):
     return pieces
 
 
-# supply cap over the pmos lines, both plates brought down on tabs
-def draw_cap(x0, taps, tab_y):
+# caps over the pmos lines, both plates brought down on tabs
+def draw_cap(name, x0, taps, tab_y):
     y0 = tab_y + 2.5
-    place(pcell("cmim", SIZES["xcib"]), x0, y0)
-    upper, lower = NETS["xcib"]
+    place(pcell("cmim", SIZES[name]), x0, y0)
+    upper, lower = NETS[name]
     top_x, bottom_x = taps
     box("TopMetal1", top_x - 0.82, tab_y - 0.82, top_x + 0.82, y0 + 1.5)
     box("Metal5", bottom_x - 0.5, tab_y - 0.35, bottom_x + 0.5, y0)
@@ -474,9 +486,13 @@ groups.append(draw_resistors(resistors, resistor_x, -resistors["top"]))
 
 # metal4 bus, one track for every port and every net that leaves its group
 pmos_right = max(line_up(line, WELL_GAP) for line in pmos_lines)
-cap_size = microns(SIZES["xcib"]["w"])
-cap_x = pmos_right - cap_size
-cap_taps = (cap_x + 2.0, cap_x + cap_size - 2.0)
+caps = {}
+cap_right = pmos_right
+for name in CAPS[::-1]:
+    size = microns(SIZES[name]["w"])
+    cap_x = cap_right - size
+    caps[name] = (cap_x, (cap_x + 2.0, cap_x + size - 2.0))
+    cap_right = cap_x - CAP_GAP
 port_x = -3.0
 planned = list(groups)
 for line in pmos_lines:
@@ -484,7 +500,8 @@ for line in pmos_lines:
         pieces = [(net, "", 0, row["x"] + left, row["x"] + right)
                   for zone in ("inner", "above") for net, (left, right) in row[zone].items()]
         planned.append(pieces + [(row["rail"], "", 0, row["x"] - 0.5, row["x"] + row["width"] + 0.5)])
-planned.append([(net, "", 0, x, x) for net, x in zip(NETS["xcib"], cap_taps)])
+for name, (_, taps) in caps.items():
+    planned.append([(net, "", 0, x, x) for net, x in zip(NETS[name], taps)])
 found = Counter(net for pieces in planned for net in {piece[0] for piece in pieces})
 bus_spans = {}
 for pieces in planned:
@@ -503,7 +520,8 @@ for line in pmos_lines:
     for row in line:
         groups.append(draw_devices(row, row["x"], base))
     y = base + max(row["top"] for row in line) + ROW_GAP
-groups.append(draw_cap(cap_x, cap_taps, bus_top))
+for name, (cap_x, taps) in caps.items():
+    groups.append(draw_cap(name, cap_x, taps, bus_top))
 
 # one metal3 riser per group and net, through its pieces to the bus
 risers = []

@@ -6,7 +6,7 @@ import pya
 SIZES = {
     "follower": {"w": "16u", "l": "0.45u", "ng": "2"},
     "load": {"w": "1u", "l": "9.6u"},
-    "section": {"w": "1u", "l": "14u"},
+    "section": {"w": "1u", "l": "12u"},
     "cap": {"w": "7.3u", "l": "7.3u"},
     "common": {"w": "1u", "l": "38u"},
 }
