@@ -8,7 +8,7 @@ and the placement is derived from the PCells that the table gives, so a new size
 
 .. image:: ../env_det_layout.png
 
-The picture is made by ``make pictures`` (``layout/snapshot.py``) from the GDS of commit 7b0365a.
+The picture is made by ``make pictures`` (``layout/snapshot.py``) from the GDS of commit a709de0.
 
 Floorplan
 ---------
@@ -21,7 +21,7 @@ gate_n) above the row. A thick-oxide layer covers the whole row.
 
 The two RC filters are drawn by one function and placed side by side to the right of the row, the srf
 filter first. Each filter has its two rppd sections folded under its two cap_cmim, whose top plates
-(TopMetal1) carry the filter nodes and whose bottom plates (Metal5) go to vss. The two 77 um loads lie
+(TopMetal1) carry the filter nodes and whose bottom plates (Metal5) go to vss. The two 9.6 um loads lie
 under the row and are fed from their left ends through Metal3, which keeps the srf wiring short.
 
 The two 38 um common-mode resistors (xcm1 from gate_p, xcm2 from gate_n) lie side by side under the
@@ -57,10 +57,10 @@ Every port is labelled on the pin layer of its metal in the top cell.
 Results
 -------
 
-The block is 64.2 um by 33.1 um (2122 um2). ``signoff run -j 2 signoff/env_det.toml`` on commit 7b0365a
+The block is 64.2 um by 33.1 um (2122 um2). ``signoff run -j 2 signoff/env_det.toml`` on commit a709de0
 found no DRC error in the kit's KLayout deck, matched LVS (16 devices and 6 ports, the dummies
-dropped), extracted 75.0 fF of wiring capacitance, and caught the planted fault in LVS. The whole run
-took 42 s. The ``block`` bench drives the extracted netlist at each corner's CS gate level (0.53, 0.62
+dropped), extracted 73.3 fF of wiring capacitance, and caught the planted fault in LVS. The whole run
+took 40 s. The ``block`` bench drives the extracted netlist at each corner's CS gate level (0.53, 0.62
 and 0.43 V, the mean of the CS gates in the macro's envelope bench) with 0.13 V per tone in antiphase on
 gate_p and gate_n. env and envref are loaded by the first preamplifier pair of cg_shaper (xa1, xa2 with
 xrt, xre and xrr), whose 100 uA tail is fed from its own supply.
@@ -73,21 +73,21 @@ xrt, xre and xrr), whose 100 uA tail is fed from its own supply.
      - ss_2v3_m40c
      - ff_2v7_105c
    * - env lag at the 10 MHz beat, extracted (env_delay_ns)
-     - 1.37 ns
-     - 1.63 ns
-     - 1.14 ns
+     - 1.22 ns
+     - 1.46 ns
+     - 1.02 ns
    * - env lag, schematic
-     - 1.33 ns
-     - 1.58 ns
-     - 1.10 ns
+     - 1.18 ns
+     - 1.41 ns
+     - 0.98 ns
    * - srf lag, extracted (srf_delay_ns)
      - 0.33 ns
      - 0.39 ns
      - 0.27 ns
    * - ripple rejection from srf to env at 4.8 GHz
-     - 40.6 dB
-     - 43.6 dB
-     - 37.6 dB
+     - 38.0 dB
+     - 40.9 dB
+     - 35.0 dB
    * - env beat amplitude
      - 22.3 mV
      - 22.8 mV
@@ -102,7 +102,7 @@ xrt, xre and xrr), whose 100 uA tail is fed from its own supply.
      - 11.9 uA
 
 The schematic row comes from ``signoff sim -j 2 signoff/env_det.toml block --schematic`` on the same
-commit. The env_delay row (at most 1.7 ns at every corner) is met at all three corners, with 0.07 ns
+commit. The env_delay row (at most 1.7 ns at every corner) is met at all three corners, with 0.24 ns
 to spare at ss_2v3_m40c. The layout adds 0.04 to 0.05 ns to the lag of the schematic. The undriven
 offset env - envref is below 1e-4 mV because the run has no mismatch.
 
