@@ -2,6 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYPICAL := tt_2v5_27c
+TYPICAL_BENCHES := idle system onetone
 
 include rtl/rtl.mk
 
@@ -11,9 +12,17 @@ all: rtl
 
 # the driver at the typical corner: idle current, trim with the logic acting, one-tone sweep
 typical: rtl
-	signoff sim signoff/shapacg.toml idle --corner $(TYPICAL)
-	signoff sim signoff/shapacg.toml system --corner $(TYPICAL)
-	signoff sim signoff/shapacg.toml onetone --corner $(TYPICAL)
+	@mkdir -p build/typical
+	@$(MAKE) --no-print-directory -k -j $(words $(TYPICAL_BENCHES)) $(TYPICAL_BENCHES:%=typical-%)
+
+# one bench of typical, its log in build/typical; its figures and rows are printed when it ends
+typical-%:
+	@echo "$*: started at $$(date +%T)"
+	@start=$$(date +%s); \
+	signoff sim signoff/shapacg.toml $* --corner $(TYPICAL) > build/typical/$*.log 2>&1; status=$$?; \
+	grep -E '^($* |row |SIGNOFF)' build/typical/$*.log | sed 's/^/$*: /'; \
+	echo "$*: finished in $$(( $$(date +%s) - start )) s, exit $$status, log build/typical/$*.log"; \
+	exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests

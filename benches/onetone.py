@@ -3,54 +3,54 @@
 import numpy as np
 
 import rfbench
-from measure import Spectrum, at_compression, mean_value, p1db, pae_percent, read_wrdata
+from measure import SteppedSweep, Spectrum, at_compression, mean_value, p1db, pae_percent, read_wrdata
 
 LEVELS_DBM = [-16, -12, -8, -5, -3, -2, -1, 0, 1, 2, 3, 4]
-LEVEL_TIME = 40e-9
-WINDOW = 20e-9
+LEVEL_TIME = 20e-9
+WINDOW = 10e-9
 RAMP = 1e-9
-STEP = 5e-12
+STEP = 10e-12
 
 
-def stepped_source(levels, level_time=LEVEL_TIME, ramp=RAMP, frequency=rfbench.CARRIER):
+def stepped_source(levels, timing, frequency=rfbench.CARRIER):
     if len(levels) == 1:
         return f"vsrc src 0 dc 0 sin(0 {rfbench.emf_amplitude(levels[0]):.6g} {frequency:.6g})"
-    points = ["0", f"{rfbench.emf_amplitude(levels[0]):.6g}"]
-    for index in range(1, len(levels)):
-        edge = index * level_time
-        points += [f"{edge - ramp:.6g}", f"{rfbench.emf_amplitude(levels[index - 1]):.6g}",
-                   f"{edge:.6g}", f"{rfbench.emf_amplitude(levels[index]):.6g}"]
-    return f"bsrc src 0 v = pwl(time, {', '.join(points)}) * sin(6.283185307*{frequency:.6g}*time)"
+    corners = timing.envelope([rfbench.emf_amplitude(level) for level in levels])
+    points = ", ".join(f"{time:.6g}, {amplitude:.6g}" for time, amplitude in corners)
+    return f"bsrc src 0 v = pwl(time, {points}) * sin(6.283185307*{frequency:.6g}*time)"
 
 
-def sweep(corner, code, adapt, name, levels=LEVELS_DBM):
+def sweep(corner, code, adapt, name, levels=LEVELS_DBM, level_time=LEVEL_TIME, window=WINDOW):
     """Run the stepped sweep and return per-level output power, DC power and node statistics."""
-    stop = len(levels) * LEVEL_TIME
-    deck = rfbench.harness(corner, stepped_source(levels), code=code, adapt=adapt,
+    timing = SteppedSweep(len(levels), level_time, RAMP, window)
+    deck = rfbench.harness(corner, stepped_source(levels, timing), code=code, adapt=adapt,
                            title="shapacg stepped one-tone sweep")
     deck += "\n".join([
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(sec) i(vdd) i(vddrf) i(vdvdd) v(rfout_p) v(rfout_n) v(xdut.xpa.mid_p) v(xdut.xpa.mid_n) v(xdut.vcg)",
-        f"tran {STEP:.3g} {stop:.4g} 0 {STEP:.3g}",
+        f"tran {STEP:.3g} {timing.stop:.4g} 0 {STEP:.3g}",
         f"wrdata {name}.txt v(sec) i(vdd) i(vddrf) i(vdvdd) v(rfout_p) v(rfout_n) v(xdut.xpa.mid_p) v(xdut.xpa.mid_n) v(xdut.vcg)",
         ".endc", ".end"]) + "\n"
     rfbench.run(corner, name, deck)
-    wave = read_wrdata(corner.folder / f"{name}.txt")
+    return read_levels(read_wrdata(corner.folder / f"{name}.txt"), timing, corner.vdd, corner.dvdd)
+
+
+def read_levels(wave, timing, vdd, dvdd):
+    """Output power, DC power and node statistics of every level of a sweep's waveforms."""
     time = wave["time"]
     result = {key: [] for key in ("pout", "pdc", "drain", "cs_min", "vcg", "hv_peak", "lv_peak")}
-    for index in range(len(levels)):
-        start = index * LEVEL_TIME + (LEVEL_TIME - WINDOW)
-        inside = (time >= start) & (time <= start + WINDOW)
-        spectrum = Spectrum(time, wave["v(sec)"], start, WINDOW)
+    for start, window in timing.windows():
+        inside = (time >= start) & (time <= start + window)
+        spectrum = Spectrum(time, wave["v(sec)"], start, window)
         result["pout"].append(spectrum.power_dbm(rfbench.CARRIER, load=50.0))
-        supply = -(mean_value(time, wave["i(vdd)"], start, WINDOW) + mean_value(time, wave["i(vddrf)"], start, WINDOW))
-        result["pdc"].append(corner.vdd * supply - corner.dvdd * mean_value(time, wave["i(vdvdd)"], start, WINDOW))
-        result["drain"].append(mean_value(time, wave["v(rfout_p)"], start, WINDOW))
+        supply = -(mean_value(time, wave["i(vdd)"], start, window) + mean_value(time, wave["i(vddrf)"], start, window))
+        result["pdc"].append(vdd * supply - dvdd * mean_value(time, wave["i(vdvdd)"], start, window))
+        result["drain"].append(mean_value(time, wave["v(rfout_p)"], start, window))
         mids = np.concatenate([wave["v(xdut.xpa.mid_p)"][inside], wave["v(xdut.xpa.mid_n)"][inside]])
         result["cs_min"].append(float(mids.min()))
-        result["vcg"].append(mean_value(time, wave["v(xdut.vcg)"], start, WINDOW))
+        result["vcg"].append(mean_value(time, wave["v(xdut.vcg)"], start, window))
         hv = np.maximum(wave["v(rfout_p)"][inside] - wave["v(xdut.xpa.mid_p)"][inside],
                         wave["v(rfout_n)"][inside] - wave["v(xdut.xpa.mid_n)"][inside])
         result["hv_peak"].append(float(hv.max()))

@@ -172,11 +172,10 @@ def find_code(corner, adapt=1, target=TARGET_IQ):
     return int(round(logged_value(text, "search_code"))), logged_value(text, "search_iq")
 
 
-def reach_output(measure, target_dbm, first_drive_dbm, label, tolerance=0.1, attempts=4):
+def reach_output(measure, target_dbm, first_drive_dbm, label, tolerance=0.1, attempts=4, slope=1.0):
     """Adjust the drive by secant steps until measure(drive, attempt) gives an output power
     within tolerance of target_dbm; returns the drive and what measure returned."""
     drive = first_drive_dbm
-    slope = 1.0
     previous = None
     for attempt in range(attempts):
         output_dbm, result = measure(drive, attempt)

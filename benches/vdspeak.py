@@ -6,9 +6,13 @@ import onetone
 import rfbench
 
 OUTPUT_DBM = 12.0
-SEARCH_LEVELS_DBM = [-14, -10, -7, -5, -3, -1, 1]
+SEARCH_LEVELS_DBM = [-5, -3, -1, 1]
 TOLERANCE = 0.1
 ATTEMPTS = 4
+
+# a run at one drive starts from the undriven state, and vcg still falls by about 1 mV in 5 ns
+# after 10 ns, which raises the CS peak by 1% in a window from 9 ns; the window starts at 19 ns
+RUN_TIME = 30e-9
 
 
 def peaks_at_output(corner, code, adapt, label):
@@ -19,7 +23,7 @@ def peaks_at_output(corner, code, adapt, label):
     first = float(np.interp(OUTPUT_DBM, sweep["pout"], SEARCH_LEVELS_DBM))
 
     def measure(drive, attempt):
-        run = onetone.sweep(corner, code, adapt, f"vdspeak_{label}_{attempt}", [drive])
+        run = onetone.sweep(corner, code, adapt, f"vdspeak_{label}_{attempt}", [drive], level_time=RUN_TIME)
         return run["pout"][0], run
 
     _, run = rfbench.reach_output(measure, OUTPUT_DBM, first, label, TOLERANCE, ATTEMPTS)

@@ -8,12 +8,15 @@ from .compression import (
     p1db,
     pae_percent,
     small_signal_gain,
+    two_tone_drive_dbm,
+    two_tone_total_dbm,
 )
 from .spectrum import (
     CoherenceError,
     Spectrum,
     TwoToneResult,
     dbm_to_watts,
+    envelope_power_dbm,
     mean_value,
     peak_to_dbm,
     tone_power_dbm,
@@ -21,6 +24,7 @@ from .spectrum import (
     two_tone_imd3,
     watts_to_dbm,
 )
+from .stepped import SteppedSweep, SweepTimingError
 from .twoport import MixedMode, mixed_mode, read_sparameters, stability_factors
 from .waveform import (
     MeasureError,
@@ -39,11 +43,14 @@ __all__ = [
     "MeasureError",
     "MixedMode",
     "Spectrum",
+    "SteppedSweep",
+    "SweepTimingError",
     "TwoToneResult",
     "WaveformError",
     "at_compression",
     "compression_point",
     "dbm_to_watts",
+    "envelope_power_dbm",
     "mean_value",
     "mixed_mode",
     "p1db",
@@ -57,7 +64,9 @@ __all__ = [
     "stability_factors",
     "tone_power_dbm",
     "two_tone",
+    "two_tone_drive_dbm",
     "two_tone_imd3",
+    "two_tone_total_dbm",
     "uniform_grid",
     "watts_to_dbm",
     "window_points",

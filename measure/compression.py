@@ -123,3 +123,49 @@ def at_compression(values, point):
         )
     lower, upper = values[point.index], values[point.index + 1]
     return float(lower + point.fraction * (upper - lower))
+
+
+def two_tone_total_dbm(input_dbm, output_dbm, total_input_dbm, points=720):
+    """Total output power of two equal tones, predicted from a one-tone sweep.
+
+    The envelope of two tones of total power P swings between zero and a peak
+    of P + 3 dB. Each point of the envelope is given the one-tone gain of its
+    level (linear in dB against dBm, held flat outside the sweep), and the
+    tones are taken from the fundamental of the result. The estimate is
+    quasi-static: it has no AM-PM and no memory, so it only starts a search.
+    """
+    input_dbm, output_dbm = _sweep(input_dbm, output_dbm)
+    gain = output_dbm - input_dbm
+    tone = 10.0 ** ((np.asarray(total_input_dbm, dtype=float) - 10.0 * np.log10(2.0)) / 20.0)
+    phase = (np.arange(points) + 0.5) * (2.0 * np.pi / points)
+    envelope = 2.0 * np.multiply.outer(tone, np.cos(phase))
+    with np.errstate(divide="ignore"):
+        level = 20.0 * np.log10(np.abs(envelope))
+    amplified = envelope * 10.0 ** (np.interp(level, input_dbm, gain) / 20.0)
+    output_tone = np.mean(amplified * np.cos(phase), axis=-1)
+    result = 20.0 * np.log10(output_tone) + 10.0 * np.log10(2.0)
+    return float(result) if np.ndim(result) == 0 else result
+
+
+def two_tone_drive_dbm(input_dbm, output_dbm, total_output_dbm, tolerance=1e-4):
+    """Total two-tone input power whose predicted total output is total_output_dbm.
+
+    See two_tone_total_dbm. The answer must lie below the top of the sweep.
+    """
+    input_dbm, output_dbm = _sweep(input_dbm, output_dbm)
+    low = input_dbm[0] - 40.0
+    high = input_dbm[-1]
+    if not two_tone_total_dbm(input_dbm, output_dbm, low) < total_output_dbm < two_tone_total_dbm(
+        input_dbm, output_dbm, high
+    ):
+        raise CompressionError(
+            f"a total output of {total_output_dbm:.2f} dBm is outside what two tones reach "
+            f"with a total input up to the sweep's top level of {high:.2f} dBm"
+        )
+    while high - low > tolerance:
+        middle = 0.5 * (low + high)
+        if two_tone_total_dbm(input_dbm, output_dbm, middle) < total_output_dbm:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
