@@ -8,6 +8,8 @@ from .compression import (
     p1db,
     pae_percent,
     small_signal_gain,
+    two_tone_drive_dbm,
+    two_tone_total_dbm,
 )
 from .quasistatic import (
     GainMap,
@@ -25,6 +27,7 @@ from .spectrum import (
     Spectrum,
     TwoToneResult,
     dbm_to_watts,
+    envelope_power_dbm,
     mean_value,
     peak_to_dbm,
     tone_power_dbm,
@@ -34,6 +37,7 @@ from .spectrum import (
     watts_to_dbm,
 )
 from .settling import Settling, settling
+from .stepped import SteppedSweep, SweepTimingError
 from .twoport import MixedMode, mixed_mode, read_sparameters, stability_factors
 from .waveform import (
     MeasureError,
@@ -55,12 +59,15 @@ __all__ = [
     "QuasiStaticError",
     "Spectrum",
     "TwoTonePrediction",
+    "SteppedSweep",
+    "SweepTimingError",
     "TwoToneResult",
     "WaveformError",
     "at_compression",
     "compression_point",
     "dbm_to_watts",
     "drive_for_output",
+    "envelope_power_dbm",
     "mean_value",
     "mixed_mode",
     "one_tone",
@@ -82,7 +89,9 @@ __all__ = [
     "trajectory_p1db",
     "two_tone",
     "two_tone_from_powers",
+    "two_tone_drive_dbm",
     "two_tone_imd3",
+    "two_tone_total_dbm",
     "uniform_grid",
     "watts_to_dbm",
     "window_points",
