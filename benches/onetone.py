@@ -29,9 +29,9 @@ def sweep(corner, code, adapt, name, levels=LEVELS_DBM, level_time=LEVEL_TIME, w
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(sec) i(vdd) i(vddrf) i(vdvdd) v(rfout_p) v(rfout_n) v(xdut.xpa.mid_p) v(xdut.xpa.mid_n) v(xdut.vcg)",
+        "save v(sec) i(vdd) i(vddrf) i(vdvdd) v(rfout_p) v(rfout_n) v(xdut.xpa.mid_p) v(xdut.xpa.mid_n) v(xdut.vcg) v(xdut.gate_p)",
         f"tran {STEP:.3g} {timing.stop:.4g} 0 {STEP:.3g}",
-        f"wrdata {name}.txt v(sec) i(vdd) i(vddrf) i(vdvdd) v(rfout_p) v(rfout_n) v(xdut.xpa.mid_p) v(xdut.xpa.mid_n) v(xdut.vcg)",
+        f"wrdata {name}.txt v(sec) i(vdd) i(vddrf) i(vdvdd) v(rfout_p) v(rfout_n) v(xdut.xpa.mid_p) v(xdut.xpa.mid_n) v(xdut.vcg) v(xdut.gate_p)",
         ".endc", ".end"]) + "\n"
     rfbench.run(corner, name, deck)
     return read_levels(read_wrdata(corner.folder / f"{name}.txt"), timing, corner.vdd, corner.dvdd)
@@ -40,7 +40,7 @@ def sweep(corner, code, adapt, name, levels=LEVELS_DBM, level_time=LEVEL_TIME, w
 def read_levels(wave, timing, vdd, dvdd):
     """Output power, DC power and node statistics of every level of a sweep's waveforms."""
     time = wave["time"]
-    result = {key: [] for key in ("pout", "pdc", "drain", "cs_min", "vcg", "hv_peak", "lv_peak")}
+    result = {key: [] for key in ("pout", "pdc", "drain", "cs_min", "vcg", "hv_peak", "lv_peak", "gate_swing")}
     for start, window in timing.windows():
         inside = (time >= start) & (time <= start + window)
         spectrum = Spectrum(time, wave["v(sec)"], start, window)
@@ -55,6 +55,8 @@ def read_levels(wave, timing, vdd, dvdd):
                         wave["v(rfout_n)"][inside] - wave["v(xdut.xpa.mid_n)"][inside])
         result["hv_peak"].append(float(hv.max()))
         result["lv_peak"].append(float(mids.max()))
+        gate = wave["v(xdut.gate_p)"][inside]
+        result["gate_swing"].append(float(gate.max() - gate.min()) / 2)
     return {key: np.array(value) for key, value in result.items()}
 
 

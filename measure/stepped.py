@@ -59,11 +59,14 @@ class SteppedSweep:
         return [(self.window_start(index), self.window) for index in range(self.count)]
 
     def envelope(self, amplitudes):
-        """Corner points (time, amplitude) of the piecewise-linear drive envelope."""
+        """Corner points (time, amplitude) of the piecewise-linear drive envelope, up to the end of the last level."""
         if len(amplitudes) != self.count:
             raise SweepTimingError(f"{len(amplitudes)} amplitudes for a sweep of {self.count} levels")
         points = [(0.0, float(amplitudes[0]))]
         for index in range(1, self.count):
             edge = index * self.level_time
             points += [(edge - self.ramp, float(amplitudes[index - 1])), (edge, float(amplitudes[index]))]
+
+        # ngspice's pwl() carries its last segment on past the last point, so the top level is held
+        points.append((self.count * self.level_time, float(amplitudes[-1])))
         return points

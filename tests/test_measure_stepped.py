@@ -85,3 +85,22 @@ def test_bad_sweeps_raise():
         SteppedSweep(4, 40e-9, 1e-9, 20e-9).window_start(4)
     with pytest.raises(SweepTimingError, match="3 amplitudes"):
         SteppedSweep(4, 40e-9, 1e-9, 20e-9).envelope([1.0, 2.0, 3.0])
+
+
+def extended(points, time):
+    """The envelope as ngspice's pwl() gives it, which extends its last segment past the last point."""
+    times = [point[0] for point in points]
+    values = [point[1] for point in points]
+    if time <= times[-1]:
+        return float(np.interp(time, times, values))
+    slope = (values[-1] - values[-2]) / (times[-1] - times[-2])
+    return values[-1] + slope * (time - times[-1])
+
+
+def test_top_level_is_held_to_the_end():
+    sweep = SteppedSweep(3, 20e-9, 1e-9, 10e-9)
+    points = sweep.envelope([1.0, 2.0, 3.0])
+    for time in (sweep.stop, 3 * 20e-9, 100e-9):
+        assert extended(points, time) == pytest.approx(3.0)
+    start, window = sweep.windows()[-1]
+    assert extended(points, start) == pytest.approx(extended(points, start + window))
