@@ -13,7 +13,7 @@ TYPICAL_BENCHES := idle system onetone
 
 include rtl/rtl.mk
 
-.PHONY: all typical layout pictures unit signoff test clean cellmap cellcheck cellmap-doc
+.PHONY: all typical layout pictures unit signoff test clean cellmap cellcheck cellmap-doc crossings
 
 all: rtl layout
 
@@ -56,6 +56,22 @@ cellcheck:
 
 cellmap-doc:
 	$(PYTHON) benches/cellmap_doc.py build/cellmap/$(CORNER).csv
+
+# shortest bench of each block at the crossings of the ranges, and the overdrive case, recorded runs outside CI
+CROSSINGS := ss_2v3_m40c_bcs ff_2v3_105c_wcs
+CROSSING_BENCHES := idle startup stability trim env_det_block cg_shaper_block onetone
+OVERDRIVE_CORNERS := tt_2v7_27c ss_2v7_m40c ff_2v7_105c
+
+crossings: rtl
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/records/crossings.toml $$bench --corner $$corner --out build/signoff/crossings-$$bench-$$corner \
+	    > build/crossings/$$bench-$$corner.log 2>&1; echo "$$bench $$corner: exit $$?"; \
+	  grep -E "^$$bench " build/crossings/$$bench-$$corner.log; done; done
+	@for corner in $(OVERDRIVE_CORNERS); do \
+	  signoff sim signoff/records/crossings.toml overdrive --corner $$corner --out build/signoff/crossings-overdrive-$$corner \
+	    > build/crossings/overdrive-$$corner.log 2>&1; echo "overdrive $$corner: exit $$?"; \
+	  grep -E "^overdrive " build/crossings/overdrive-$$corner.log; done
 
 unit:
 	$(PYTHON) -m pytest -q tests
