@@ -88,3 +88,82 @@ finding. The other corners come with the corner runs of the whole configuration.
      - The feedback capacitor was raised from 0.6 pF to 8 pF, so the feedback acts down to 20 MHz.
        K is also taken at the cell's own ports, in both vcg states, and the worst case is reported.
      - ``stability`` bench
+   * - R9
+     - Adaptive bias lost to fixed bias at tt (-2.26 dB): the cell expands at every vcg, and the
+       shaper moved vcg by 30 mV at the test level.
+     - high
+     - A linearity map of the cell and a quasi-static calculation chose a knee that turns over within
+       about 15 mV of the detector's output; a two-stage lv preamplifier ahead of a pmos steering pair
+       gives it. Attempts 2 and 3 are recorded in the IMD3 note.
+     - ``twotone`` (``imd3_gain`` at tt), ``make cellmap``, ``measure.quasistatic`` tests
+   * - R10
+     - The envelope path lagged twice its budget, and vcg rang after a supply step (0.22).
+     - high
+     - Faster detector (2.5 kohm loads, 3.2 kohm sections), a replica-loop vcg driver, and a cascoded
+       level source in its own well, whose plate keeps a supply step off the level node.
+     - ``envelope`` (``envelope_delay`` and the per-node lags), ``stability`` (``vcg_damping``)
+   * - R11
+     - The vcg driver collapsed at 2.3 V: vcg high 0.23 V under vdd, 0.5 V/V of supply movement.
+     - medium
+     - See R18.
+     - ``envelope`` (``vcg_supply``, ``vcg_supply_fixed``, ``vcg_dropout``, ``vcg_headroom_v``)
+   * - R12
+     - K was 1.02 at the cell's own ports, in band; the common mode was not checked.
+     - medium
+     - K of the cell's common mode (Scc) is printed beside the differential figures. K at the cell's
+       ports is 1.02 to 1.03 over 0.1 to 3 GHz, set by the resistive feedback. A 1.2 kohm shunt across
+       the cs gates raised it to 1.08 in a trial but costs gain, and the fast corner's PAE has too little
+       margin, so it was not taken.
+     - ``stability`` (``k_min``, ``k_min_cell_cm_*``)
+   * - R13
+     - The cell current rose from 41 to 55 mA through the top level of the one-tone sweep.
+     - medium
+     - The stepped source's pwl() carried its last ramp on through the top level. The table now holds
+       the top level to the end of the run.
+     - ``tests/test_measure_stepped.py``, the overdrive case of ``make crossings``
+   * - R14
+     - The stepped sweep read each level over a window that took in the ramp to the next level.
+     - low
+     - The windows come from ``measure.SteppedSweep`` and end before the ramp.
+     - ``tests/test_measure_stepped.py``
+   * - R15
+     - CI took 47 minutes on 8 cores.
+     - medium
+     - Shorter RF benches (10 ps one-tone sweeps of 20 ns levels, a quasi-static first drive, one aiming
+       run per two-tone mode, both modes side by side) and a measured time-out per bench.
+     - The clean-clone CI wall time; the table of Sign-off cost
+   * - R16
+     - ``make typical`` ran its benches one after another with no progress.
+     - low
+     - Its benches run in parallel and print when each starts and ends.
+     - A fresh-clone run of ``make typical``
+   * - R17
+     - Flattening the gain cost P1dB and PAE at ff_2v7_105c and 2.3 V.
+     - high
+     - A lower drain load from the output balun, levels 0.1 V higher, and a level load of rsil that
+       raises the levels at the hot corner. See the note on the fast corner.
+     - ``onetone`` (``p1db`` and ``pae`` at every corner)
+   * - R18
+     - A saturation margin for the vcg driver contradicted the operating point at ss_2v3_m40c.
+     - high
+     - The driver is a loop around the replica: a symmetric OTA copies its sides into a pmos pass device
+       that may run in triode and an nmos sink. Its dropout and supply movement are rows.
+     - ``envelope`` (``vcg_dropout`` at ss_2v3_m40c, ``vcg_supply`` at every corner)
+   * - R19
+     - The 4 ns envelope budget did not add up per node.
+     - medium
+     - The lag at the detector's source, env, the level node and vcg is printed at every corner, with the
+       allocations as printed rows. The total is held to 4 ns.
+     - ``envelope`` (``delay_source_ns``, ``delay_env_ns``, ``delay_level_ns``, ``delay_ns``)
+   * - R20
+     - The CPU budget left out the model bench, its fault and the longest job.
+     - medium
+     - A time-out of at most 15 minutes per job, and the IMD3 at the undriven vcg taken from the cell's
+       map, not from a source on the macro's vcg.
+     - The table of Sign-off cost; ``make cellmap``
+   * - R21
+     - The fixed mode idled 10% low after a trim in adaptive mode.
+     - medium
+     - In fixed mode a 9% copy of the DAC sum is added back into it, so the vcs diode carries the same
+       share more at every code.
+     - ``trim`` (``iq_fixed`` with 40 samples at every corner)
