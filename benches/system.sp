@@ -30,7 +30,7 @@ vadapt adapt_s 0 {dvdd}
 radapt adapt_s adapt_en 100
 
 * rf: three levels of 40 ns each from 8.6 us, -16, -6 and +2 dBm available
-bsrc src 0 v = pwl(time, 0, 0, 8.6e-6, 0, 8.601e-6, 0.1002, 8.639e-6, 0.1002, 8.64e-6, 0.317, 8.679e-6, 0.317, 8.68e-6, 0.7962) * sin(6.283185307*2.4e9*time)
+bsrc src 0 v = pwl(time, 0, 0, 8.6e-6, 0, 8.601e-6, 0.1002, 8.639e-6, 0.1002, 8.64e-6, 0.317, 8.679e-6, 0.317, 8.68e-6, 0.7962, 8.72e-6, 0.7962) * sin(6.283185307*2.4e9*time)
 rsrc src pri 50
 xbin pri rfin_p rfin_n ctin balun_in
 vctin ctin 0 0
@@ -52,11 +52,11 @@ meas tran done_final find v(trim_done) at=8.4u
 meas tran icell avg i(vddrf) from=8.0u to=8.5u
 let iq_error = abs(-icell - 12m) / 12m * 100
 echo "iq_error_pct = $&iq_error"
-meas tran vout_small rms v(sec) from=8.62u to=8.64u
+meas tran vout_small rms v(sec) from=8.624u to=8.639u
 meas tran vout_high rms v(sec) from=8.70u to=8.72u
 let gain = 10*log10(vout_small^2/50/1m) + 16
 echo "gain_db = $&gain"
-meas tran vcg_small avg v(xdut.vcg) from=8.62u to=8.64u
+meas tran vcg_small avg v(xdut.vcg) from=8.624u to=8.639u
 meas tran vcg_high avg v(xdut.vcg) from=8.70u to=8.72u
 let drop = (vcg_small - vcg_high) * 1000
 echo "vcg_drop_mv = $&drop"
