@@ -95,7 +95,7 @@ echo "vcg_dropout_v = $dropout"
 alterparam supply = {vdd}
 reset
 save v(rfin_p) v(rfin_n) v(xdut.vcg) v(xdut.env) v(xdut.xenv.srf) v(xdut.xshape.lvl)
-tran 5p 250n 0 5p
+tran 10p 250n 0 10p
 wrdata envelope.txt v(rfin_p) v(rfin_n) v(xdut.vcg) v(xdut.env) v(xdut.xenv.srf) v(xdut.xshape.lvl)
 .endc
 .end

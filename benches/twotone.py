@@ -18,6 +18,7 @@ BACK_OFF = 6.0
 SWEEP_DBM = [-16, -12, -6, -2, 0, 1, 2, 3, 4]
 FIXED_SWEEP_DBM = [-16, -12, -6, -2, 0, 1]
 TOLERANCE = 0.1
+COMPARED_CORNERS = ("tt_2v5_27c",)
 ATTEMPTS = 4
 
 # at 10 ps the IMD3 moved by 0.2 dB (adaptive) and 0.7 dB (fixed) against 5 ps at tt_2v5_27c, so the
@@ -76,37 +77,43 @@ def main():
     corner = rfbench.Corner()
     code, iq = rfbench.find_code(corner)
 
+    # the improvement over fixed bias is held at the typical corner only, so the fixed mode runs there alone
+    compare = corner.name in COMPARED_CORNERS
+
     # each mode has its own sweep for its first drive, and the two modes run side by side
     with ThreadPoolExecutor(max_workers=2) as pool:
         adaptive_sweep = pool.submit(onetone.sweep, corner, code, 1, "twotone_sweep", SWEEP_DBM)
-        fixed_sweep = pool.submit(onetone.sweep, corner, code, 0, "twotone_sweep_fixed", FIXED_SWEEP_DBM)
+        if compare:
+            fixed_sweep = pool.submit(onetone.sweep, corner, code, 0, "twotone_sweep_fixed", FIXED_SWEEP_DBM)
         sweep = adaptive_sweep.result()
-        fixed_pout = fixed_sweep.result()["pout"]
 
         point = p1db(SWEEP_DBM, sweep["pout"])
         target = point.output_dbm - BACK_OFF
 
         adaptive_search = pool.submit(at_total_output, corner, code, 1, target, SWEEP_DBM, sweep["pout"], "adaptive")
-        fixed_search = pool.submit(at_total_output, corner, code, 0, target, FIXED_SWEEP_DBM, fixed_pout, "fixed")
+        if compare:
+            fixed_pout = fixed_sweep.result()["pout"]
+            fixed_search = pool.submit(at_total_output, corner, code, 0, target, FIXED_SWEEP_DBM, fixed_pout, "fixed")
+            fixed_drive, fixed, fixed_runs = fixed_search.result()
         adaptive_drive, adaptive, adaptive_runs = adaptive_search.result()
-        fixed_drive, fixed, fixed_runs = fixed_search.result()
 
     rfbench.figure("trim_code", code)
     rfbench.figure("trim_iq_ma", iq * 1e3)
     rfbench.figure("p1db_dbm", point.output_dbm)
     rfbench.figure("target_dbm", target)
     rfbench.figure("drive_adaptive_dbm", adaptive_drive)
-    rfbench.figure("drive_fixed_dbm", fixed_drive)
     rfbench.figure("runs_adaptive", adaptive_runs)
-    rfbench.figure("runs_fixed", fixed_runs)
     rfbench.figure("pout_adaptive_dbm", adaptive.total_dbm)
-    rfbench.figure("pout_fixed_dbm", fixed.total_dbm)
     rfbench.figure("imd3_dbc", adaptive.imd3_worst_dbc)
     rfbench.figure("imd3_lower_dbc", adaptive.imd3_lower_dbc)
     rfbench.figure("imd3_upper_dbc", adaptive.imd3_upper_dbc)
-    rfbench.figure("imd3_fixed_dbc", fixed.imd3_worst_dbc)
-    rfbench.figure("imd3_gain_db", fixed.imd3_worst_dbc - adaptive.imd3_worst_dbc)
     rfbench.figure("asymmetry_db", adaptive.imd3_asymmetry_db)
+    if compare:
+        rfbench.figure("drive_fixed_dbm", fixed_drive)
+        rfbench.figure("runs_fixed", fixed_runs)
+        rfbench.figure("pout_fixed_dbm", fixed.total_dbm)
+        rfbench.figure("imd3_fixed_dbc", fixed.imd3_worst_dbc)
+        rfbench.figure("imd3_gain_db", fixed.imd3_worst_dbc - adaptive.imd3_worst_dbc)
 
 
 if __name__ == "__main__":

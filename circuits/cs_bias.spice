@@ -40,7 +40,7 @@ xm2 vcs dsum vdd vdd sg13_hv_pmos w=100u l=1u ng=8 as=22.75p ad=19p ps=128.6u pd
 * fixed-mode share
 * vcg low puts the cell's cs drains 0.14 v lower, which costs 7.5% of iq at every corner, so in fixed mode
 * a copy of the dac sum is added back into it, which raises the vcs current by the same share at every code
-xm3 n3 dsum vdd vdd sg13_hv_pmos w=2.8u l=1u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; 9% of xm1
+xm3 n3 dsum vdd vdd sg13_hv_pmos w=2.65u l=1u ng=1 as=0.901p ad=0.901p ps=5.98u pd=5.98u ; 8.5% of xm1
 xn3 n3 n3 vss vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; diode of the added share
 xn4 dsum n3 s4 vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; sinks the share from the dac sum
 xsw s4 ad_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; on in fixed mode

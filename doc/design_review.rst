@@ -164,6 +164,6 @@ finding. The other corners come with the corner runs of the whole configuration.
    * - R21
      - The fixed mode idled 10% low after a trim in adaptive mode.
      - medium
-     - In fixed mode a 9% copy of the DAC sum is added back into it, so the vcs diode carries the same
+     - In fixed mode an 8.5% copy of the DAC sum is added back into it, so the vcs diode carries the same
        share more at every code.
      - ``trim`` (``iq_fixed`` with 40 samples at every corner)
