@@ -123,3 +123,17 @@ the mode's own one-tone sweep. At tt_2v5_27c this estimate, which has no memory,
 full run then landed within 0.013 dB of P1dB - 6 dB in both modes at all three corners. A close landing
 matters because the fixed-mode IMD3 falls by about 4.9 dB per dB of output at tt_2v5_27c, so the 0.1 dB
 tolerance of the row alone would let it move by 0.5 dB either way.
+
+Whole run
+---------
+
+Three changes followed the measurements above. The two-tone bench runs the fixed mode only at
+tt_2v5_27c, where the improvement over fixed bias is held, so its jobs at the other corners cost about
+half. The envelope bench's transient runs at 10 ps, which moved the lag at tt_2v5_27c by 0.001 ns and the
+ripple rejection by 0.2 dB against 5 ps (extracted blocks, commit 6f2f893). And env_det and cg_shaper are
+simulated from their extracted layouts, which makes the envelope bench's transient about twice as long.
+
+``.ci/run`` in a fresh clone of commit 6f2f893, on this 8-core machine with nothing else running, took
+27 minutes 50 seconds, 25 minutes of it in ``signoff run signoff/shapacg.toml``; the two drawn blocks'
+configurations took under a minute each. In that run the benches started in the order of the rows of the
+locked limits rather than of the benches, so the envelope bench, whose rows come last, ended the run.

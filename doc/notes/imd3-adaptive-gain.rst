@@ -113,3 +113,7 @@ the levels rise at the hot corner. ``twotone`` at tt_2v5_27c, schematic, commit 
 P1dB at ff_2v7_105c and 2.3 V was 12.96 dBm and PAE 20.75% (``onetone``), so every row that the
 attempt touches holds. This design was kept. The improvement has 1 dB of margin, and the fast corner
 keeps about 0.75% of PAE margin: a larger span of vcg buys IMD3 at the cost of both.
+
+The kept design was then drawn: env_det and cg_shaper run from their extracted layouts, the level source
+is cascoded, the detector's sections are 3.2 kohm and the vcg bypass 4 pF. The CI run of commit 6f2f893
+gives an improvement of 4.78 dB at tt_2v5_27c and an IMD3 of -37.24 dBc or better at every corner.

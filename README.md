@@ -22,45 +22,59 @@ is found at test by a successive-approximation search against a reference curren
 
 ## Results
 
-The figures below come from the `signoff run` of commit e97eff0 in CI on 2026-12-20 (`.ci/run` in a fresh
-clone, 28 minutes on 8 cores). Every figure is from the schematic at transistor level: no block is drawn
-yet, and the model is not built. The worst value over the corners is given, with the corner where it
-occurred. The verdict of that run was SIGNOFF OPEN: every miss is on the list of open items.
+The figures below come from `.ci/run` in a fresh clone of commit 6f2f893 on 2026-12-21, 27 minutes 50
+seconds on 8 cores. The verdict of that run was SIGNOFF OPEN: everything that failed is on the list of open
+items, and env_det and cg_shaper each ended in SIGNOFF PASS. env_det and cg_shaper are simulated from their
+extracted layouts in every bench of the driver; the other blocks are schematics. The worst value over the
+corners is given, with the corner where it occurred.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| P1dB at 2.3 V | at least 12 dBm | 12.46 dBm | ff_2v7_105c | met |
-| IMD3 at P1dB - 6 dB, adaptive | at most -30 dBc | -33.05 dBc | tt_2v5_27c | met on the schematic, extraction open |
-| IMD3 improvement, adaptive over fixed | at least 4 dB | -2.26 dB | tt_2v5_27c | missed, open |
-| PAE at P1dB | at least 20% | 21.97% | ff_2v7_105c | met |
-| Iq error after trim, 40 samples per corner | at most 5% | 3.22% | tt_2v5_27c sample 25 | met |
-| Iq error before trim (printed) | | 11.03% | | measured |
-| peak VDS of the sg13_hv CG at 12 dBm, 2.7 V | at most 3.63 V | 2.96 V | ff_2v7_105c | met |
-| peak VDS of the sg13_lv CS at 12 dBm, 2.7 V | at most 1.32 V | 1.25 V | ss_2v3_m40c | met |
-| supply current undriven, 2.5 V | at most 28 mA | 14.92 mA | tt_2v5_27c | met |
-| Rollett K, 0.1 to 10 GHz, with baluns and at the cell's own ports | at least 1 | 1.020 | ss_2v3_m40c | met |
-| abs(Delta), 0.1 to 10 GHz | at most 1 | 0.974 | ss_2v3_m40c | met |
-| Iq after a supply ramp, share of 12 mA | 0.5 to 1.5 | 0.925 | ss_2v3_m40c | met |
-| whole macro with sar_trim, Iq error after its own trim | at most 5% | 1.19% | tt_2v5_27c | met |
-| whole macro with sar_trim, small-signal gain | at least 10 dB | 13.0 dB | ff_2v7_105c | met |
-| small-signal gain at the slow corner (stretch) | at least 14 dB | 15.27 dB | ss_2v3_m40c | met |
-| IMD3 sideband asymmetry (stretch) | at most 1.5 dB | 0.19 dB | ss_2v3_m40c | met |
-| envelope delay at the 10 MHz beat (printed) | 4 ns budget | 8.66 ns | ss_2v3_m40c | missed, open |
-| model gain error, logic bench, reset test, flow | | | | not built yet, open |
+| row | limit | worst | where | view | status |
+|---|---|---|---|---|---|
+| P1dB at 2.3 V | at least 12 dBm | 13.04 dBm | ff_2v7_105c | schematic cell, extracted shaper and detector | met |
+| IMD3 at P1dB - 6 dB, adaptive | at most -30 dBc | -37.24 dBc | ff_2v7_105c | extracted shaper and detector | met |
+| IMD3 improvement, adaptive over fixed | at least 4 dB | 4.78 dB | tt_2v5_27c | extracted shaper and detector | met |
+| PAE at P1dB | at least 20% | 21.03% | ff_2v7_105c | extracted shaper and detector | met |
+| Iq error after trim, 40 samples per corner | at most 5% | 2.92% | ss_2v3_m40c sample 25 | extracted shaper and detector | met |
+| Iq error in fixed mode after the same trim, 40 samples per corner | at most 5% | 4.10% | ff_2v7_105c sample 20 | extracted shaper and detector | met |
+| Iq error before trim (printed) | | 13.89% | | extracted shaper and detector | measured |
+| peak VDS of the sg13_hv CG at 12 dBm, 2.7 V | at most 3.63 V | 2.88 V | ss_2v3_m40c | extracted shaper and detector | met |
+| peak VDS of the sg13_lv CS at 12 dBm, 2.7 V | at most 1.32 V | 1.13 V | ff_2v7_105c | extracted shaper and detector | met |
+| supply current undriven, 2.5 V | at most 28 mA | 15.16 mA | tt_2v5_27c | extracted shaper and detector | met |
+| Rollett K, 0.1 to 10 GHz, with baluns and at the cell's own ports | at least 1 | 1.024 | ss_2v3_m40c | extracted shaper and detector | met |
+| abs(Delta), 0.1 to 10 GHz | at most 1 | 0.974 | ss_2v3_m40c | extracted shaper and detector | met |
+| Iq after a supply ramp, share of 12 mA | 0.5 to 1.5 | 0.914 | ss_2v3_m40c | extracted shaper and detector | met |
+| whole macro with sar_trim, Iq error after its own trim | at most 5% | 1.53% | tt_2v5_27c | extracted shaper and detector | met |
+| whole macro with sar_trim, small-signal gain | at least 10 dB | 12.28 dB | ff_2v7_105c | extracted shaper and detector | met |
+| envelope lag from rfin to vcg at the 10 MHz beat | at most 4 ns | 3.71 ns | ss_2v3_m40c | extracted shaper and detector | met |
+| vcg movement with vdd, both modes | within 100 mV/V | -17.2 mV/V | ff_2v7_105c | extracted shaper and detector | met |
+| headroom at which the vcg driver still regulates | at most 0.15 V | 0.136 V | ss_2v3_m40c | extracted shaper and detector | met |
+| damping of vcg after a supply step, both modes | at least 0.5 | 0.68 | tt_2v5_27c | extracted shaper and detector | met |
+| small-signal gain at the slow corner (stretch) | at least 14 dB | 14.77 dB | ss_2v3_m40c | extracted shaper and detector | met |
+| IMD3 sideband asymmetry (stretch) | at most 1.5 dB | 4.14 dB | ss_2v3_m40c | extracted shaper and detector | missed, printed |
+| model gain error, logic bench, reset test, flow | | | | | not built yet, open |
+
+The envelope path's allocations per node are printed as stretch rows: the detector's source (0.59 ns
+against 0.5 ns) and the shaper's level node (2.86 ns against 2.5 ns) are over their shares at
+ss_2v3_m40c, and the whole path is within its 4 ns. Runs outside CI are recorded in doc/: the
+linearity map of pa_cell, the crossings of the ranges (where the CS device peaks at 1.36 V when driven
+6 dB past P1dB at ff_2v7_105c and 2.7 V, listed as open), and the cost of sign-off.
 
 ## Blocks
 
-| block | file | function |
-|---|---|---|
-| pa_cell | circuits/pa_cell.spice | CS pair of 2 x 20 units of 20 um, CG pair of 2 x 500 um, 1 kohm / 8 pF feedback, input DC blocks, vcs feeds, 10 pF vcg bypass |
-| env_det | circuits/env_det.spice | hv source followers on both CS gates and a matched reference follower on vcs, two-pole RC loads |
-| cg_shaper | circuits/cg_shaper.spice | pmos level shifters with a threshold resistor, hv pair pulling a replica-cascode level node, pmos follower driving vcg |
-| cs_bias | circuits/cs_bias.spice | vgs/r reference with start-up, 5-bit DAC with half step, vcs diode, switched replica of the CS pair, 4 : 1 sense loads, shaper currents |
-| trim_cmp | circuits/trim_cmp.spice | clocked preamplifier, delayed StrongARM latch, SR output on dvdd |
-| sar_trim | rtl/sar_trim.sv | successive-approximation trim controller with a reloadable code |
-| shapacg | circuits/shapacg.spice | top level, wiring only |
+| block | file | view | function |
+|---|---|---|---|
+| pa_cell | circuits/pa_cell.spice | schematic | CS pair of 2 x 20 units of 20 um, CG pair of 2 x 500 um, 1 kohm / 8 pF feedback, input DC blocks, vcs feeds, 4 pF vcg bypass |
+| env_det | circuits/env_det.spice, layout/env_det.py | drawn, extracted | hv source followers on both CS gates with 2.5 kohm loads, a matched reference follower on the gates' common mode, two-section RC filters |
+| cg_shaper | circuits/cg_shaper.spice, layout/cg_shaper.py | drawn, extracted | two-stage lv pmos preamplifier, pmos steering pair on a cascoded level node of rsil, replica CG follower, symmetric OTA driving a pmos pass device and an nmos sink on vcg |
+| cs_bias | circuits/cs_bias.spice | schematic | vgs/r reference with start-up, 5-bit DAC with half step and a fixed-mode share, vcs diode, switched replica of the CS pair, 4 : 1 sense loads, shaper tail |
+| trim_cmp | circuits/trim_cmp.spice | schematic | clocked preamplifier, delayed StrongARM latch, SR output on dvdd |
+| sar_trim | rtl/sar_trim.sv | RTL | successive-approximation trim controller with a reloadable code |
+| shapacg | circuits/shapacg.spice | schematic | top level, wiring and estimated wire loads of the undrawn nets |
 
-The baluns and chokes of the test board are lumped models in benches/baluns.spice, outside the macro.
+The drawn blocks have their own configurations (signoff/env_det.toml, signoff/cg_shaper.toml) with DRC, LVS,
+capacitance-only extraction, a row on the block alone and a planted layout fault, and the driver's benches
+simulate their extracted netlists. The baluns and chokes of the test board are lumped models in
+benches/baluns.spice, outside the macro.
 
 ## Ports
 
@@ -81,8 +95,9 @@ The baluns and chokes of the test board are lumped models in benches/baluns.spic
 
 ## Tools
 
-The project needs ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, Icarus Verilog, Yosys, Python 3 with
-NumPy and pytest, and `signoff`, the sign-off command installed on the design machines. `signoff run` judges
+The project needs ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, KLayout with the PDK's PCells, Icarus
+Verilog, Yosys, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on the design
+machines. Plots of the records use matplotlib, which CI does not need. `signoff run` judges
 every configuration in `signoff/` against the locked limits. Only a last line of SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`.
 
@@ -91,6 +106,12 @@ off. SIGNOFF OPEN means that everything that failed is on the list of open items
 From a fresh clone:
 
     make typical    # the driver at the typical corner: idle current, trim with the logic, one-tone sweep
-    make test       # unit tests of the measurement code, then signoff run on every configuration
+    make test       # unit tests of the measurement code, the layouts, then signoff run on every configuration
 
-`.ci/run` installs the Python packages and runs `make test`.
+`make typical` runs its three benches side by side and prints each as it ends, in about 6 minutes.
+`.ci/run` installs the Python packages and runs `make test`. Longer records are make targets whose results
+are kept in doc/ with the command that made them:
+
+    make cellmap       # gain and phase of pa_cell against drive at six held vcg values
+    make crossings     # shortest bench of each block at the crossings of the ranges, and the overdrive case
+    make pictures      # the committed pictures of the layouts
