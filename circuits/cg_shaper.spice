@@ -32,7 +32,7 @@ xq2 vss pe ss ss sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=4
 * a supply step reaches the level through xpa's drain-to-well junction, so xpa feeds it through a
 * cascode in its own well, and a plate on the cascode's source returns the step's charge to ground
 xpa pa ibsh vdd vdd sg13_hv_pmos w=64u l=2u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; 160 ua
-xpk lvl pcg pa pa sg13_hv_pmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; cascode, its source near 1.35 v
+xpk lvl pcg pa pa sg13_hv_pmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; cascode, its source near 1.4 v
 xcpa pa vss cap_cmim w=26u l=26u ; 1 pf
 xpb pcg ibsh vdd vdd sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 25 ua
 xnb pcg pcg vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode gate near 0.5 v
@@ -67,6 +67,6 @@ xdb eb eb vdd vdd sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=
 * vcg driver
 * at balance both copies carry 0.5 ma and vcg settles where srep equals the level; the pass device may
 * run in triode at the slow corner and 2.3 v, where the sink side backs off
-xm2 vcg eb vdd vdd sg13_hv_pmos w=200u l=0.45u ng=20 as=41p ad=38p ps=228.2u pd=207.6u ; five times xdb, 7 ma/v of loop transconductance against 5 pf
+xm2 vcg eb vdd vdd sg13_hv_pmos w=200u l=0.45u ng=20 as=41p ad=38p ps=228.2u pd=207.6u ; five times xdb, 7 ma/v of loop transconductance against about 6 pf of bypass and cg gates
 xsk vcg nd vss vss sg13_hv_nmos w=60u l=0.45u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u ; five times xnd
 .ends cg_shaper

@@ -38,7 +38,7 @@ xm1 dsum dsum vdd vdd sg13_hv_pmos w=31.5u l=1u ng=2 as=10.71p ad=5.985p ps=64.3
 xm2 vcs dsum vdd vdd sg13_hv_pmos w=100u l=1u ng=8 as=22.75p ad=19p ps=128.6u pd=103u ; 1 ma at code 11 with half
 
 * fixed-mode share
-* vcg low puts the cell's cs drains 0.14 v lower, which costs 7.5% of iq at every corner, so in fixed mode
+* vcg low puts the cell's cs drains 0.17 v lower, which costs about 8% of iq at every corner, so in fixed mode
 * a copy of the dac sum is added back into it, which raises the vcs current by the same share at every code
 xm3 n3 dsum vdd vdd sg13_hv_pmos w=2.65u l=1u ng=1 as=0.901p ad=0.901p ps=5.98u pd=5.98u ; 8.5% of xm1
 xn3 n3 n3 vss vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; diode of the added share
