@@ -6,71 +6,105 @@ import numpy as np
 
 import onetone
 import rfbench
-from measure import (Spectrum, envelope_power_dbm, p1db, read_wrdata, two_tone, two_tone_drive_dbm,
-                     two_tone_total_dbm)
+from measure import Spectrum, p1db, read_wrdata, two_tone, two_tone_at_total, two_tone_drive_dbm
 
 LOWER = 2.395e9
 UPPER = 2.405e9
 SETTLE = 30e-9
 WINDOW = 200e-9
-BEAT_PERIOD = 100e-9
 BACK_OFF = 6.0
-SWEEP_DBM = [-16, -12, -6, -2, 0, 1, 2, 3, 4]
-FIXED_SWEEP_DBM = [-16, -12, -6, -2, 0, 1]
-TOLERANCE = 0.1
 COMPARED_CORNERS = ("tt_2v5_27c",)
 ATTEMPTS = 4
 
+# each mode's sweep runs as two halves side by side; the second half starts with the last level of the
+# first as a settling level and drops its reading, so the levels after it follow the same step as in
+# one run (a level settles within its 9 ns, see the note on the drift of the top level)
+SWEEP_DBM = [-16, -12, -6, -2, 0, 1, 2, 3]
+SWEEP_SPLIT = 5
+FIXED_SWEEP_DBM = [-16, -12, -6, -2, 0, 1]
+FIXED_SWEEP_SPLIT = 3
+
+# the quasi-static first drive has no memory and has missed the total output by up to 0.1 dB either way
+# at tt_2v5_27c, so the first two full runs stand 0.15 dB below and above it, side by side, and IMD3 is
+# read between the two runs whose outputs bracket the target (measure.two_tone_at_total), never
+# extrapolated; a run that misses the bracket is followed by one aimed 0.05 dB past the target
+BRACKET_DB = 0.15
+OVERSHOOT_DB = 0.05
+
 # at 10 ps the IMD3 moved by 0.2 dB (adaptive) and 0.7 dB (fixed) against 5 ps at tt_2v5_27c, so the
-# full runs keep 5 ps; the total output moved by 0.007 dB, so the aiming run takes 10 ps
+# runs of the comparison keep 5 ps; elsewhere only the imd3 row is read, and 10 ps keeps the job inside
+# its 15 minutes on a loaded machine
 STEP = 5e-12
-AIMING_STEP = 10e-12
+COARSE_STEP = 10e-12
 
 
-def simulate(corner, code, adapt, total_input_dbm, name, window, step):
+def simulate(corner, code, adapt, total_input_dbm, name, step):
     per_tone = rfbench.emf_amplitude(total_input_dbm - 10 * np.log10(2))
     source = "\n".join([f"vlow src mid 0 sin(0 {per_tone:.6g} {LOWER:.6g})",
                         f"vhigh mid 0 0 sin(0 {per_tone:.6g} {UPPER:.6g})"])
     deck = rfbench.harness(corner, source, code=code, adapt=adapt, title="shapacg two-tone run")
     deck += "\n".join([
         ".control", "set wr_singlescale", "set wr_vecnames", "save v(sec)",
-        f"tran {step:.3g} {SETTLE + window:.4g} 0 {step:.3g}",
+        f"tran {step:.3g} {SETTLE + WINDOW:.4g} 0 {step:.3g}",
         f"wrdata {name}.txt v(sec)", ".endc", ".end"]) + "\n"
     rfbench.run(corner, name, deck)
     return read_wrdata(corner.folder / f"{name}.txt")
 
 
-def two_tone_run(corner, code, adapt, total_input_dbm, name):
-    wave = simulate(corner, code, adapt, total_input_dbm, name, WINDOW, STEP)
+def two_tone_run(corner, code, adapt, total_input_dbm, name, step):
+    wave = simulate(corner, code, adapt, total_input_dbm, name, step)
     return two_tone(Spectrum(wave["time"], wave["v(sec)"], SETTLE, WINDOW), LOWER, UPPER, load=50.0)
 
 
-def aiming_run(corner, code, adapt, total_input_dbm, name):
-    """Total output over one beat period, which reads within 0.01 dB of a full run's."""
-    wave = simulate(corner, code, adapt, total_input_dbm, name, BEAT_PERIOD, AIMING_STEP)
-    return envelope_power_dbm(wave["time"], wave["v(sec)"], rfbench.CARRIER, 50.0, SETTLE, BEAT_PERIOD)
+def sweep_in_halves(pool, corner, code, adapt, name, levels, split):
+    """Output power of every level of a stepped sweep run as two halves side by side."""
+    first = pool.submit(onetone.sweep, corner, code, adapt, f"{name}_a", levels[:split])
+    second = pool.submit(onetone.sweep, corner, code, adapt, f"{name}_b", levels[split - 1:])
+    return lambda: np.concatenate([first.result()["pout"], second.result()["pout"][1:]])
 
 
-def at_total_output(corner, code, adapt, target_dbm, sweep_dbm, sweep_pout, label):
-    """The two-tone run whose total output is within TOLERANCE of target_dbm, and the number of full runs.
+def brackets(runs, target_dbm):
+    totals = [result.total_dbm for _, result in runs]
+    return min(totals) <= target_dbm <= max(totals)
 
-    The first drive is a quasi-static estimate from the mode's own one-tone sweep, which left
-    about 0.1 dB at tt_2v5_27c, so a run of one beat period corrects it before the first full run.
-    """
-    first = two_tone_drive_dbm(sweep_dbm, sweep_pout, target_dbm)
-    slope = (two_tone_total_dbm(sweep_dbm, sweep_pout, first + 0.1)
-             - two_tone_total_dbm(sweep_dbm, sweep_pout, first - 0.1)) / 0.2
-    aimed = aiming_run(corner, code, adapt, first, f"twotone_{label}_aim")
-    runs = []
 
-    def measure(drive, attempt):
-        runs.append(drive)
-        result = two_tone_run(corner, code, adapt, drive, f"twotone_{label}_{attempt}")
-        return result.total_dbm, result
+class Search:
+    """Full two-tone runs of one mode until two of them bracket the target total output."""
 
-    drive, result = rfbench.reach_output(measure, target_dbm, first + (target_dbm - aimed) / slope, label,
-                                         TOLERANCE, ATTEMPTS, slope)
-    return drive, result, len(runs)
+    def __init__(self, pool, corner, code, adapt, target_dbm, sweep_dbm, sweep_pout, label, step):
+        self.pool, self.corner, self.code, self.adapt = pool, corner, code, adapt
+        self.target, self.label, self.step = target_dbm, label, step
+        self.runs = []
+        first = two_tone_drive_dbm(sweep_dbm, sweep_pout, target_dbm)
+        self.pending = [self.submit(first - BRACKET_DB, 0), self.submit(first + BRACKET_DB, 1)]
+
+    def submit(self, drive, index):
+        name = f"twotone_{self.label}_{index}"
+        return drive, self.pool.submit(two_tone_run, self.corner, self.code, self.adapt, drive, name, self.step)
+
+    def collect(self):
+        self.runs += [(drive, future.result()) for drive, future in self.pending]
+        self.pending = []
+
+    def result(self):
+        """IMD3 figures at the target, the drive read the same way, the bracketing runs and the run count."""
+        self.collect()
+        while not brackets(self.runs, self.target):
+            if len(self.runs) >= ATTEMPTS:
+                totals = ", ".join(f"{result.total_dbm:.3f}" for _, result in self.runs)
+                raise rfbench.BenchError(f"{self.label}: {len(self.runs)} runs gave totals of {totals} dBm, "
+                                         f"none on the far side of {self.target:.3f} dBm")
+
+            # secant through the two runs nearest the target, aimed a little past it
+            (d1, r1), (d2, r2) = sorted(self.runs, key=lambda run: abs(run[1].total_dbm - self.target))[:2]
+            slope = max((r2.total_dbm - r1.total_dbm) / (d2 - d1), 0.2) if d2 != d1 else 1.0
+            error = self.target - r1.total_dbm
+            self.pending = [self.submit(d1 + (error + np.sign(error) * OVERSHOOT_DB) / slope, len(self.runs))]
+            self.collect()
+        result, low, high, weight = two_tone_at_total([result for _, result in self.runs], self.target)
+        drives = {id(run): drive for drive, run in self.runs}
+        drive = (1.0 - weight) * drives[id(low)] + weight * drives[id(high)]
+        return result, drive, low, high, len(self.runs)
 
 
 def main():
@@ -79,39 +113,39 @@ def main():
 
     # the improvement over fixed bias is held at the typical corner only, so the fixed mode runs there alone
     compare = corner.name in COMPARED_CORNERS
+    step = STEP if compare else COARSE_STEP
 
-    # each mode has its own sweep for its first drive, and the two modes run side by side
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        adaptive_sweep = pool.submit(onetone.sweep, corner, code, 1, "twotone_sweep", SWEEP_DBM)
+    with ThreadPoolExecutor(max_workers=4 if compare else 2) as pool:
+        adaptive_pout = sweep_in_halves(pool, corner, code, 1, "twotone_sweep", SWEEP_DBM, SWEEP_SPLIT)
         if compare:
-            fixed_sweep = pool.submit(onetone.sweep, corner, code, 0, "twotone_sweep_fixed", FIXED_SWEEP_DBM)
-        sweep = adaptive_sweep.result()
-
-        point = p1db(SWEEP_DBM, sweep["pout"])
+            fixed_pout = sweep_in_halves(pool, corner, code, 0, "twotone_sweep_fixed", FIXED_SWEEP_DBM,
+                                         FIXED_SWEEP_SPLIT)
+        point = p1db(SWEEP_DBM, adaptive_pout())
         target = point.output_dbm - BACK_OFF
-
-        adaptive_search = pool.submit(at_total_output, corner, code, 1, target, SWEEP_DBM, sweep["pout"], "adaptive")
+        searches = {"adaptive": Search(pool, corner, code, 1, target, SWEEP_DBM, adaptive_pout(), "adaptive", step)}
         if compare:
-            fixed_pout = fixed_sweep.result()["pout"]
-            fixed_search = pool.submit(at_total_output, corner, code, 0, target, FIXED_SWEEP_DBM, fixed_pout, "fixed")
-            fixed_drive, fixed, fixed_runs = fixed_search.result()
-        adaptive_drive, adaptive, adaptive_runs = adaptive_search.result()
+            searches["fixed"] = Search(pool, corner, code, 0, target, FIXED_SWEEP_DBM, fixed_pout(), "fixed", step)
+        found = {label: search.result() for label, search in searches.items()}
 
     rfbench.figure("trim_code", code)
     rfbench.figure("trim_iq_ma", iq * 1e3)
     rfbench.figure("p1db_dbm", point.output_dbm)
     rfbench.figure("target_dbm", target)
-    rfbench.figure("drive_adaptive_dbm", adaptive_drive)
-    rfbench.figure("runs_adaptive", adaptive_runs)
-    rfbench.figure("pout_adaptive_dbm", adaptive.total_dbm)
+    adaptive, drive, low, high, runs = found["adaptive"]
+    rfbench.figure("drive_adaptive_dbm", drive)
+    rfbench.figure("runs_adaptive", runs)
+    rfbench.figure("pout_adaptive_low_dbm", low.total_dbm)
+    rfbench.figure("pout_adaptive_high_dbm", high.total_dbm)
     rfbench.figure("imd3_dbc", adaptive.imd3_worst_dbc)
     rfbench.figure("imd3_lower_dbc", adaptive.imd3_lower_dbc)
     rfbench.figure("imd3_upper_dbc", adaptive.imd3_upper_dbc)
     rfbench.figure("asymmetry_db", adaptive.imd3_asymmetry_db)
     if compare:
-        rfbench.figure("drive_fixed_dbm", fixed_drive)
-        rfbench.figure("runs_fixed", fixed_runs)
-        rfbench.figure("pout_fixed_dbm", fixed.total_dbm)
+        fixed, drive, low, high, runs = found["fixed"]
+        rfbench.figure("drive_fixed_dbm", drive)
+        rfbench.figure("runs_fixed", runs)
+        rfbench.figure("pout_fixed_low_dbm", low.total_dbm)
+        rfbench.figure("pout_fixed_high_dbm", high.total_dbm)
         rfbench.figure("imd3_fixed_dbc", fixed.imd3_worst_dbc)
         rfbench.figure("imd3_gain_db", fixed.imd3_worst_dbc - adaptive.imd3_worst_dbc)
 

@@ -129,8 +129,9 @@ finding. The other corners come with the corner runs of the whole configuration.
    * - R15
      - CI took 47 minutes on 8 cores.
      - medium
-     - Shorter RF benches (10 ps one-tone sweeps of 20 ns levels, a quasi-static first drive, one aiming
-       run per two-tone mode, both modes side by side) and a measured time-out per bench.
+     - Shorter RF benches (10 ps one-tone sweeps of 20 ns levels, two-tone sweeps in halves side by side,
+       two full two-tone runs per mode side by side with IMD3 read between them at the target), the
+       cell's common-source units as one instance with m=20, and a measured time-out per bench.
      - The clean-clone CI wall time; the table of Sign-off cost
    * - R16
      - ``make typical`` ran its benches one after another with no progress.

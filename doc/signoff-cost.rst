@@ -97,9 +97,10 @@ that, because the truncation error then holds the step near 5 ps.
      - one stepped sweep of 12 levels of 20 ns
      - 10 ps
    * - twotone
-     - stepped sweeps of 9 levels (adaptive) and 6 levels (fixed) side by side, then in each mode one
-       aiming run of 130 ns and one full run of 230 ns, the modes side by side
-     - 10 ps for the sweeps and the aiming runs, 5 ps for the full runs
+     - stepped sweeps of 8 levels (adaptive) and 6 levels (fixed), each run as two halves side by side,
+       then in each mode two full runs of 230 ns side by side, and a third only where the two do not
+       bracket the target output
+     - 10 ps for the sweeps, 5 ps for the full runs at tt_2v5_27c and 10 ps at the other corners
    * - vdspeak
      - in each mode a stepped sweep of 4 levels of 20 ns and one run of 30 ns at one drive
      - 10 ps
@@ -113,16 +114,41 @@ The accuracy of these settings was checked against the first cut's (5 ps, 40 ns 
 tt_2v5_27c. At 10 ps each one-tone level moved by at most 0.016 dB. With the shorter levels as well, and
 against the first cut's waveforms read with the corrected window, P1dB moved by at most 0.011 dB, the gain
 by 0.001 dB and PAE by 0.4% of its value. The two-tone IMD3 moved by 0.2 dB in adaptive mode and 0.7 dB in
-fixed mode at 10 ps, so the full two-tone runs keep 5 ps. Their total output moved by only 0.007 dB, which
-is why the aiming runs can use 10 ps.
+fixed mode at 10 ps, so the full two-tone runs of the comparison at tt_2v5_27c keep 5 ps. At the other
+corners only the imd3 row is read, whose margin is about 7 dB, and those runs take 10 ps.
 
 The two-tone drive search starts from a quasi-static estimate (``measure.two_tone_drive_dbm``) made from
-the mode's own one-tone sweep. At tt_2v5_27c this estimate, which has no memory, leaves the output about
-0.08 dB (adaptive) and 0.10 dB (fixed) low. One aiming run over a single 100 ns beat period
-(``measure.envelope_power_dbm``, within 0.01 dB of the full run's total) corrects the drive, and the first
-full run then landed within 0.013 dB of P1dB - 6 dB in both modes at all three corners. A close landing
-matters because the fixed-mode IMD3 falls by about 4.9 dB per dB of output at tt_2v5_27c, so the 0.1 dB
-tolerance of the row alone would let it move by 0.5 dB either way.
+the mode's own one-tone sweep. This estimate has no memory and has missed the total output by up to
+0.1 dB either way at tt_2v5_27c (0.08 to 0.10 dB low at commit 6f2f893, 0.10 dB high after the sweeps were
+split). An earlier bench corrected it with an aiming run of one beat period before each full run, which
+put three runs in a row on the job's critical path. The two first full runs now stand 0.15 dB of drive
+below and above the estimate, side by side, and the figures are read at P1dB - 6 dB by linear
+interpolation in dB between the two runs whose total outputs bracket it (``measure.two_tone_at_total``,
+tested on a third-order law); a pair that does not bracket the target gets a third run aimed 0.05 dB past
+it, and IMD3 is never extrapolated. Reading at the target itself matters because the fixed-mode IMD3
+moves by about 3 to 5 dB per dB of output at tt_2v5_27c, so a run within the old 0.1 dB tolerance alone
+could move it by 0.5 dB.
+
+Each stepped sweep of the two-tone bench runs as two halves side by side. The second half starts with the
+last level of the first as a settling level whose reading is dropped: that level, started from the
+undriven state, read 0.026 dB below its value in one run at tt_2v5_27c, and the levels after it followed
+the same step as in one run: P1dB came out at 13.90 dBm against 13.93 dBm from one run.
+
+At tt_2v5_27c the new search gave IMD3 -38.62 dBc (adaptive) and -33.84 dBc (fixed), an improvement of
+4.78 dB, against -38.63, -33.88 and 4.75 dB from the aiming search on the same circuit; both pairs of
+full runs bracketed the target (7.857 and 8.160 dBm adaptive, 7.865 and 8.174 dBm fixed, target
+7.896 dBm). The job took 7.5 minutes of wall time, and at ss_2v3_m40c (adaptive mode only, 10 ps) 7.2
+minutes, the two running side by side with six simulations at once (``signoff sim`` on the working tree
+that became the next commit).
+
+The cell's common-source devices and their replica were twenty separate 20 um instances a side, which
+the solver evaluated one by one. They are now one instance with m=20 each (the vcs diode one with m=4):
+the same circuit, with the kit's threshold spread scaled by 1 / sqrt(m w l), the spread of the twenty in
+parallel. The time per time point fell by about 30% (9.97 to 6.9 ms over 180 ns of the one-tone sweep at
+tt_2v5_27c, both runs side by side), and the figures at tt_2v5_27c stayed within 0.03 dB (P1dB 13.95 dBm,
+gain 13.51 dB, PAE 25.0%, IMD3 -38.63 dBc and imd3_gain 4.75 dB with the earlier two-tone search).
+A single 400 um instance of 80 fingers was tried first and rejected: PSP gave it 8% less gate
+capacitance than twenty four-finger devices, which moved IMD3 by 0.56 dB.
 
 Whole run
 ---------

@@ -176,6 +176,31 @@ def two_tone_from_powers(lower_dbm, upper_dbm, imd3_lower_dbm, imd3_upper_dbm):
     )
 
 
+def two_tone_at_total(results, target_dbm):
+    """Two-tone figures at a total output of target_dbm, and the weight of the upper run.
+
+    The tone and product powers (dBm) are interpolated linearly against total output between the two
+    results whose totals bracket target_dbm most closely; figures in dBc and the total follow from them.
+    A target outside the results' totals is refused, since IMD3 is not extrapolated.
+    """
+    below = [result for result in results if result.total_dbm <= target_dbm]
+    above = [result for result in results if result.total_dbm >= target_dbm]
+    if not below or not above:
+        totals = ", ".join(f"{result.total_dbm:.3f}" for result in results)
+        raise MeasureError(f"no two runs bracket a total output of {target_dbm:.3f} dBm (totals {totals} dBm)")
+    low = max(below, key=lambda result: result.total_dbm)
+    high = min(above, key=lambda result: result.total_dbm)
+    span = high.total_dbm - low.total_dbm
+    weight = 0.0 if span == 0 else (target_dbm - low.total_dbm) / span
+
+    def between(name):
+        return (1.0 - weight) * getattr(low, name) + weight * getattr(high, name)
+
+    result = two_tone_from_powers(between("lower_tone_dbm"), between("upper_tone_dbm"),
+                                  between("imd3_lower_dbm"), between("imd3_upper_dbm"))
+    return result, low, high, weight
+
+
 def two_tone_imd3(time, values, lower, upper, load, start, duration, points=None):
     """Two-tone figures straight from a waveform of the load voltage."""
     return two_tone(Spectrum(time, values, start, duration, points), lower, upper, load)

@@ -10,7 +10,10 @@ from measure import (
     mean_value,
     peak_to_dbm,
     tone_power_dbm,
+    MeasureError,
     two_tone,
+    two_tone_at_total,
+    two_tone_from_powers,
     two_tone_imd3,
 )
 
@@ -130,3 +133,36 @@ def test_envelope_window_of_broken_periods_raises():
     time = uneven_time(START + 100e-9, seed=7)
     with pytest.raises(CoherenceError, match="not a whole number"):
         envelope_power_dbm(time, np.cos(2 * np.pi * 2.4e9 * time), 2.4e9, LOAD, START, 50.1e-9)
+
+
+def third_order_run(tone_dbm):
+    """Two equal tones and products that rise 3 dB for each dB of tone power, -40 dBc at 0 dBm a tone."""
+    return two_tone_from_powers(tone_dbm, tone_dbm, 3 * tone_dbm - 40.0, 3 * tone_dbm - 41.0)
+
+
+def test_two_tone_at_total_follows_a_third_order_law_between_runs():
+    runs = [third_order_run(-1.0), third_order_run(0.0), third_order_run(1.0)]
+    target = runs[1].total_dbm + 0.3
+    result, low, high, weight = two_tone_at_total(runs, target)
+    assert low is runs[1] and high is runs[2]
+    assert weight == pytest.approx(0.3)
+    assert result.total_dbm == pytest.approx(target, abs=1e-9)
+    assert result.imd3_lower_dbc == pytest.approx(-40.0 + 2 * 0.3, abs=1e-9)
+    assert result.imd3_upper_dbc == pytest.approx(-41.0 + 2 * 0.3, abs=1e-9)
+    assert result.imd3_worst_dbc == pytest.approx(-39.4, abs=1e-9)
+    assert result.imd3_asymmetry_db == pytest.approx(1.0, abs=1e-9)
+
+
+def test_two_tone_at_total_takes_a_run_that_lands_on_the_target():
+    runs = [third_order_run(-0.5), third_order_run(0.5)]
+    result, low, high, weight = two_tone_at_total(runs, runs[0].total_dbm)
+    assert low is runs[0]
+    assert result.imd3_worst_dbc == pytest.approx(runs[0].imd3_worst_dbc, abs=1e-12)
+
+
+def test_two_tone_at_total_refuses_to_extrapolate():
+    runs = [third_order_run(-1.0), third_order_run(-0.5)]
+    with pytest.raises(MeasureError, match="bracket"):
+        two_tone_at_total(runs, runs[1].total_dbm + 0.01)
+    with pytest.raises(MeasureError, match="bracket"):
+        two_tone_at_total([], 0.0)
