@@ -3,6 +3,10 @@ shapacg envelope path: detector and shaper loaded by the cell, 10 MHz beat
 .include $ROOT/benches/baluns.spice
 .param ad=1 supply={vdd}
 
+* reltol 1e-3 in place of the project's 1e-4: at tt_2v5_27c the lags moved by at most 0.005 ns, the
+* ripple rejection by 0.2 dB and the operating points not at all, in three quarters of the time
+.option method=gear reltol=1e-3
+
 vdd vdd 0 {supply}
 vddrf vddrf 0 {supply}
 vdvdd dvdd 0 {dvdd}

@@ -24,7 +24,7 @@ def sweep(corner, code, adapt, name, levels=LEVELS_DBM, level_time=LEVEL_TIME, w
     """Run the stepped sweep and return per-level output power, DC power and node statistics."""
     timing = SteppedSweep(len(levels), level_time, RAMP, window)
     deck = rfbench.harness(corner, stepped_source(levels, timing), code=code, adapt=adapt,
-                           title="shapacg stepped one-tone sweep")
+                           title="shapacg stepped one-tone sweep", options=rfbench.RF_OPTIONS)
     deck += "\n".join([
         ".control",
         "set wr_singlescale",

@@ -36,6 +36,14 @@ class Corner:
             raise BenchError(f"signoff variable {missing} is not set") from None
 
 
+# Solver options. The project's own, those of the [spice] table in signoff/shapacg.toml, hold for the DC
+# searches, the trim and the plain decks. The RF benches read whole tones and take reltol 1e-3: against
+# 1e-4 the one-tone sweep at tt_2v5_27c moved P1dB by 0.02 dB and PAE by 0.3% of its value in less than
+# half the time, and a two-tone run at 5 ps moved IMD3 by at most 0.04 dB (record of the Sign-off cost).
+OPTIONS = "method=gear reltol=1e-4"
+RF_OPTIONS = "method=gear reltol=1e-3"
+
+
 def emf_amplitude(available_dbm, source_ohm=50.0):
     """Peak open-circuit voltage of a source that makes available_dbm."""
     return 2.0 * math.sqrt(2.0 * source_ohm * 1e-3 * 10.0 ** (available_dbm / 10.0))
@@ -47,11 +55,11 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(CODE_BITS)]
 
 
-def supplies_and_logic(code, half, adapt, trim, strobe, params=""):
+def supplies_and_logic(code, half, adapt, trim, strobe, params="", options=OPTIONS):
     """Options, parameters, supplies and the logic inputs, each driven through 100 ohm."""
     bits = code_bits(code)
     lines = [
-        ".option method=gear reltol=1e-4",
+        f".option {options}",
         f".param {' '.join(f'c{bit}={value}' for bit, value in enumerate(bits))} hf={half} ad={adapt} {params}",
         "",
         "vdd vdd 0 {vdd}",
@@ -85,7 +93,7 @@ def board_ports(source):
 
 
 def harness(corner, source, code=NOMINAL_CODE, half=1, adapt=1, title="shapacg testbench", ports=None,
-            trim="0", strobe="0", itrim=None, params=""):
+            trim="0", strobe="0", itrim=None, params="", options=OPTIONS):
     """Deck text up to .control: the macro, supplies, logic inputs, the tester's itrim and the RF ports.
 
     By default the source feeds the input balun through 50 ohm and the output
@@ -100,7 +108,7 @@ def harness(corner, source, code=NOMINAL_CODE, half=1, adapt=1, title="shapacg t
         f".include {corner.netlist}",
         f".include {ROOT}/circuits/shapacg.spice",
         f".include {ROOT}/benches/baluns.spice",
-        *supplies_and_logic(code, half, adapt, trim, strobe, params),
+        *supplies_and_logic(code, half, adapt, trim, strobe, params, options),
         "ccmp cmp_out 0 25f",
         "ritrim itrim 0 100k",
     ]

@@ -1,7 +1,11 @@
-shapacg with sar_trim acting: trim at test, then three rf levels
+shapacg with sar_trim acting: trim at test, then two rf levels
 .include $ROOT/circuits/shapacg.spice
 .include $ROOT/benches/baluns.spice
 .include $ROOT/benches/sar_trim_cosim.spice
+
+* reltol 1e-3 in place of the project's 1e-4 and steps of at most 1 ns through the trim: at tt_2v5_27c
+* the code and the trimmed current came out the same and the gain 0.012 dB higher, in half the points
+.option method=gear reltol=1e-3
 
 * supplies
 vdd vdd 0 {vdd}
@@ -29,8 +33,8 @@ ritrim itrim 0 100k
 vadapt adapt_s 0 {dvdd}
 radapt adapt_s adapt_en 100
 
-* rf: three levels of 40 ns each from 8.6 us, -16, -6 and +2 dBm available
-bsrc src 0 v = pwl(time, 0, 0, 8.6e-6, 0, 8.601e-6, 0.1002, 8.639e-6, 0.1002, 8.64e-6, 0.317, 8.679e-6, 0.317, 8.68e-6, 0.7962, 8.72e-6, 0.7962) * sin(6.283185307*2.4e9*time)
+* rf: two levels of 40 ns each from 8.6 us, -16 and +2 dBm available
+bsrc src 0 v = pwl(time, 0, 0, 8.6e-6, 0, 8.601e-6, 0.1002, 8.639e-6, 0.1002, 8.64e-6, 0.7962, 8.68e-6, 0.7962) * sin(6.283185307*2.4e9*time)
 rsrc src pri 50
 xbin pri rfin_p rfin_n ctin balun_in
 vctin ctin 0 0
@@ -42,7 +46,7 @@ xlogic clk rst_n trim_start cmp_out code_in4 code_in3 code_in2 code_in1 code_in0
 xdut rfin_p rfin_n rfout_p rfout_n vdd dvdd 0 adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk half cmp_out itrim shapacg
 
 .control
-tran 0.5n 8.72u
+tran 1n 8.68u
 let high = 0.5*v(dvdd)
 let code_value = 16*(v(code4) gt high) + 8*(v(code3) gt high) + 4*(v(code2) gt high) + 2*(v(code1) gt high) + (v(code0) gt high)
 meas tran code_final find code_value at=8.4u
@@ -53,11 +57,11 @@ meas tran icell avg i(vddrf) from=8.0u to=8.5u
 let iq_error = abs(-icell - 12m) / 12m * 100
 echo "iq_error_pct = $&iq_error"
 meas tran vout_small rms v(sec) from=8.624u to=8.639u
-meas tran vout_high rms v(sec) from=8.70u to=8.72u
+meas tran vout_high rms v(sec) from=8.66u to=8.68u
 let gain = 10*log10(vout_small^2/50/1m) + 16
 echo "gain_db = $&gain"
 meas tran vcg_small avg v(xdut.vcg) from=8.624u to=8.639u
-meas tran vcg_high avg v(xdut.vcg) from=8.70u to=8.72u
+meas tran vcg_high avg v(xdut.vcg) from=8.66u to=8.68u
 let drop = (vcg_small - vcg_high) * 1000
 echo "vcg_drop_mv = $&drop"
 .endc

@@ -14,6 +14,10 @@ SETTLE = 20e-9
 STROBE = 60e-9
 EDGE = 0.2e-9
 
+# reltol 1e-3 in place of the project's 1e-4: four mismatch samples at tt_2v5_27c gave the same codes and
+# currents to four digits, in four fifths of the time
+TRIM_OPTIONS = "method=gear reltol=1e-3"
+
 
 def strobe_source():
     """cmp_clk low while the step settles from its operating point, then high for the strobe."""
@@ -34,7 +38,8 @@ def main():
     corner = rfbench.Corner()
     with_absent = os.environ.get("SIGNOFF_SEED", "") in ("", "1")
     deck = rfbench.harness(corner, "vsrc src 0 0", title="shapacg quiescent-current trim",
-                           trim="{te*dvdd}", strobe=strobe_source(), itrim="{it}", params="te=0 it=0")
+                           trim="{te*dvdd}", strobe=strobe_source(), itrim="{it}", params="te=0 it=0",
+                           options=TRIM_OPTIONS)
 
     threshold = 0.5 * corner.dvdd
     control = [".control", "op", "let iq = -i(vddrf)", "set iq_untrimmed = \"$&iq\""]

@@ -31,28 +31,27 @@ FIXED_SWEEP_SPLIT = 3
 BRACKET_DB = 0.15
 OVERSHOOT_DB = 0.05
 
-# at 10 ps the IMD3 moved by 0.2 dB (adaptive) and 0.7 dB (fixed) against 5 ps at tt_2v5_27c, so the
-# runs of the comparison keep 5 ps; elsewhere only the imd3 row is read, and 10 ps keeps the job inside
-# its 15 minutes on a loaded machine
+# at ff_2v7_105c a run at 2.5 ps gave the IMD3 of one at 5 ps within 0.01 dB, where 10 ps moved it by
+# 2.2 dB (0.2 dB and 0.7 dB at tt_2v5_27c), so every full run takes 5 ps
 STEP = 5e-12
-COARSE_STEP = 10e-12
 
 
-def simulate(corner, code, adapt, total_input_dbm, name, step):
+def simulate(corner, code, adapt, total_input_dbm, name):
     per_tone = rfbench.emf_amplitude(total_input_dbm - 10 * np.log10(2))
     source = "\n".join([f"vlow src mid 0 sin(0 {per_tone:.6g} {LOWER:.6g})",
                         f"vhigh mid 0 0 sin(0 {per_tone:.6g} {UPPER:.6g})"])
-    deck = rfbench.harness(corner, source, code=code, adapt=adapt, title="shapacg two-tone run")
+    deck = rfbench.harness(corner, source, code=code, adapt=adapt, title="shapacg two-tone run",
+                           options=rfbench.RF_OPTIONS)
     deck += "\n".join([
         ".control", "set wr_singlescale", "set wr_vecnames", "save v(sec)",
-        f"tran {step:.3g} {SETTLE + WINDOW:.4g} 0 {step:.3g}",
+        f"tran {STEP:.3g} {SETTLE + WINDOW:.4g} 0 {STEP:.3g}",
         f"wrdata {name}.txt v(sec)", ".endc", ".end"]) + "\n"
     rfbench.run(corner, name, deck)
     return read_wrdata(corner.folder / f"{name}.txt")
 
 
-def two_tone_run(corner, code, adapt, total_input_dbm, name, step):
-    wave = simulate(corner, code, adapt, total_input_dbm, name, step)
+def two_tone_run(corner, code, adapt, total_input_dbm, name):
+    wave = simulate(corner, code, adapt, total_input_dbm, name)
     return two_tone(Spectrum(wave["time"], wave["v(sec)"], SETTLE, WINDOW), LOWER, UPPER, load=50.0)
 
 
@@ -71,16 +70,16 @@ def brackets(runs, target_dbm):
 class Search:
     """Full two-tone runs of one mode until two of them bracket the target total output."""
 
-    def __init__(self, pool, corner, code, adapt, target_dbm, sweep_dbm, sweep_pout, label, step):
+    def __init__(self, pool, corner, code, adapt, target_dbm, sweep_dbm, sweep_pout, label):
         self.pool, self.corner, self.code, self.adapt = pool, corner, code, adapt
-        self.target, self.label, self.step = target_dbm, label, step
+        self.target, self.label = target_dbm, label
         self.runs = []
         first = two_tone_drive_dbm(sweep_dbm, sweep_pout, target_dbm)
         self.pending = [self.submit(first - BRACKET_DB, 0), self.submit(first + BRACKET_DB, 1)]
 
     def submit(self, drive, index):
         name = f"twotone_{self.label}_{index}"
-        return drive, self.pool.submit(two_tone_run, self.corner, self.code, self.adapt, drive, name, self.step)
+        return drive, self.pool.submit(two_tone_run, self.corner, self.code, self.adapt, drive, name)
 
     def collect(self):
         self.runs += [(drive, future.result()) for drive, future in self.pending]
@@ -113,7 +112,6 @@ def main():
 
     # the improvement over fixed bias is held at the typical corner only, so the fixed mode runs there alone
     compare = corner.name in COMPARED_CORNERS
-    step = STEP if compare else COARSE_STEP
 
     with ThreadPoolExecutor(max_workers=4 if compare else 2) as pool:
         adaptive_pout = sweep_in_halves(pool, corner, code, 1, "twotone_sweep", SWEEP_DBM, SWEEP_SPLIT)
@@ -122,9 +120,9 @@ def main():
                                          FIXED_SWEEP_SPLIT)
         point = p1db(SWEEP_DBM, adaptive_pout())
         target = point.output_dbm - BACK_OFF
-        searches = {"adaptive": Search(pool, corner, code, 1, target, SWEEP_DBM, adaptive_pout(), "adaptive", step)}
+        searches = {"adaptive": Search(pool, corner, code, 1, target, SWEEP_DBM, adaptive_pout(), "adaptive")}
         if compare:
-            searches["fixed"] = Search(pool, corner, code, 0, target, FIXED_SWEEP_DBM, fixed_pout(), "fixed", step)
+            searches["fixed"] = Search(pool, corner, code, 0, target, FIXED_SWEEP_DBM, fixed_pout(), "fixed")
         found = {label: search.result() for label, search in searches.items()}
 
     rfbench.figure("trim_code", code)

@@ -1,9 +1,27 @@
 .subckt pa_cell rfin_p rfin_n rfout_p rfout_n gate_p gate_n vcs vcg vss
 
 * common source, p side
-* twenty 20 um units as one instance with m=20: the kit scales its threshold spread by 1 / sqrt(m w l),
-* which is the spread of the twenty in parallel, and the solver evaluates one device instead of twenty
-xcsp mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 m=20 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* twenty separate 20 um units make 400 um, so each unit draws its own mismatch like the replica's
+xcsp00 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp01 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp02 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp03 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp04 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp05 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp06 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp07 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp08 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp09 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp10 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp11 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp12 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp13 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp14 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp15 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp16 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp17 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp18 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp19 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * common gate, p side
 xcgp rfout_p vcg mid_p vss sg13_hv_nmos w=500u l=0.45u ng=50 as=98p ad=95p ps=539.6u pd=519u ; 60 ua/um at the 30 ma crest keeps vgs near 1.3 v
@@ -16,9 +34,27 @@ xrbp vcs gate_p vss rppd w=1u l=19u ; 5 k feed keeps the vcs node off the rf pat
 cwp mid_p vss 30f ; cs to cg strap
 
 * common source, n side
-* twenty 20 um units as one instance with m=20: the kit scales its threshold spread by 1 / sqrt(m w l),
-* which is the spread of the twenty in parallel, and the solver evaluates one device instead of twenty
-xcsn mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 m=20 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* twenty separate 20 um units make 400 um, so each unit draws its own mismatch like the replica's
+xcsn00 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn01 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn02 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn03 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn04 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn05 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn06 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn07 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn08 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn09 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn10 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn11 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn12 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn13 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn14 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn15 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn16 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn17 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn18 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn19 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * common gate, n side
 xcgn rfout_n vcg mid_n vss sg13_hv_nmos w=500u l=0.45u ng=50 as=98p ad=95p ps=539.6u pd=519u ; 60 ua/um at the 30 ma crest keeps vgs near 1.3 v

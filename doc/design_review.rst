@@ -130,8 +130,8 @@ finding. The other corners come with the corner runs of the whole configuration.
      - CI took 47 minutes on 8 cores.
      - medium
      - Shorter RF benches (10 ps one-tone sweeps of 20 ns levels, two-tone sweeps in halves side by side,
-       two full two-tone runs per mode side by side with IMD3 read between them at the target), the
-       cell's common-source units as one instance with m=20, and a measured time-out per bench.
+       two full two-tone runs per mode side by side with IMD3 read between them at the target), reltol
+       1e-3 where it moved no figure by more than 0.04 dB, and a measured time-out per bench.
      - The clean-clone CI wall time; the table of Sign-off cost
    * - R16
      - ``make typical`` ran its benches one after another with no progress.

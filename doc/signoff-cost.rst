@@ -100,7 +100,7 @@ that, because the truncation error then holds the step near 5 ps.
      - stepped sweeps of 8 levels (adaptive) and 6 levels (fixed), each run as two halves side by side,
        then in each mode two full runs of 230 ns side by side, and a third only where the two do not
        bracket the target output
-     - 10 ps for the sweeps, 5 ps for the full runs at tt_2v5_27c and 10 ps at the other corners
+     - 10 ps for the sweeps, 5 ps for the full runs
    * - vdspeak
      - in each mode a stepped sweep of 4 levels of 20 ns and one run of 30 ns at one drive
      - 10 ps
@@ -114,8 +114,10 @@ The accuracy of these settings was checked against the first cut's (5 ps, 40 ns 
 tt_2v5_27c. At 10 ps each one-tone level moved by at most 0.016 dB. With the shorter levels as well, and
 against the first cut's waveforms read with the corrected window, P1dB moved by at most 0.011 dB, the gain
 by 0.001 dB and PAE by 0.4% of its value. The two-tone IMD3 moved by 0.2 dB in adaptive mode and 0.7 dB in
-fixed mode at 10 ps, so the full two-tone runs of the comparison at tt_2v5_27c keep 5 ps. At the other
-corners only the imd3 row is read, whose margin is about 7 dB, and those runs take 10 ps.
+fixed mode at 10 ps, so the full two-tone runs keep 5 ps. At ff_2v7_105c 10 ps moved it by 2.2 dB (-34.97
+against -37.17 dBc at the same drive), which a CI run of commit 903c766, with 10 ps at ss_2v3_m40c and
+ff_2v7_105c, showed; a run at 2.5 ps gave -37.17 dBc, so 5 ps is within 0.01 dB of the converged figure
+there, and every corner's full runs take 5 ps.
 
 The two-tone drive search starts from a quasi-static estimate (``measure.two_tone_drive_dbm``) made from
 the mode's own one-tone sweep. This estimate has no memory and has missed the total output by up to
@@ -137,18 +139,37 @@ the same step as in one run: P1dB came out at 13.90 dBm against 13.93 dBm from o
 At tt_2v5_27c the new search gave IMD3 -38.62 dBc (adaptive) and -33.84 dBc (fixed), an improvement of
 4.78 dB, against -38.63, -33.88 and 4.75 dB from the aiming search on the same circuit; both pairs of
 full runs bracketed the target (7.857 and 8.160 dBm adaptive, 7.865 and 8.174 dBm fixed, target
-7.896 dBm). The job took 7.5 minutes of wall time, and at ss_2v3_m40c (adaptive mode only, 10 ps) 7.2
-minutes, the two running side by side with six simulations at once (``signoff sim`` on the working tree
-that became the next commit).
+7.896 dBm). These runs were made with the cell's common-source units as one m=20 instance, which
+leaves the nominal figures as they are and was later dropped (below).
 
-The cell's common-source devices and their replica were twenty separate 20 um instances a side, which
-the solver evaluated one by one. They are now one instance with m=20 each (the vcs diode one with m=4):
-the same circuit, with the kit's threshold spread scaled by 1 / sqrt(m w l), the spread of the twenty in
-parallel. The time per time point fell by about 30% (9.97 to 6.9 ms over 180 ns of the one-tone sweep at
-tt_2v5_27c, both runs side by side), and the figures at tt_2v5_27c stayed within 0.03 dB (P1dB 13.95 dBm,
-gain 13.51 dB, PAE 25.0%, IMD3 -38.63 dBc and imd3_gain 4.75 dB with the earlier two-tone search).
-A single 400 um instance of 80 fingers was tried first and rejected: PSP gave it 8% less gate
-capacitance than twenty four-finger devices, which moved IMD3 by 0.56 dB.
+Solver tolerance
+----------------
+
+The RF benches read whole tones, and their stepped sweeps are held by the truncation error near
+compression, not by the largest step. They take reltol 1e-3 in place of the project's 1e-4
+(``rfbench.RF_OPTIONS``). Against 1e-4 at tt_2v5_27c the one-tone sweep moved P1dB by 0.019 dB, the
+gain by 0.001 dB and PAE by 0.08 (0.3% of its value) with 26,946 time points in place of 56,738, and a
+two-tone run at 5 ps moved IMD3 by 0.04 dB in adaptive and 0.02 dB in fixed mode, and the peak drain
+voltages of vdspeak moved by at most 3 mV. The trim bench took the
+same codes and currents to four digits in four mismatch samples in four fifths of the time. The envelope
+bench's lags moved by at most 0.005 ns and its ripple rejection by 0.2 dB. The system bench found the
+same code and current, and a gain 0.012 dB higher, with steps of at most 1 ns through the trim, in 301 s
+against 518 s; its middle RF level, which no figure read, was dropped. The DC code search, the
+stability, start-up and idle benches keep 1e-4. Each change was compared on decks of the CI run of commit
+903c766, one bench at a time.
+
+Two ways of making the solver's work smaller were tried and dropped. The twenty 20 um common-source units
+of each side of the cell and of its replica, one instance each with m=20, cut the time per point by
+about 30% with the same nominal figures. But the kit draws the spread of L (2 nm) once per instance and
+not from the area, so the m=20 cell and replica spread like single units: in the CI run of commit 903c766
+the trimmed error reached 6.48% (six of 120 samples over 5%) and the fixed-mode error 7.34%, against
+2.92% with separate instances (an op of 20 seeds: 2.5% spread of the drain current with m=20, 0.77% with
+twenty instances). One 400 um instance of 80 fingers has the same fault and PSP gives it 8% less gate
+capacitance than twenty four-finger devices, which moved IMD3 by 0.56 dB. The units stay separate. And
+the code steps of the trim search were applied with ``alter`` on the code sources in place of
+``alterparam`` and a reset, to spare a parse of the netlist at each step; the codes came out one to
+three steps higher than with the reset and than the system bench's own trim, at no saving in time, so the
+search keeps the reset.
 
 Whole run
 ---------
