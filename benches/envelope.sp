@@ -23,7 +23,7 @@ rc0 dvdd code0 100
 ccmp cmp_out 0 25f
 ritrim itrim 0 100k
 
-* two tones of -9 dBm each, near the two-tone test level; the envelope peaks at 0, 100 and 200 ns
+* two tones of -9 dBm each, near the two-tone test level; the envelope peaks at 0 and 100 ns
 vlow src mid 0 sin(0 0.2244 2.395g 0 0 90)
 vhigh mid 0 0 sin(0 0.2244 2.405g 0 0 90)
 rsrc src pri 50
@@ -99,7 +99,7 @@ echo "vcg_dropout_v = $dropout"
 alterparam supply = {vdd}
 reset
 save v(rfin_p) v(rfin_n) v(xdut.vcg) v(xdut.env) v(xdut.xenv.srf) v(xdut.xshape.lvl)
-tran 10p 250n 0 10p
+tran 10p 150n 0 10p
 wrdata envelope.txt v(rfin_p) v(rfin_n) v(xdut.vcg) v(xdut.env) v(xdut.xenv.srf) v(xdut.xshape.lvl)
 .endc
 .end

@@ -11,8 +11,10 @@ from measure import Spectrum, read_wrdata  # noqa: E402
 
 BEAT = 10e6
 RIPPLE = 4.8e9
+# one beat period after 50 ns of settling; against two periods the lags came out up to 0.02 ns higher
+# and the ripple rejection the same (tt_2v5_27c)
 START = 50e-9
-WINDOW = 200e-9
+WINDOW = 100e-9
 
 
 def main():

@@ -10,7 +10,10 @@ import os
 import rfbench
 
 ITRIM = 3.0e-3
-SETTLE = 20e-9
+
+# each step starts from its operating point, so cmp_clk rises after 2 ns; 20 ns gave the same codes and
+# currents in four mismatch samples at tt_2v5_27c
+SETTLE = 2e-9
 STROBE = 60e-9
 EDGE = 0.2e-9
 

@@ -31,9 +31,11 @@ FIXED_SWEEP_SPLIT = 3
 BRACKET_DB = 0.15
 OVERSHOOT_DB = 0.05
 
-# at ff_2v7_105c a run at 2.5 ps gave the IMD3 of one at 5 ps within 0.01 dB, where 10 ps moved it by
-# 2.2 dB (0.2 dB and 0.7 dB at tt_2v5_27c), so every full run takes 5 ps
-STEP = 5e-12
+# full runs take the trapezoidal rule at 10 ps: at the same drive it gave IMD3 within 0.21 dB of Gear's
+# method at 5 ps at all three corners, always on the high (worse) side, in half the time; Gear's method at
+# 5 ps is within 0.01 dB of 2.5 ps at ff_2v7_105c, while at 10 ps it was 2.2 to 2.8 dB off
+STEP = 10e-12
+FULL_OPTIONS = "method=trap reltol=1e-3"
 
 
 def simulate(corner, code, adapt, total_input_dbm, name):
@@ -41,7 +43,7 @@ def simulate(corner, code, adapt, total_input_dbm, name):
     source = "\n".join([f"vlow src mid 0 sin(0 {per_tone:.6g} {LOWER:.6g})",
                         f"vhigh mid 0 0 sin(0 {per_tone:.6g} {UPPER:.6g})"])
     deck = rfbench.harness(corner, source, code=code, adapt=adapt, title="shapacg two-tone run",
-                           options=rfbench.RF_OPTIONS)
+                           options=FULL_OPTIONS)
     deck += "\n".join([
         ".control", "set wr_singlescale", "set wr_vecnames", "save v(sec)",
         f"tran {STEP:.3g} {SETTLE + WINDOW:.4g} 0 {STEP:.3g}",

@@ -100,7 +100,7 @@ that, because the truncation error then holds the step near 5 ps.
      - stepped sweeps of 8 levels (adaptive) and 6 levels (fixed), each run as two halves side by side,
        then in each mode two full runs of 230 ns side by side, and a third only where the two do not
        bracket the target output
-     - 10 ps for the sweeps, 5 ps for the full runs
+     - 10 ps for the sweeps (Gear), 10 ps for the full runs (trapezoidal)
    * - vdspeak
      - in each mode a stepped sweep of 4 levels of 20 ns and one run of 30 ns at one drive
      - 10 ps
@@ -114,10 +114,15 @@ The accuracy of these settings was checked against the first cut's (5 ps, 40 ns 
 tt_2v5_27c. At 10 ps each one-tone level moved by at most 0.016 dB. With the shorter levels as well, and
 against the first cut's waveforms read with the corrected window, P1dB moved by at most 0.011 dB, the gain
 by 0.001 dB and PAE by 0.4% of its value. The two-tone IMD3 moved by 0.2 dB in adaptive mode and 0.7 dB in
-fixed mode at 10 ps, so the full two-tone runs keep 5 ps. At ff_2v7_105c 10 ps moved it by 2.2 dB (-34.97
-against -37.17 dBc at the same drive), which a CI run of commit 903c766, with 10 ps at ss_2v3_m40c and
+fixed mode at 10 ps with Gear's method. At ff_2v7_105c 10 ps moved it by 2.2 dB (-34.97 against
+-37.17 dBc at the same drive), which a CI run of commit 903c766, with 10 ps at ss_2v3_m40c and
 ff_2v7_105c, showed; a run at 2.5 ps gave -37.17 dBc, so 5 ps is within 0.01 dB of the converged figure
-there, and every corner's full runs take 5 ps.
+there (note on the two-tone step). Gear's method damps the carrier at 42 points a period; the
+trapezoidal rule does not. On the decks of the CI run of commit 2b2643a, at the same drives, the
+trapezoidal rule at 10 ps gave IMD3 0.21 dB (tt_2v5_27c), 0.13 dB (ss_2v3_m40c) and 0.10 dB
+(ff_2v7_105c) above Gear's at 5 ps in adaptive mode, and 0.10 dB above in fixed mode at tt_2v5_27c,
+always on the worse side, with the total output within 0.01 dB, in half the time. The full runs take
+the trapezoidal rule at 10 ps, so the improvement over fixed bias reads about 0.1 dB low.
 
 The two-tone drive search starts from a quasi-static estimate (``measure.two_tone_drive_dbm``) made from
 the mode's own one-tone sweep. This estimate has no memory and has missed the total output by up to
@@ -152,7 +157,10 @@ gain by 0.001 dB and PAE by 0.08 (0.3% of its value) with 26,946 time points in 
 two-tone run at 5 ps moved IMD3 by 0.04 dB in adaptive and 0.02 dB in fixed mode, and the peak drain
 voltages of vdspeak moved by at most 3 mV. The trim bench took the
 same codes and currents to four digits in four mismatch samples in four fifths of the time. The envelope
-bench's lags moved by at most 0.005 ns and its ripple rejection by 0.2 dB. The system bench found the
+bench's lags moved by at most 0.005 ns and its ripple rejection by 0.2 dB; it now reads one beat period
+after 50 ns of settling in place of two, which put the lags up to 0.02 ns higher, and its transient is
+150 ns long in place of 250 ns. The trim steps strobe the comparator 2 ns after their operating point in
+place of 20 ns, with the same codes and currents in four samples. The system bench found the
 same code and current, and a gain 0.012 dB higher, with steps of at most 1 ns through the trim, in 301 s
 against 518 s; its middle RF level, which no figure read, was dropped. The DC code search, the
 stability, start-up and idle benches keep 1e-4. Each change was compared on decks of the CI run of commit
