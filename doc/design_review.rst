@@ -130,7 +130,8 @@ finding. The other corners come with the corner runs of the whole configuration.
      - CI took 47 minutes on 8 cores.
      - medium
      - Shorter RF benches (10 ps one-tone sweeps of 20 ns levels, two-tone sweeps in halves side by side,
-       two full two-tone runs per mode side by side with IMD3 read between them at the target), reltol
+       two full two-tone runs per mode side by side with IMD3 read between them at the target, by the
+       trapezoidal rule at 10 ps, within 0.21 dB of Gear's method at 5 ps and on the worse side), reltol
        1e-3 where it moved no figure by more than 0.04 dB, and a measured time-out per bench.
      - The clean-clone CI wall time; the table of Sign-off cost
    * - R16

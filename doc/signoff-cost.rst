@@ -10,75 +10,86 @@ or busier machine still finishes.
 Measured cost
 -------------
 
-Each bench was run alone with ``/usr/bin/time -v signoff sim signoff/shapacg.toml BENCH --corner CORNER``
-on the code of commit 2de4d45, on the 8-core design machine while it carried other work (load average 4
-to 8), so the figures can be 20% apart from one run to the next. The RF benches were run at all three
-corners, the others at tt_2v5_27c only and taken to cost the same elsewhere. The trim bench ran with
-``--samples 2`` and is scaled to 40 samples.
+The table gives the wall time of each job in the CI run of commit e7eec05 (``.ci/run`` in a fresh clone,
+8 cores, nothing else running), read from the first and last file times of each job's folder under
+build/signoff/shapacg/spec. The jobs ran about eight at a time, and the two-tone jobs run two to four
+simulations at once, so a job's time here is longer than the same job alone (about 1.3 times for the
+one-tone sweep). A core-minute column would need each job's CPU time, which signoff does not keep.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - jobs at each corner
-     - CPU minutes per job at tt_2v5_27c
-     - core-minutes, three corners
+     - jobs
+     - longest job (minutes)
+     - all jobs (minutes)
+     - simulations at once in a job
      - time-out (minutes)
-   * - idle
-     - 1 (tt_2v5_27c only)
-     - 0.1
-     - 0.1
-     - 2
-   * - onetone
-     - 2 (corner supply and 2.3 V)
-     - 5.1
-     - 23.6
-     - 12
-   * - stability
-     - 1
-     - 0.4
-     - 1.2
-     - 2
-   * - startup
-     - 2 (with the planted fault)
-     - 0.15
-     - 0.9
-     - 2
-   * - trim
-     - 40
-     - 0.39
-     - 47
-     - 2
    * - twotone
-     - 1
-     - 12.4 (7.0 wall, two cores)
-     - 36.6
+     - 3
+     - 9.6
+     - 28.4
+     - 4 at tt_2v5_27c, 2 elsewhere
      - 15
+   * - onetone
+     - 6 (corner supply and 2.3 V)
+     - 8.5
+     - 44.7
+     - 1
+     - 12
+   * - trim
+     - 120 (40 samples a corner)
+     - 1.3
+     - 46.9
+     - 1
+     - 4
    * - vdspeak
-     - 1 (2.7 V)
-     - 3.3
-     - 8.6
+     - 3 (2.7 V)
+     - 3.8
+     - 10.6
+     - 1
      - 8
    * - system
+     - 3
+     - 3.4
+     - 9.8
      - 1
-     - 5.9
-     - 17.7
      - 12
    * - envelope
+     - 3
+     - 2.7
+     - 7.4
      - 1
-     - 3.5
-     - 10.5
-     - 8
+     - 15
+   * - stability
+     - 3
+     - 1.1
+     - 3.2
+     - 1
+     - 4
+   * - startup
+     - 3, and 3 more for the planted fault
+     - 0.4
+     - 1.1
+     - 1
+     - 2
+   * - idle
+     - 1 (tt_2v5_27c only)
+     - 0.2
+     - 0.2
+     - 1
+     - 2
    * - balun
      - 1 (tt_2v5_27c only)
-     - 0.02
-     - 0.02
+     - under 0.1
+     - under 0.1
+     - 1
      - 2
 
-The sum is about 146 core-minutes, of which the RF benches (onetone, twotone and vdspeak) take 69. On 8
-cores the run should take about 20 minutes, set by the sum rather than by the longest job (twotone, 7
-minutes of wall time). The twotone job runs two simulations at once for most of its time, so it takes two
-cores.
+The spec check took 20.5 minutes and the whole ``.ci/run`` 22 minutes 15 seconds. The RF benches
+(twotone, onetone and vdspeak) took about 84 job-minutes, and counting the two-tone jobs' simulations
+side by side about 130 core-minutes under the load of the run, which at the one-tone sweep's 1.3 is
+about 100 core-minutes alone, against their 120.
 
 How the RF benches spend their time
 -----------------------------------
@@ -182,13 +193,11 @@ search keeps the reset.
 Whole run
 ---------
 
-Three changes followed the measurements above. The two-tone bench runs the fixed mode only at
-tt_2v5_27c, where the improvement over fixed bias is held, so its jobs at the other corners cost about
-half. The envelope bench's transient runs at 10 ps, which moved the lag at tt_2v5_27c by 0.001 ns and the
-ripple rejection by 0.2 dB against 5 ps (extracted blocks, commit 6f2f893). And env_det and cg_shaper are
-simulated from their extracted layouts, which makes the envelope bench's transient about twice as long.
-
-``.ci/run`` in a fresh clone of commit 6f2f893, on this 8-core machine with nothing else running, took
-27 minutes 50 seconds, 25 minutes of it in ``signoff run signoff/shapacg.toml``; the two drawn blocks'
-configurations took under a minute each. In that run the benches started in the order of the rows of the
-locked limits rather than of the benches, so the envelope bench, whose rows come last, ended the run.
+``.ci/run`` in a fresh clone of commit 6f2f893 took 27 minutes 50 seconds, and the runs of later commits
+showed where that time went: a two-tone job ran past its 15 minutes under load (commit
+961e7a3), the merged common-source units failed the trim rows (903c766, note on the merged units) and a
+stability job ran past its 2 minutes while other simulations shared the machine (2b2643a). The run of
+commit e7eec05, with the two-tone search of two bracketing runs, the trapezoidal full runs, reltol 1e-3
+where it moved no figure and the shorter envelope and system transients, took 22 minutes 15 seconds and
+ended in SIGNOFF OPEN, with every row met but those whose benches are not built yet. The benches start
+in the order of the rows of the locked limits, so vdspeak, system and envelope end the run.

@@ -116,4 +116,6 @@ keeps about 0.75% of PAE margin: a larger span of vcg buys IMD3 at the cost of b
 
 The kept design was then drawn: env_det and cg_shaper run from their extracted layouts, the level source
 is cascoded, the detector's sections are 3.2 kohm and the vcg bypass 4 pF. The CI run of commit 6f2f893
-gives an improvement of 4.78 dB at tt_2v5_27c and an IMD3 of -37.24 dBc or better at every corner.
+gives an improvement of 4.78 dB at tt_2v5_27c and an IMD3 of -37.24 dBc or better at every corner. The
+CI run of commit e7eec05, whose two-tone bench reads IMD3 at the target between two bracketing runs by
+the trapezoidal rule at 10 ps, gives 4.72 dB and -37.14 dBc or better.

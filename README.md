@@ -22,7 +22,7 @@ is found at test by a successive-approximation search against a reference curren
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit 6f2f893 on 2026-12-21, 27 minutes 50
+The figures below come from `.ci/run` in a fresh clone of commit e7eec05 on 2026-12-21, 22 minutes 15
 seconds on 8 cores. The verdict of that run was SIGNOFF OPEN: everything that failed is on the list of open
 items, and env_det and cg_shaper each ended in SIGNOFF PASS. env_det and cg_shaper are simulated from their
 extracted layouts in every bench of the driver; the other blocks are schematics. The worst value over the
@@ -30,10 +30,10 @@ corners is given, with the corner where it occurred.
 
 | row | limit | worst | where | view | status |
 |---|---|---|---|---|---|
-| P1dB at 2.3 V | at least 12 dBm | 13.04 dBm | ff_2v7_105c | schematic cell, extracted shaper and detector | met |
-| IMD3 at P1dB - 6 dB, adaptive | at most -30 dBc | -37.24 dBc | ff_2v7_105c | extracted shaper and detector | met |
-| IMD3 improvement, adaptive over fixed | at least 4 dB | 4.78 dB | tt_2v5_27c | extracted shaper and detector | met |
-| PAE at P1dB | at least 20% | 21.03% | ff_2v7_105c | extracted shaper and detector | met |
+| P1dB at 2.3 V | at least 12 dBm | 13.03 dBm | ff_2v7_105c | schematic cell, extracted shaper and detector | met |
+| IMD3 at P1dB - 6 dB, adaptive | at most -30 dBc | -37.14 dBc | ff_2v7_105c | extracted shaper and detector | met |
+| IMD3 improvement, adaptive over fixed | at least 4 dB | 4.72 dB | tt_2v5_27c | extracted shaper and detector | met |
+| PAE at P1dB | at least 20% | 21.07% | ff_2v7_105c | extracted shaper and detector | met |
 | Iq error after trim, 40 samples per corner | at most 5% | 2.92% | ss_2v3_m40c sample 25 | extracted shaper and detector | met |
 | Iq error in fixed mode after the same trim, 40 samples per corner | at most 5% | 4.10% | ff_2v7_105c sample 20 | extracted shaper and detector | met |
 | Iq error before trim (printed) | | 13.89% | | extracted shaper and detector | measured |
@@ -44,18 +44,20 @@ corners is given, with the corner where it occurred.
 | abs(Delta), 0.1 to 10 GHz | at most 1 | 0.974 | ss_2v3_m40c | extracted shaper and detector | met |
 | Iq after a supply ramp, share of 12 mA | 0.5 to 1.5 | 0.914 | ss_2v3_m40c | extracted shaper and detector | met |
 | whole macro with sar_trim, Iq error after its own trim | at most 5% | 1.53% | tt_2v5_27c | extracted shaper and detector | met |
-| whole macro with sar_trim, small-signal gain | at least 10 dB | 12.28 dB | ff_2v7_105c | extracted shaper and detector | met |
-| envelope lag from rfin to vcg at the 10 MHz beat | at most 4 ns | 3.71 ns | ss_2v3_m40c | extracted shaper and detector | met |
+| whole macro with sar_trim, small-signal gain | at least 10 dB | 12.29 dB | ff_2v7_105c | extracted shaper and detector | met |
+| envelope lag from rfin to vcg at the 10 MHz beat | at most 4 ns | 3.72 ns | ss_2v3_m40c | extracted shaper and detector | met |
 | vcg movement with vdd, both modes | within 100 mV/V | -17.2 mV/V | ff_2v7_105c | extracted shaper and detector | met |
 | headroom at which the vcg driver still regulates | at most 0.15 V | 0.136 V | ss_2v3_m40c | extracted shaper and detector | met |
 | damping of vcg after a supply step, both modes | at least 0.5 | 0.68 | tt_2v5_27c | extracted shaper and detector | met |
 | small-signal gain at the slow corner (stretch) | at least 14 dB | 14.77 dB | ss_2v3_m40c | extracted shaper and detector | met |
-| IMD3 sideband asymmetry (stretch) | at most 1.5 dB | 4.14 dB | ss_2v3_m40c | extracted shaper and detector | missed, printed |
+| IMD3 sideband asymmetry (stretch) | at most 1.5 dB | 4.28 dB | ss_2v3_m40c | extracted shaper and detector | missed, printed |
 | model gain error, logic bench, reset test, flow | | | | | not built yet, open |
 
-The envelope path's allocations per node are printed as stretch rows: the detector's source (0.59 ns
-against 0.5 ns) and the shaper's level node (2.86 ns against 2.5 ns) are over their shares at
-ss_2v3_m40c, and the whole path is within its 4 ns. Runs outside CI are recorded in doc/: the
+The envelope path's allocations per node are printed as stretch rows: the detector's source (0.61 ns
+against 0.5 ns), env (1.71 ns against 1.7 ns) and the shaper's level node (2.87 ns against 2.5 ns) are
+over their shares at ss_2v3_m40c, and the whole path is within its 4 ns. The two-tone figures are read
+by the trapezoidal rule at 10 ps, which put IMD3 0.10 to 0.21 dB worse than Gear's method at 5 ps (record
+of the sign-off cost). Runs outside CI are recorded in doc/: the
 linearity map of pa_cell, the crossings of the ranges (where the CS device peaks at 1.36 V when driven
 6 dB past P1dB at ff_2v7_105c and 2.7 V, listed as open), and the cost of sign-off.
 
