@@ -4,7 +4,7 @@ shapacg with sar_trim acting: trim at test, then two rf levels
 .include $ROOT/benches/sar_trim_cosim.spice
 
 * reltol 1e-3 in place of the project's 1e-4 and steps of at most 1 ns through the trim: at tt_2v5_27c
-* the code and the trimmed current came out the same and the gain 0.012 dB higher, in half the points
+* the code and the trimmed current came out the same and the gain 0.012 dB higher, in 58% of the time
 .option method=gear reltol=1e-3
 
 * supplies

@@ -177,7 +177,7 @@ def two_tone_from_powers(lower_dbm, upper_dbm, imd3_lower_dbm, imd3_upper_dbm):
 
 
 def two_tone_at_total(results, target_dbm):
-    """Two-tone figures at a total output of target_dbm, and the weight of the upper run.
+    """Two-tone figures at a total output of target_dbm, the two results read and the upper one's weight.
 
     The tone and product powers (dBm) are interpolated linearly against total output between the two
     results whose totals bracket target_dbm most closely; figures in dBc and the total follow from them.
