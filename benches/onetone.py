@@ -5,7 +5,10 @@ import numpy as np
 import rfbench
 from measure import SteppedSweep, Spectrum, at_compression, mean_value, p1db, pae_percent, read_wrdata
 
-LEVELS_DBM = [-16, -12, -8, -5, -3, -2, -1, 0, 1, 2, 3, 4]
+# the two lowest levels set the small-signal gain; 1 dB steps from -3 dBm take in the compression point at
+# every corner (input -0.57 dBm at ss_2v3_m40c to 2.31 dBm at ff_2v7_105c), and the deepest level, the
+# costliest to simulate, is the first above it
+LEVELS_DBM = [-16, -12, -5, -3, -2, -1, 0, 1, 2, 3]
 LEVEL_TIME = 20e-9
 WINDOW = 10e-9
 RAMP = 1e-9

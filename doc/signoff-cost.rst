@@ -105,7 +105,7 @@ that, because the truncation error then holds the step near 5 ps.
      - runs per job
      - step
    * - onetone
-     - one stepped sweep of 12 levels of 20 ns
+     - one stepped sweep of 10 levels of 20 ns
      - 10 ps
    * - twotone
      - stepped sweeps of 8 levels (adaptive) and 6 levels (fixed), each run as two halves side by side,
@@ -189,6 +189,12 @@ the code steps of the trim search were applied with ``alter`` on the code source
 ``alterparam`` and a reset, to spare a parse of the netlist at each step; the codes came out one to
 three steps higher than with the reset and than the system bench's own trim, at no saving in time, so the
 search keeps the reset.
+
+The one-tone sweep lost its levels at -8 and +4 dBm, the second the costliest of the sweep. The two
+lowest levels still set the small-signal gain and the 1 dB steps from -3 to +3 dBm take in the
+compression point at every corner. At tt_2v5_27c and ff_2v7_105c, at the corner supply and at 2.3 V,
+P1dB, its input, the gain and PAE came out within 0.01 dB and 0.01 of the twelve-level sweep in the CI
+run of commit ee19d18.
 
 Whole run
 ---------
