@@ -12,7 +12,8 @@ import rfbench
 ITRIM = 3.0e-3
 
 # each step starts from its operating point, so cmp_clk rises after 2 ns; 20 ns gave the same codes and
-# currents in four mismatch samples at tt_2v5_27c
+# currents in four mismatch samples at tt_2v5_27c. Steps of at most 1 ns in place of 0.5 ns gave the same
+# codes and currents in four samples at tt_2v5_27c and four at ss_2v3_m40c.
 SETTLE = 2e-9
 STROBE = 60e-9
 EDGE = 0.2e-9
@@ -31,7 +32,7 @@ def strobe_source():
 
 def search_control(label, threshold):
     """Control lines of one search; cmp_out high means the replica draws more than four times itrim."""
-    step = lambda weight: [f"tran 0.5n {SETTLE + STROBE:.4g}",
+    step = lambda weight: [f"tran 1n {SETTLE + STROBE:.4g}",
                            f"meas tran decision_{label}_{weight} find v(cmp_out) at={SETTLE + STROBE - EDGE:.4g}"]
     keep = lambda weight: f"decision_{label}_{weight} lt {threshold:.4g}"
     return ["alterparam te = 1", *rfbench.search_lines(step, keep), f"set code_{label} = $code"]

@@ -1,5 +1,7 @@
 """Peak drain-source voltages of the cascode at 12 dBm output, in adaptive and in fixed mode."""
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 import onetone
@@ -33,8 +35,12 @@ def peaks_at_output(corner, code, adapt, label):
 def main():
     corner = rfbench.Corner()
     code, iq = rfbench.find_code(corner)
-    adaptive = peaks_at_output(corner, code, 1, "adaptive")
-    fixed = peaks_at_output(corner, code, 0, "fixed")
+
+    # the two modes run side by side, which halves the job's time at the end of a CI run
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        adaptive = pool.submit(peaks_at_output, corner, code, 1, "adaptive")
+        fixed = pool.submit(peaks_at_output, corner, code, 0, "fixed")
+        adaptive, fixed = adaptive.result(), fixed.result()
 
     rfbench.figure("trim_code", code)
     rfbench.figure("trim_iq_ma", iq * 1e3)

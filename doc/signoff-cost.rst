@@ -171,7 +171,9 @@ same codes and currents to four digits in four mismatch samples in four fifths o
 bench's lags moved by at most 0.005 ns and its ripple rejection by 0.2 dB; it now reads one beat period
 after 50 ns of settling in place of two, which put the lags up to 0.02 ns higher, and its transient is
 150 ns long in place of 250 ns. The trim steps strobe the comparator 2 ns after their operating point in
-place of 20 ns, with the same codes and currents in four samples. The system bench found the
+place of 20 ns and take steps of at most 1 ns in place of 0.5 ns, with the same codes and currents in
+four samples at tt_2v5_27c and four at ss_2v3_m40c. The vdspeak bench runs its two modes side by side,
+since it ends the CI run with the system and envelope decks. The system bench found the
 same code and current, and a gain 0.012 dB higher, with steps of at most 1 ns through the trim, in 301 s
 against 518 s; its middle RF level, which no figure read, was dropped. The DC code search, the
 stability, start-up and idle benches keep 1e-4. Each change was compared on decks of the CI run of commit
