@@ -209,3 +209,11 @@ commit e7eec05, with the two-tone search of two bracketing runs, the trapezoidal
 where it moved no figure and the shorter envelope and system transients, took 22 minutes 15 seconds and
 ended in SIGNOFF OPEN, with every row met but those whose benches are not built yet. The benches start
 in the order of the rows of the locked limits, so vdspeak, system and envelope end the run.
+
+The same machine is not equally fast from one run to the next. Runs of commits ee19d18 and e34dc24,
+which changed only documents and the one-tone levels, took 25 minutes 17 seconds and 27 minutes 18
+seconds, every bench 15 to 35% slower than in the run of e7eec05. The run of commit b95d5ac, with the
+ten-level one-tone sweep, trim steps of 1 ns and vdspeak's modes side by side, took 22 minutes 19
+seconds (spec check 20.3 minutes, longest job twotone at 9.5 minutes) and ended in SIGNOFF OPEN with the
+same figures. The CI machine took 12% longer than this one on commit 961e7a3, so the budget holds there
+with about 2 to 5 minutes to spare, depending on the run.

@@ -22,7 +22,7 @@ is found at test by a successive-approximation search against a reference curren
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit e7eec05 on 2026-12-21, 22 minutes 15
+The figures below come from `.ci/run` in a fresh clone of commit b95d5ac on 2026-12-21, 22 minutes 19
 seconds on 8 cores. The verdict of that run was SIGNOFF OPEN: everything that failed is on the list of open
 items, and env_det and cg_shaper each ended in SIGNOFF PASS. env_det and cg_shaper are simulated from their
 extracted layouts in every bench of the driver; the other blocks are schematics. The worst value over the
@@ -33,7 +33,7 @@ corners is given, with the corner where it occurred.
 | P1dB at 2.3 V | at least 12 dBm | 13.03 dBm | ff_2v7_105c | schematic cell, extracted shaper and detector | met |
 | IMD3 at P1dB - 6 dB, adaptive | at most -30 dBc | -37.14 dBc | ff_2v7_105c | extracted shaper and detector | met |
 | IMD3 improvement, adaptive over fixed | at least 4 dB | 4.72 dB | tt_2v5_27c | extracted shaper and detector | met |
-| PAE at P1dB | at least 20% | 21.07% | ff_2v7_105c | extracted shaper and detector | met |
+| PAE at P1dB | at least 20% | 21.08% | ff_2v7_105c | extracted shaper and detector | met |
 | Iq error after trim, 40 samples per corner | at most 5% | 2.92% | ss_2v3_m40c sample 25 | extracted shaper and detector | met |
 | Iq error in fixed mode after the same trim, 40 samples per corner | at most 5% | 4.10% | ff_2v7_105c sample 20 | extracted shaper and detector | met |
 | Iq error before trim (printed) | | 13.89% | | extracted shaper and detector | measured |
