@@ -215,5 +215,7 @@ which changed only documents and the one-tone levels, took 25 minutes 17 seconds
 seconds, every bench 15 to 35% slower than in the run of e7eec05. The run of commit b95d5ac, with the
 ten-level one-tone sweep, trim steps of 1 ns and vdspeak's modes side by side, took 22 minutes 19
 seconds (spec check 20.3 minutes, longest job twotone at 9.5 minutes) and ended in SIGNOFF OPEN with the
-same figures. The CI machine took 12% longer than this one on commit 961e7a3, so the budget holds there
-with about 2 to 5 minutes to spare, depending on the run.
+same figures. The CI machine took 12% longer than this one on commit 961e7a3. With 22 to 27 minutes
+here that is 25 to 30.5 minutes there: within the budget in most runs, and in the slowest only just
+over it. The Verilog-A model and its planted fault, still to come, need the time that is left, so the
+next savings are the trim bench (about 50 job-minutes for its 120 samples) and the two-tone jobs.
