@@ -40,7 +40,7 @@ class Corner:
 # code searches and the stability bench. The RF benches read whole tones and take reltol 1e-3: against
 # 1e-4 the one-tone sweep at tt_2v5_27c moved P1dB by 0.02 dB and PAE by 0.3% of its value in less than
 # half the time, and a two-tone run at 5 ps moved IMD3 by at most 0.04 dB (record of the Sign-off cost).
-# The trim bench and the envelope and system decks set their own, each with its check.
+# The trim bench takes the same, with its own check; the envelope and system decks set theirs.
 OPTIONS = "method=gear reltol=1e-4"
 RF_OPTIONS = "method=gear reltol=1e-3"
 

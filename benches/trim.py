@@ -18,9 +18,8 @@ SETTLE = 2e-9
 STROBE = 60e-9
 EDGE = 0.2e-9
 
-# reltol 1e-3 in place of the project's 1e-4: four mismatch samples at tt_2v5_27c gave the same codes and
-# currents to four digits, in four fifths of the time
-TRIM_OPTIONS = "method=gear reltol=1e-3"
+# the RF benches' reltol 1e-3 in place of the project's 1e-4: four mismatch samples at tt_2v5_27c gave the
+# same codes and currents to four digits, in four fifths of the time
 
 
 def strobe_source():
@@ -43,7 +42,7 @@ def main():
     with_absent = os.environ.get("SIGNOFF_SEED", "") in ("", "1")
     deck = rfbench.harness(corner, "vsrc src 0 0", title="shapacg quiescent-current trim",
                            trim="{te*dvdd}", strobe=strobe_source(), itrim="{it}", params="te=0 it=0",
-                           options=TRIM_OPTIONS)
+                           options=rfbench.RF_OPTIONS)
 
     threshold = 0.5 * corner.dvdd
     control = [".control", "op", "let iq = -i(vddrf)", "set iq_untrimmed = \"$&iq\""]

@@ -2,26 +2,26 @@
 
 * common source, p side
 * twenty separate 20 um units make 400 um, so each unit draws its own mismatch like the replica's
-xcsp00 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsp01 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsp02 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsp03 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsp04 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsp05 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsp06 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsp07 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsp08 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsp09 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsp10 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsp11 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsp12 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsp13 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsp14 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsp15 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsp16 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsp17 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsp18 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsp19 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsp00 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 00 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp01 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 01 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp02 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 02 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp03 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 03 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp04 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 04 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp05 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 05 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp06 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 06 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp07 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 07 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp08 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 08 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp09 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 09 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp10 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 10 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp11 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 11 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp12 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 12 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp13 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 13 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp14 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 14 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp15 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 15 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp16 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 16 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp17 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 17 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp18 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 18 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp19 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 19 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
 
 * common gate, p side
 xcgp rfout_p vcg mid_p vss sg13_hv_nmos w=500u l=0.45u ng=50 as=98p ad=95p ps=539.6u pd=519u ; 60 ua/um at the 30 ma crest keeps vgs near 1.3 v
@@ -35,26 +35,26 @@ cwp mid_p vss 30f ; cs to cg strap
 
 * common source, n side
 * twenty separate 20 um units make 400 um, so each unit draws its own mismatch like the replica's
-xcsn00 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsn01 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsn02 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsn03 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsn04 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsn05 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsn06 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsn07 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsn08 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsn09 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsn10 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsn11 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsn12 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsn13 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsn14 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsn15 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsn16 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsn17 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsn18 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcsn19 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcsn00 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 00 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn01 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 01 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn02 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 02 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn03 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 03 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn04 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 04 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn05 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 05 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn06 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 06 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn07 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 07 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn08 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 08 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn09 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 09 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn10 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 10 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn11 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 11 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn12 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 12 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn13 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 13 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn14 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 14 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn15 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 15 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn16 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 16 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn17 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 17 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn18 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 18 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn19 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 19 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
 
 * common gate, n side
 xcgn rfout_n vcg mid_n vss sg13_hv_nmos w=500u l=0.45u ng=50 as=98p ad=95p ps=539.6u pd=519u ; 60 ua/um at the 30 ma crest keeps vgs near 1.3 v

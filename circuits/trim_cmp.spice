@@ -78,17 +78,17 @@ xout_p cmp_out out_b dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p 
 xout_n cmp_out out_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half of xout_p
 
 * wire load estimate
-cwire_shift shift vss 5f
-cwire_shift_b shift_b vss 5f
-cwire_strobe strobe vss 5f
-cwire_fire fire vss 5f
-cwire_amp_src amp_src vss 5f
-cwire_amp_mid_rep amp_mid_rep vss 3f
-cwire_amp_mid_ref amp_mid_ref vss 3f
-cwire_amp_rep amp_rep vss 3f
-cwire_amp_ref amp_ref vss 3f
-cwire_latch_rep latch_rep vss 2f
-cwire_latch_ref latch_ref vss 2f
-cwire_flag_rep flag_rep vss 2f
-cwire_flag_ref flag_ref vss 2f
+cwire_shift shift vss 5f ; estimated wire, a long net across the block
+cwire_shift_b shift_b vss 5f ; estimated wire, a long net across the block
+cwire_strobe strobe vss 5f ; estimated wire, a long net across the block
+cwire_fire fire vss 5f ; estimated wire, a long net across the block
+cwire_amp_src amp_src vss 5f ; estimated wire, a long net across the block
+cwire_amp_mid_rep amp_mid_rep vss 3f ; estimated wire, a short local net
+cwire_amp_mid_ref amp_mid_ref vss 3f ; estimated wire, a short local net
+cwire_amp_rep amp_rep vss 3f ; estimated wire, a short local net
+cwire_amp_ref amp_ref vss 3f ; estimated wire, a short local net
+cwire_latch_rep latch_rep vss 2f ; estimated wire, a short local net
+cwire_latch_ref latch_ref vss 2f ; estimated wire, a short local net
+cwire_flag_rep flag_rep vss 2f ; estimated wire, a short local net
+cwire_flag_ref flag_ref vss 2f ; estimated wire, a short local net
 .ends trim_cmp

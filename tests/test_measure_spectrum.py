@@ -166,3 +166,13 @@ def test_two_tone_at_total_refuses_to_extrapolate():
         two_tone_at_total(runs, runs[1].total_dbm + 0.01)
     with pytest.raises(MeasureError, match="bracket"):
         two_tone_at_total([], 0.0)
+
+
+def test_two_tone_at_total_picks_the_nearest_pair_in_any_order():
+    ordered = [third_order_run(level) for level in (-1.0, -0.4, 0.3, 1.0)]
+    target = ordered[1].total_dbm + 0.2
+    for runs in (ordered, ordered[::-1], [ordered[2], ordered[0], ordered[3], ordered[1]]):
+        result, low, high, weight = two_tone_at_total(runs, target)
+        assert low is ordered[1] and high is ordered[2]
+        assert weight == pytest.approx(0.2 / 0.7)
+        assert result.imd3_worst_dbc == pytest.approx(ordered[1].imd3_worst_dbc + 2 * 0.2, abs=1e-9)
