@@ -14,10 +14,21 @@ TYPICAL_JOBS ?= $(words $(TYPICAL_BENCHES))
 TYPICAL_FLAGS ?=
 
 include rtl/rtl.mk
+include flow/flow.mk
 
-.PHONY: all typical layout pictures unit signoff test clean cellmap cellcheck cellmap-doc crossings
+OPENVAF ?= openvaf
+MODEL_OSDI := build/model/pa_cell_model.osdi
 
-all: rtl layout
+.PHONY: model model-records all typical layout pictures unit signoff test clean cellmap cellcheck cellmap-doc crossings
+
+all: rtl layout model
+
+# the behavioural power cell, loaded by every simulation through [spice] osdi
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/pa_cell_model.va
+	@mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
 
 # the driver at the typical corner: idle current, trim with the logic acting, one-tone sweep;
 # on a shared machine, TYPICAL_JOBS=2 TYPICAL_FLAGS="-j 1" keeps it to two simulations at a time
@@ -76,10 +87,30 @@ crossings: rtl
 	    > build/crossings/overdrive-$$corner.log 2>&1; echo "overdrive $$corner: exit $$?"; \
 	  grep -E "^overdrive " build/crossings/overdrive-$$corner.log; done
 
+# the model fitted at each corner by its bench, then its long records: imd3 against output in both modes,
+# and am-am and am-pm against vcg (doc/generated/model-records.rst, build/records)
+RECORD_CORNERS := tt_2v5_27c ss_2v3_m40c ff_2v7_105c
+
+model-records: model
+	@mkdir -p build/records
+	@for corner in $(RECORD_CORNERS); do \
+	  signoff sim signoff/shapacg.toml model --corner $$corner --out build/signoff/records-model-$$corner \
+	    > build/records/model-$$corner.log 2>&1 || { echo "model $$corner: failed, see build/records/model-$$corner.log"; exit 1; }; \
+	  grep -E '^model ' build/records/model-$$corner.log; done
+	$(PYTHON) benches/model_records.py $(foreach corner,$(RECORD_CORNERS),build/signoff/records-model-$(corner)/spec/model/$(corner))
+
+# the datasheet's curves in doc/, from a sign-off run that has the one-tone records and from the model records
+RUN ?= build/signoff/shapacg
+RECORDS ?= build/records
+
+.PHONY: curves
+curves:
+	$(PYTHON) doc/curves.py $(RUN) $(RECORDS)
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout model
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: unit signoff

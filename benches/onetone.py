@@ -1,5 +1,7 @@
 """Stepped single-tone sweep of the whole macro: P1dB, PAE and gain, read at the 50 ohm load."""
 
+import csv
+
 import numpy as np
 
 import rfbench
@@ -70,6 +72,14 @@ def main():
     result = sweep(corner, code, 1, "onetone")
     point = p1db(levels, result["pout"])
     pae = pae_percent(result["pout"], levels, result["pdc"])
+
+    # per-level record for the datasheet's curves
+    with open(corner.folder / "onetone.csv", "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["input_dbm", "output_dbm", "gain_db", "pae_pct", "vcg_v"])
+        for index, level in enumerate(levels):
+            writer.writerow([f"{level:g}", f"{result['pout'][index]:.4f}", f"{result['pout'][index] - level:.4f}",
+                             f"{pae[index]:.3f}", f"{result['vcg'][index]:.4f}"])
 
     rfbench.figure("trim_code", code)
     rfbench.figure("trim_iq_ma", iq * 1e3)

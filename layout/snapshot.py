@@ -17,8 +17,8 @@ while not layers.at_end():
         node.visible = False
     layers.next()
 
-# the longer side gets 900 pixels, which keeps the pictures small
+# the longer side gets 900 pixels unless -rd size says otherwise, which keeps the pictures small
 view.zoom_fit()
 box = view.active_cellview().cell.dbbox()
-scale = 900 / max(box.width(), box.height())
+scale = float(globals().get("size", 900)) / max(box.width(), box.height())
 view.save_image_with_options(png, round(scale * box.width()), round(scale * box.height()), 0, 0, 0, pya.DBox(), False)
