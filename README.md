@@ -97,9 +97,10 @@ benches/baluns.spice, outside the macro.
 
 ## Tools
 
-The project needs ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, KLayout with the PDK's PCells, Icarus
-Verilog, Yosys, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on the design
-machines. Plots of the records use matplotlib, which CI does not need. `signoff run` judges
+The project needs ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, KLayout with the PDK's PCells, OpenVAF
+for the Verilog-A model, Icarus Verilog, Yosys with its slang front end, OpenROAD with OpenROAD-flow-scripts
+under `FLOW_HOME` (default /opt/orfs/flow), Python 3 with NumPy, pytest and matplotlib, and `signoff`, the
+sign-off command installed on the design machines. `signoff run` judges
 every configuration in `signoff/` against the locked limits. Only a last line of SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`.
 
