@@ -77,8 +77,8 @@ def dc_harness(corner, code, half, held=None, title="pa_cell with its bias, dc")
 
 
 def bias_points(corner, values):
-    """Code search with the shaper driving vcg, the shaper's static curve against an env offset, and vcs at
-    each held vcg."""
+    """Code search with the shaper driving vcg, the shaper's static curve against an env offset, vcg in
+    fixed mode, and vcs at each held vcg."""
     code, iq = rfbench.find_code(corner, head=dc_harness(corner, 0, 0, title="pa_cell code search"),
                                  name="model_search")
 
@@ -86,9 +86,12 @@ def bias_points(corner, values):
         ".control", "set wr_singlescale", "set wr_vecnames",
         "op", "print v(env)-v(envref)",
         f"dc venvoffset 0 {OFFSET_STOP:g} {OFFSET_STEP:g}",
-        "wrdata shaper_curve.txt v(vcg) v(vcs)", ".endc", ".end"]) + "\n"
+        "wrdata shaper_curve.txt v(vcg) v(vcs)",
+        "alterparam ad = 0", "reset", "op", "let fixed = v(vcg)", "echo \"vcg_fixed = $&fixed\"",
+        ".endc", ".end"]) + "\n"
     text = rfbench.run(corner, "shaper_curve", curve_deck)
     rest = rfbench.logged_value(text, "v(env)-v(envref)")
+    fixed = rfbench.logged_value(text, "vcg_fixed")
     curve = read_wrdata(corner.folder / "shaper_curve.txt", ("v(vcg)", "v(vcs)"), scale="v-sweep")
 
     control = [".control"]
@@ -98,7 +101,7 @@ def bias_points(corner, values):
     text = rfbench.run(corner, "held_vcs", dc_harness(corner, code, 1, held=values[0], title="vcs at held vcg")
                        + "\n".join([*control, ".endc", ".end"]) + "\n")
     vcs = [rfbench.logged_value(text, f"vcs_{index}") for index in range(len(values))]
-    return code, iq, rest, curve, vcs
+    return code, iq, rest, curve, vcs, fixed
 
 
 def cell_harness(corner, source, vcg, vcs, title="pa_cell block run at a held vcg"):
@@ -202,7 +205,7 @@ def main():
     source = onetone.stepped_source(LEVELS_DBM, timing)
 
     # transistors
-    code, iq, rest, curve, vcs = bias_points(corner, values)
+    code, iq, rest, curve, vcs, fixed = bias_points(corner, values)
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         waves = list(pool.map(
             lambda item: stepped_run(corner, f"cell_{item[0] * 1000:.0f}mv", cell_harness(corner, source, *item),
@@ -223,8 +226,9 @@ def main():
     # envelope path: the vcg at which the shaper's static curve meets the detector's output
     shaper = curve["v-sweep"], curve["v(vcg)"]
     high, low = float(shaper[1][0]), float(shaper[1][-1])
-    if not values[0] < low < high < values[-1]:
-        raise rfbench.BenchError(f"vcg low {low:.3f} V and high {high:.3f} V are not inside the held values")
+    if not values[0] < min(low, fixed) < high < values[-1]:
+        raise rfbench.BenchError(f"vcg low {low:.3f} V, fixed {fixed:.3f} V and high {high:.3f} V are not inside "
+                                 "the held values")
     detector = np.array([cell["v(env)"] - cell["v(envref)"] - rest for cell in cells])
     drives = np.geomspace(amplitude[0], amplitude[-1], KNEE_POINTS)
     adaptive = adaptive_vcg(drives, amplitude, values, detector, lambda offset: np.interp(offset, *shaper))
@@ -237,13 +241,13 @@ def main():
     (corner.folder / "pa_cell_model.param").write_text(f".model cell {MODEL} {card}\n")
 
     # the model through the same sweep at each held vcg, and through a longer one with its own envelope
-    # path and at vcg low
+    # path and at the fixed mode's vcg
     own_levels = np.array(OWN_LEVELS_DBM, dtype=float)
     own_timing = SteppedSweep(len(own_levels), onetone.LEVEL_TIME, onetone.RAMP, onetone.WINDOW)
     own_source = onetone.stepped_source(OWN_LEVELS_DBM, own_timing)
     runs = [(f"model_{vcg * 1000:.0f}mv", source, vcg, timing, levels) for vcg in values]
     runs += [("model_adaptive", own_source, None, own_timing, own_levels),
-             ("model_fixed", own_source, low, own_timing, own_levels)]
+             ("model_fixed", own_source, fixed, own_timing, own_levels)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         models = list(pool.map(
             lambda run: read_levels(stepped_run(corner, run[0], model_harness(corner, run[1], parameters, vcg=run[2]),
@@ -286,6 +290,7 @@ def main():
     rfbench.figure("p1db_fixed_dbm", fixed_compression.output_dbm)
     rfbench.figure("vcg_high_v", high)
     rfbench.figure("vcg_low_v", low)
+    rfbench.figure("vcg_fixed_v", fixed)
     rfbench.figure("vcg_p1db_v", float(np.interp(adaptive_point.input_dbm, own_levels, adaptive_model["v(vcg)"])))
     rfbench.figure("knee_input_dbm", 10 * math.log10((knee.knee / unit_drive / 2) ** 2 / (2 * 50) / 1e-3))
 

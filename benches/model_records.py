@@ -47,7 +47,7 @@ class ModelRun:
         self.header = self.folder / "header.spice"
         log = (self.folder / "command.log").read_text()
         self.figures = {}
-        for name in ("p1db_dbm", "gain_db", "p1db_fixed_dbm", "vcg_low_v"):
+        for name in ("p1db_dbm", "gain_db", "p1db_fixed_dbm", "vcg_fixed_v"):
             match = re.findall(rf"^{name} = (\S+)$", log, re.MULTILINE)
             if not match:
                 raise RecordError(f"{self.folder}: no {name} in the command log")
@@ -89,7 +89,7 @@ def two_tone_record(model, mode, drive_dbm):
     per_tone = rfbench.emf_amplitude(drive_dbm - 10 * math.log10(2))
     source = "\n".join([f"vlow src mid 0 sin(0 {per_tone:.6g} {LOWER:.6g})",
                         f"vhigh mid 0 0 sin(0 {per_tone:.6g} {UPPER:.6g})"])
-    vcg = None if mode == "adaptive" else model.figures["vcg_low_v"]
+    vcg = None if mode == "adaptive" else model.figures["vcg_fixed_v"]
     name = f"twotone_{mode}_{drive_dbm:+.1f}".replace("+", "p").replace("-", "m").replace(".", "_")
     wave = model.run(name, model.deck(source, vcg, "pa_cell model two-tone run"), ("v(sec)",), SETTLE + WINDOW, STEP)
     return two_tone(Spectrum(wave["time"], wave["v(sec)"], SETTLE, WINDOW), LOWER, UPPER, load=50.0)
@@ -183,8 +183,8 @@ def write_summary(models, summary):
         "--------------------------------------",
         "",
         "Two-tone runs of the model at 2.395 and 2.405 GHz, read at a total output 6 dB under the model's own",
-        "P1dB in adaptive mode, between the two runs that bracket it. The fixed mode holds vcg at the corner's",
-        "vcg low.",
+        "P1dB in adaptive mode, between the two runs that bracket it. The fixed mode holds vcg at its value in",
+        "the macro's fixed mode at that corner.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

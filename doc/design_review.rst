@@ -162,7 +162,8 @@ finding. The other corners come with the corner runs of the whole configuration.
      - medium
      - A time-out of at most 15 minutes per job, and the IMD3 at the undriven vcg taken from the cell's
        map, not from a source on the macro's vcg.
-     - The table of Sign-off cost; ``make cellmap``
+     - The table of Sign-off cost (the model bench and its fault in the CI run of commit 6a5bc3a, about
+       8 job-minutes); ``make cellmap``
    * - R21
      - The fixed mode idled 10% low after a trim in adaptive mode.
      - medium

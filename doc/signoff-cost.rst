@@ -10,11 +10,13 @@ or busier machine still finishes.
 Measured cost
 -------------
 
-The table gives the wall time of each job in the CI run of commit e7eec05 (``.ci/run`` in a fresh clone,
+The table gives the wall time of each job in the CI run of commit 6a5bc3a (``.ci/run`` in a fresh clone,
 8 cores, nothing else running), read from the first and last file times of each job's folder under
-build/signoff/shapacg/spec. The jobs ran about eight at a time, and the two-tone jobs run two to four
-simulations at once, so a job's time here is longer than the same job alone (about 1.3 times for the
-one-tone sweep). A core-minute column would need each job's CPU time, which signoff does not keep.
+build/signoff/shapacg/spec, and for the planted faults under build/signoff/shapacg/faults. The jobs ran
+about eight at a time, and the two-tone and model jobs run several simulations at once, so a job's time
+here is longer than the same job alone (about 1.3 times for the one-tone sweep, and 2.0 against 1.0
+minutes for the model bench). A core-minute column would need each job's CPU time, which signoff does not
+keep.
 
 .. list-table::
    :header-rows: 1
@@ -27,56 +29,74 @@ one-tone sweep). A core-minute column would need each job's CPU time, which sign
      - time-out (minutes)
    * - twotone
      - 3
-     - 9.6
-     - 28.4
+     - 8.6
+     - 25.2
      - 4 at tt_2v5_27c, 2 elsewhere
      - 15
    * - onetone
      - 6 (corner supply and 2.3 V)
-     - 8.5
-     - 44.7
+     - 6.5
+     - 35.0
      - 1
      - 12
    * - trim
      - 120 (40 samples a corner)
-     - 1.3
-     - 46.9
+     - 0.8
+     - 32.9
      - 1
      - 4
-   * - vdspeak
-     - 3 (2.7 V)
-     - 3.8
-     - 10.6
-     - 1
-     - 8
    * - system
      - 3
-     - 3.4
-     - 9.8
+     - 5.2
+     - 15.3
      - 1
      - 12
    * - envelope
      - 3
-     - 2.7
-     - 7.4
+     - 3.4
+     - 9.4
      - 1
      - 15
+   * - vdspeak
+     - 3 (2.7 V)
+     - 3.0
+     - 8.5
+     - 2
+     - 8
+   * - model
+     - 3, and 3 more for its planted fault
+     - 2.0
+     - 5.1, and 2.5 for the fault
+     - 5
+     - 8
    * - stability
      - 3
-     - 1.1
+     - 1.2
      - 3.2
      - 1
      - 4
+   * - flow
+     - 1
+     - 2.1
+     - 2.1
+     - 2 cores for OpenROAD
+     - 10
    * - startup
-     - 3, and 3 more for the planted fault
+     - 3, and 3 more for its planted fault
      - 0.4
-     - 1.1
+     - 0.9, and 1.1 for the fault
      - 1
      - 2
    * - idle
      - 1 (tt_2v5_27c only)
      - 0.2
      - 0.2
+     - 1
+     - 2
+   * - logic
+     - 1, and 1 more for its planted fault
+     - under 0.1
+     - under 0.1
      - 1
      - 2
    * - balun
@@ -86,10 +106,11 @@ one-tone sweep). A core-minute column would need each job's CPU time, which sign
      - 1
      - 2
 
-The spec check took 20.5 minutes and the whole ``.ci/run`` 22 minutes 15 seconds. The RF benches
-(twotone, onetone and vdspeak) took about 84 job-minutes, and counting the two-tone jobs' simulations
-side by side about 130 core-minutes under the load of the run, which at the one-tone sweep's 1.3 is
-about 100 core-minutes alone, against their 120.
+The spec check took 18.0 minutes, the planted faults 1.6 minutes and the whole ``.ci/run`` 21 minutes 22
+seconds. The RF benches (twotone, onetone and vdspeak) took about 69 job-minutes. The model bench costs
+about 3 CPU-minutes a corner alone, because its RF sweeps run on the cell and detector and find the bias
+at DC (note on the cost of the model's block runs); with its fault it adds about 8 job-minutes, and the
+flow 2.
 
 How the RF benches spend their time
 -----------------------------------
@@ -215,7 +236,12 @@ which changed only documents and the one-tone levels, took 25 minutes 17 seconds
 seconds, every bench 15 to 35% slower than in the run of e7eec05. The run of commit b95d5ac, with the
 ten-level one-tone sweep, trim steps of 1 ns and vdspeak's modes side by side, took 22 minutes 19
 seconds (spec check 20.3 minutes, longest job twotone at 9.5 minutes) and ended in SIGNOFF OPEN with the
-same figures. The CI machine took 12% longer than this one on commit 961e7a3. With 22 to 27 minutes
-here that is 25 to 30.5 minutes there: within the budget in most runs, and in the slowest only just
-over it. The Verilog-A model and its planted fault, still to come, need the time that is left, so the
-next savings are the trim bench (about 50 job-minutes for its 120 samples) and the two-tone jobs.
+same figures. The CI machine took 12% longer than this one on commit 961e7a3.
+
+The run of commit 6a5bc3a added the model bench with its fault, the logic bench with its fault and the
+flow, and took 21 minutes 22 seconds against 22 minutes 19 seconds for b95d5ac without them. Its
+longest two-tone and one-tone jobs took 8.6 and 6.5 minutes, against 9.6 and 8.5 in the run of e7eec05,
+and the new jobs ran from 12.7 to 16.5 minutes into the spec check, beside vdspeak, system
+and envelope, which end it at 18.1 minutes. It ended in SIGNOFF PASS. With 21 to 27 minutes here, the CI
+machine's 12% gives 24 to 30.5 minutes, so the slowest case is still about at the budget. The next
+savings would be the trim bench (about 33 job-minutes for its 120 samples) and the two-tone jobs.

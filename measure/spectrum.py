@@ -95,30 +95,6 @@ def mean_value(time, values, start, duration):
     return float(area / duration)
 
 
-def envelope_power_dbm(time, values, carrier, load, start, duration, points_per_period=64):
-    """Mean power in dBm into load (ohm) of everything near carrier, over a short window.
-
-    Each carrier period in the window gives one sample of the complex envelope
-    (the Fourier coefficient of that period at the carrier), and the power is
-    the mean of their squared magnitudes. Tones offset from the carrier by far
-    less than the carrier count in full, harmonics not at all, so two tones
-    need a window of whole periods of the carrier and of their beat, not of
-    each tone (100 ns at 2.395 and 2.405 GHz).
-    """
-    if load <= 0:
-        raise MeasureError(f"load resistance must be positive, got {load}")
-    position = carrier * duration
-    periods = int(round(position))
-    if periods < 1 or abs(position - periods) > BIN_TOLERANCE:
-        raise CoherenceError(
-            f"a {duration:.9g} s window holds {position:.9f} periods of {carrier:.9g} Hz, not a whole number"
-        )
-    _, samples = resample(time, values, start, duration, periods * points_per_period)
-    rotation = np.exp(-2j * np.pi * np.arange(points_per_period) / points_per_period)
-    envelope = 2.0 * samples.reshape(periods, points_per_period) @ rotation / points_per_period
-    return float(watts_to_dbm(np.mean(np.abs(envelope) ** 2) / (2.0 * load)))
-
-
 def tone_power_dbm(time, values, frequency, load, start, duration, points=None):
     """Power in dBm into load (ohm) of one tone of the voltage values across it."""
     return Spectrum(time, values, start, duration, points).power_dbm(frequency, load)

@@ -6,7 +6,6 @@ import pytest
 from measure import (
     CoherenceError,
     Spectrum,
-    envelope_power_dbm,
     mean_value,
     peak_to_dbm,
     tone_power_dbm,
@@ -111,28 +110,6 @@ def test_incoherent_tone_raises():
         spectrum.amplitude(2.4025e9)
     with pytest.raises(CoherenceError, match="outside"):
         spectrum.amplitude(1e15)
-
-
-def test_envelope_power_of_two_tones_and_products():
-    time = uneven_time(START + 100e-9, seed=5)
-    tones = [(2.395e9, 0.6), (2.405e9, 0.4), (2.385e9, 0.02), (2.415e9, 0.03)]
-    carriers = sum(amplitude * np.cos(2 * np.pi * frequency * time + 0.7 * index)
-                   for index, (frequency, amplitude) in enumerate(tones))
-    output = 0.3 + carriers + 0.2 * np.cos(2 * np.pi * 4.79e9 * time) + 0.1 * np.cos(2 * np.pi * 7.2e9 * time)
-    expected = 10 * math.log10(sum(amplitude**2 for _, amplitude in tones) / (2 * LOAD) / 1e-3)
-    assert envelope_power_dbm(time, output, 2.4e9, LOAD, START, 100e-9) == pytest.approx(expected, abs=0.005)
-
-
-def test_envelope_power_of_one_tone():
-    time = uneven_time(START + 100e-9, seed=6)
-    output = 2.0 * np.sin(2 * np.pi * 2.4e9 * time)
-    assert envelope_power_dbm(time, output, 2.4e9, 50.0, START, 50e-9) == pytest.approx(dbm(2.0, 50.0), abs=0.002)
-
-
-def test_envelope_window_of_broken_periods_raises():
-    time = uneven_time(START + 100e-9, seed=7)
-    with pytest.raises(CoherenceError, match="not a whole number"):
-        envelope_power_dbm(time, np.cos(2 * np.pi * 2.4e9 * time), 2.4e9, LOAD, START, 50.1e-9)
 
 
 def third_order_run(tone_dbm):

@@ -22,9 +22,9 @@ is found at test by a successive-approximation search against a reference curren
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit b95d5ac on 2026-12-21, 22 minutes 19
-seconds on 8 cores. The verdict of that run was SIGNOFF OPEN: everything that failed is on the list of open
-items, and env_det and cg_shaper each ended in SIGNOFF PASS. env_det and cg_shaper are simulated from their
+The figures below come from `.ci/run` in a fresh clone of commit 6a5bc3a on 2026-12-21, 21 minutes 22
+seconds on 8 cores. The verdict of that run was SIGNOFF PASS for the driver, env_det and cg_shaper; the
+stretch rows that it missed are printed and listed in `signoff/pending`. env_det and cg_shaper are simulated from their
 extracted layouts in every bench of the driver; the other blocks are schematics. The worst value over the
 corners is given, with the corner where it occurred.
 
@@ -51,7 +51,12 @@ corners is given, with the corner where it occurred.
 | damping of vcg after a supply step, both modes | at least 0.5 | 0.68 | tt_2v5_27c | extracted shaper and detector | met |
 | small-signal gain at the slow corner (stretch) | at least 14 dB | 14.77 dB | ss_2v3_m40c | extracted shaper and detector | met |
 | IMD3 sideband asymmetry (stretch) | at most 1.5 dB | 4.28 dB | ss_2v3_m40c | extracted shaper and detector | missed, printed |
-| model gain error, logic bench, reset test, flow | | | | | not built yet, open |
+| gain of the Verilog-A model against the transistors, every drive up to P1dB | at most 0.5 dB | 0.145 dB | ss_2v3_m40c | model against schematic cell, extracted detector | met |
+| P1dB of the model with its envelope path, corner supply | at least 12 dBm | 13.35 dBm | ss_2v3_m40c | model | met |
+| failed checks of the SAR logic bench | 0 | 0 | | RTL in Icarus | met |
+| unknown outputs after reset | 0 | 0 | | RTL in Icarus | met |
+| violations left by the OpenROAD flow | 0 | 0 | | routed sar_trim | met |
+| setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 19.10 ns and 0.125 ns | | routed sar_trim | met |
 
 The envelope path's allocations per node are printed as stretch rows: the detector's source (0.61 ns
 against 0.5 ns), env (1.71 ns against 1.7 ns) and the shaper's level node (2.87 ns against 2.5 ns) are
@@ -59,7 +64,8 @@ over their shares at ss_2v3_m40c, and the whole path is within its 4 ns. The two
 by the trapezoidal rule at 10 ps, which put IMD3 0.10 to 0.21 dB worse than Gear's method at 5 ps (record
 of the sign-off cost). Runs outside CI are recorded in doc/: the
 linearity map of pa_cell, the crossings of the ranges (where the CS device peaks at 1.36 V when driven
-6 dB past P1dB at ff_2v7_105c and 2.7 V, listed as open), and the cost of sign-off.
+6 dB past P1dB at ff_2v7_105c and 2.7 V, listed as open), the model's long records and the cost of
+sign-off. doc/datasheet.rst is the reference manual, with the trim procedure and the main curves.
 
 ## Blocks
 
@@ -70,7 +76,8 @@ linearity map of pa_cell, the crossings of the ranges (where the CS device peaks
 | cg_shaper | circuits/cg_shaper.spice, layout/cg_shaper.py | drawn, extracted | two-stage lv pmos preamplifier, pmos steering pair on a cascoded level node of rsil, replica CG follower, symmetric OTA driving a pmos pass device and an nmos sink on vcg |
 | cs_bias | circuits/cs_bias.spice | schematic | vgs/r reference with start-up, 5-bit DAC with half step and a fixed-mode share, vcs diode, switched replica of the CS pair, 4 : 1 sense loads, shaper tail |
 | trim_cmp | circuits/trim_cmp.spice | schematic | clocked preamplifier, delayed StrongARM latch, SR output on dvdd |
-| sar_trim | rtl/sar_trim.sv | RTL | successive-approximation trim controller with a reloadable code |
+| sar_trim | rtl/sar_trim.sv, flow/ | RTL, routed | successive-approximation trim controller with a reloadable code, placed and routed on sg13g2 cells by the stock OpenROAD flow |
+| pa_cell model | model/pa_cell_model.va | Verilog-A | gain, compression and AM-PM against drive and vcg, and a first-order envelope path to vcg, fitted at each corner by the model bench |
 | shapacg | circuits/shapacg.spice | schematic | top level, wiring and estimated wire loads of the undrawn nets |
 
 The drawn blocks have their own configurations (signoff/env_det.toml, signoff/cg_shaper.toml) with DRC, LVS,
@@ -116,5 +123,8 @@ From a fresh clone:
 are kept in doc/ with the command that made them:
 
     make cellmap       # gain and phase of pa_cell against drive at six held vcg values
+    make model-records # the fitted model's IMD3 against output in both modes, and AM-AM and AM-PM against vcg
+    make flow          # sar_trim through the stock OpenROAD flow, in build/flow
+    make curves        # the datasheet's curves, from a sign-off run and the model records
     make crossings     # shortest bench of each block at the crossings of the ranges, and the overdrive case
     make pictures      # the committed pictures of the layouts
