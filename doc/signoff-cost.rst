@@ -243,5 +243,8 @@ flow, and took 21 minutes 22 seconds against 22 minutes 19 seconds for b95d5ac w
 longest two-tone and one-tone jobs took 8.6 and 6.5 minutes, against 9.6 and 8.5 in the run of e7eec05,
 and the new jobs ran from 12.7 to 16.5 minutes into the spec check, beside vdspeak, system
 and envelope, which end it at 18.1 minutes. It ended in SIGNOFF PASS. With 21 to 27 minutes here, the CI
-machine's 12% gives 24 to 30.5 minutes, so the slowest case is still about at the budget. The next
+machine's 12% gives 24 to 30.5 minutes, so the slowest case is still about at the budget. The run of
+commit 1e5c826, whose benches differ only in the model bench's DC point for the fixed mode, took 22
+minutes 35 seconds (spec check 19.5 minutes) with the same figures; its trim jobs took 44 job-minutes
+against 33. The next
 savings would be the trim bench (about 33 job-minutes for its 120 samples) and the two-tone jobs.

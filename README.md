@@ -22,7 +22,7 @@ is found at test by a successive-approximation search against a reference curren
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit 6a5bc3a on 2026-12-21, 21 minutes 22
+The figures below come from `.ci/run` in a fresh clone of commit 1e5c826 on 2026-12-21, 22 minutes 35
 seconds on 8 cores. The verdict of that run was SIGNOFF PASS for the driver, env_det and cg_shaper; the
 stretch rows that it missed are printed and listed in `signoff/pending`. env_det and cg_shaper are simulated from their
 extracted layouts in every bench of the driver; the other blocks are schematics. The worst value over the
