@@ -3,7 +3,6 @@
 import concurrent.futures
 import csv
 import math
-import os
 
 import numpy as np
 
@@ -72,7 +71,8 @@ def dc_harness(corner, code, half, held=None, title="pa_cell with its bias, dc")
     ]
     if held is not None:
         lines += ["vvcg vcg_s 0 {vcgset}", f"rvcg vcg_s vcg {rfbench.SHAPER_OHM:g}",
-                  "xcsh vcgsh 0 cap_cmim w=52u l=52u", "xcgates vcgsh 0 cap_cmim w=30u l=30u"]
+                  "xcsh vcgsh 0 cap_cmim w=52u l=52u ; 4 pf, as the cell's vcg bypass",
+                  "xcgates vcgsh 0 cap_cmim w=30u l=30u ; 1.4 pf, about the two cg gates"]
     return "\n".join(lines) + "\n"
 
 
@@ -121,6 +121,8 @@ def cell_harness(corner, source, vcg, vcs, title="pa_cell block run at a held vc
         rfbench.board_ports(source),
         "xpa rfin_p rfin_n rfout_p rfout_n gate_p gate_n vcs vcg 0 pa_cell",
         "xenv gate_p gate_n env envref vdd 0 env_det",
+        "cenv env 0 20f ; the shaper's input pair and its wire, as the detector's load",
+        "cref envref 0 20f ; the same on the reference side",
         "cwvcs vcs 0 60f",
         "cwvcg vcg 0 80f",
         "cwgp gate_p 0 15f",
@@ -144,7 +146,7 @@ def model_harness(corner, source, parameters, vcg=None, title="pa_cell model"):
         "npa rfin_p rfin_n rfout_p rfout_n vcg 0 cell",
     ]
     if vcg is None:
-        lines += ["xcbyp vcg 0 cap_cmim w=52u l=52u"]
+        lines += ["xcbyp vcg 0 cap_cmim w=52u l=52u ; 4 pf, the cell's vcg bypass"]
     else:
         lines += [f"vvcg vcg_s 0 {vcg:.6g}", f"rvcg vcg_s vcg {rfbench.SHAPER_OHM:g}"]
     return "\n".join(lines) + "\n"

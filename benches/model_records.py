@@ -67,7 +67,7 @@ class ModelRun:
                  f".model cell pa_cell_model {card} adapt={1 if vcg is None else 0}",
                  rfbench.board_ports(source), "npa rfin_p rfin_n rfout_p rfout_n vcg 0 cell"]
         if vcg is None:
-            lines += ["xcbyp vcg 0 cap_cmim w=52u l=52u"]
+            lines += ["xcbyp vcg 0 cap_cmim w=52u l=52u ; 4 pf, the cell's vcg bypass"]
         else:
             lines += [f"vvcg vcg_s 0 {vcg:.6g}", f"rvcg vcg_s vcg {rfbench.SHAPER_OHM:g}"]
         return "\n".join(lines) + "\n"
