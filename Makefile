@@ -19,7 +19,7 @@ include flow/flow.mk
 OPENVAF ?= openvaf
 MODEL_OSDI := build/model/pa_cell_model.osdi
 
-.PHONY: model model-records all typical layout pictures unit signoff test clean cellmap cellcheck cellmap-doc crossings
+.PHONY: model model-records curves all typical layout pictures unit signoff test clean cellmap cellcheck cellmap-doc crossings
 
 all: rtl layout model
 
@@ -103,7 +103,6 @@ model-records: model
 RUN ?= build/signoff/shapacg
 RECORDS ?= build/records
 
-.PHONY: curves
 curves:
 	$(PYTHON) doc/curves.py $(RUN) $(RECORDS)
 

@@ -58,7 +58,7 @@ def dc_harness(corner, code, half, held=None, title="pa_cell with its bias, dc")
         f".include {corner.netlist}",
         f".include {rfbench.ROOT}/benches/baluns.spice",
         *rfbench.supplies_and_logic(code, half, 1, "0", "0", f"vcgset={held or 0:.6g}"),
-        "ritrim itrim 0 100k",
+        "ritrim itrim 0 100k ; the pin left open, as in the field",
         rfbench.board_ports("vsrc src 0 0"),
         "",
         "xpa rfin_p rfin_n rfout_p rfout_n gate_p gate_n vcs vcg 0 pa_cell",
@@ -66,11 +66,11 @@ def dc_harness(corner, code, half, held=None, title="pa_cell with its bias, dc")
         "venvoffset envsh env 0",
         f"xshape envsh envref {shaper_out} ibsh itail vdd 0 cg_shaper",
         "xbias vcs vcg sense_rep itrim ibsh itail trim_en adapt_en half code4 code3 code2 code1 code0 vdd dvdd 0 cs_bias",
-        "cwvcs vcs 0 60f",
-        "cwvcg vcg 0 80f",
+        "cwvcs vcs 0 60f ; estimated wire, as in the macro",
+        "cwvcg vcg 0 80f ; estimated wire, as in the macro",
     ]
     if held is not None:
-        lines += ["vvcg vcg_s 0 {vcgset}", f"rvcg vcg_s vcg {rfbench.SHAPER_OHM:g}",
+        lines += ["vvcg vcg_s 0 {vcgset}", f"rvcg vcg_s vcg {rfbench.SHAPER_OHM:g} ; the shaper's output resistance",
                   "xcsh vcgsh 0 cap_cmim w=52u l=52u ; 4 pf, as the cell's vcg bypass",
                   "xcgates vcgsh 0 cap_cmim w=30u l=30u ; 1.4 pf, about the two cg gates"]
     return "\n".join(lines) + "\n"
@@ -115,29 +115,29 @@ def cell_harness(corner, source, vcg, vcs, title="pa_cell block run at a held vc
         "vdd vdd 0 {vdd}",
         "vddrf vddrf 0 {vdd}",
         f"vvcg vcg_s 0 {vcg:.6g}",
-        f"rvcg vcg_s vcg {rfbench.SHAPER_OHM:g}",
+        f"rvcg vcg_s vcg {rfbench.SHAPER_OHM:g} ; the shaper's output resistance",
         f"vvcs vcs_s 0 {vcs:.6g}",
-        f"rvcs vcs_s vcs {VCS_OHM:g}",
+        f"rvcs vcs_s vcs {VCS_OHM:g} ; the vcs diode's output resistance",
         rfbench.board_ports(source),
         "xpa rfin_p rfin_n rfout_p rfout_n gate_p gate_n vcs vcg 0 pa_cell",
         "xenv gate_p gate_n env envref vdd 0 env_det",
         "cenv env 0 20f ; the shaper's input pair and its wire, as the detector's load",
         "cref envref 0 20f ; the same on the reference side",
-        "cwvcs vcs 0 60f",
-        "cwvcg vcg 0 80f",
-        "cwgp gate_p 0 15f",
-        "cwgn gate_n 0 15f",
+        "cwvcs vcs 0 60f ; estimated wire, as in the macro",
+        "cwvcg vcg 0 80f ; estimated wire, as in the macro",
+        "cwgp gate_p 0 15f ; estimated wire, as in the macro",
+        "cwgn gate_n 0 15f ; estimated wire, as in the macro",
     ]
     return "\n".join(lines) + "\n"
 
 
-def model_harness(corner, source, parameters, vcg=None, title="pa_cell model"):
-    """The model on the board; vcg held as in the block runs, or driven by the model's own envelope path
-    into the vcg node's bypass when vcg is None."""
-    card = " ".join(f"{key}={value:.9g}" for key, value in parameters.items())
+def model_harness(header, source, parameters, vcg=None, title="pa_cell model"):
+    """The model on the board with the corner's header; vcg held as in the block runs, or driven by the
+    model's own envelope path into the vcg node's bypass when vcg is None."""
+    card = " ".join(f"{key}={value:.9g}" for key, value in parameters.items() if key != "adapt")
     lines = [
         title,
-        f".include {corner.header}",
+        f".include {header}",
         f".include {rfbench.ROOT}/benches/baluns.spice",
         f".option {rfbench.RF_OPTIONS}",
         "vddrf vddrf 0 {vdd}",
@@ -148,17 +148,22 @@ def model_harness(corner, source, parameters, vcg=None, title="pa_cell model"):
     if vcg is None:
         lines += ["xcbyp vcg 0 cap_cmim w=52u l=52u ; 4 pf, the cell's vcg bypass"]
     else:
-        lines += [f"vvcg vcg_s 0 {vcg:.6g}", f"rvcg vcg_s vcg {rfbench.SHAPER_OHM:g}"]
+        lines += [f"vvcg vcg_s 0 {vcg:.6g}", f"rvcg vcg_s vcg {rfbench.SHAPER_OHM:g} ; the shaper's output resistance"]
     return "\n".join(lines) + "\n"
 
 
-def stepped_run(corner, name, head, saved, timing):
+def transient(runner, name, head, saved, stop, step):
+    """One transient in runner.folder, its saved vectors read back."""
     deck = head + "\n".join([
         ".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved)}",
-        f"tran {STEP:.3g} {timing.stop:.4g} 0 {STEP:.3g}",
+        f"tran {step:.3g} {stop:.4g} 0 {step:.3g}",
         f"wrdata {name}.txt {' '.join(saved)}", ".endc", ".end"]) + "\n"
-    rfbench.run(corner, name, deck)
-    return read_wrdata(corner.folder / f"{name}.txt", saved)
+    rfbench.run(runner, name, deck)
+    return read_wrdata(runner.folder / f"{name}.txt", saved)
+
+
+def stepped_run(runner, name, head, saved, timing):
+    return transient(runner, name, head, saved, timing.stop, STEP)
 
 
 def read_levels(wave, timing, levels, means=()):
@@ -171,7 +176,8 @@ def read_levels(wave, timing, levels, means=()):
         pout = output.power_dbm(rfbench.CARRIER, load=50.0)
         result["output_dbm"].append(pout)
         result["gain_db"].append(pout - level)
-        result["phase_deg"].append(math.degrees(np.angle(output.phasor(rfbench.CARRIER) / source.phasor(rfbench.CARRIER))))
+        phasor = output.phasor(rfbench.CARRIER) / source.phasor(rfbench.CARRIER)
+        result["phase_deg"].append(math.degrees(np.angle(phasor)))
         for key in means:
             result[key].append(mean_value(time, wave[key], start, window))
     result = {key: np.array(value) for key, value in result.items()}
@@ -182,7 +188,7 @@ def read_levels(wave, timing, levels, means=()):
 def calibrate(corner):
     """Gain from the available source power to the load with the model's transconductance at 1 ms and
     no compression, and the amplitude at the model's input per volt of source emf."""
-    deck = model_harness(corner, "vsrc src 0 dc 0 ac 1", {**PORTS, "gm": 1e-3}, vcg=0.0,
+    deck = model_harness(corner.header, "vsrc src 0 dc 0 ac 1", {**PORTS, "gm": 1e-3}, vcg=0.0,
                          title="pa_cell model, ac calibration") + "\n".join([
         ".control", "ac lin 1 2.4e9 2.4e9",
         "let emfgain = 2*mag(v(sec))", "let drive = mag(v(rfin_p)-v(rfin_n))",
@@ -251,9 +257,13 @@ def main():
     runs += [("model_adaptive", own_source, None, own_timing, own_levels),
              ("model_fixed", own_source, fixed, own_timing, own_levels)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        models = list(pool.map(
-            lambda run: read_levels(stepped_run(corner, run[0], model_harness(corner, run[1], parameters, vcg=run[2]),
-                                                MODEL_SAVED, run[3]), run[3], run[4], ("v(vcg)",)), runs))
+        def model_sweep(run):
+            name, drive, vcg, run_timing, run_levels = run
+            head = model_harness(corner.header, drive, parameters, vcg=vcg)
+            return read_levels(stepped_run(corner, name, head, MODEL_SAVED, run_timing), run_timing, run_levels,
+                               ("v(vcg)",))
+
+        models = list(pool.map(model_sweep, runs))
 
     # agreement up to the transistors' compression point at each held vcg
     worst = (-1.0, 0.0, 0.0)
