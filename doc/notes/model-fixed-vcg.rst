@@ -8,9 +8,9 @@ Failure. At ff_2v7_105c that floor is 1.788 V, while the macro's fixed mode hold
 envelope bench's vcg_low in the CI run of 6a5bc3a), so the model's fixed-mode P1dB read 13.86 dBm
 against 13.56 dBm at the right vcg. At tt_2v5_27c and ss_2v3_m40c the two values agree within 1 mV.
 
-Cause. In fixed mode cs_bias turns the shaper's steering tail off, which sets the level node apart from
-the steered state; at the fast corner the steering pair still carries a little current at the end of the
-curve.
+Cause. The floor of the static curve with adapt_en high is not the fixed mode's level. In fixed mode
+cs_bias turns the shaper's steering tail off, and at ff_2v7_105c the curve's floor sits 26 mV above the
+level that this gives.
 
 Fix. The bench takes vcg in fixed mode from an operating point of the same DC harness with adapt_en low,
 prints it as vcg_fixed_v, and runs the model's fixed mode there; the model records take the same value.
