@@ -19,7 +19,7 @@ include flow/flow.mk
 OPENVAF ?= openvaf
 MODEL_OSDI := build/model/pa_cell_model.osdi
 
-.PHONY: model model-records curves all typical layout pictures unit signoff test clean cellmap cellcheck cellmap-doc crossings
+.PHONY: model model-records curves all typical layout pictures unit signoff test clean cellmap cellcheck cellmap-doc crossings twotone-corners
 
 all: rtl layout model
 
@@ -86,6 +86,16 @@ crossings: rtl
 	  signoff sim signoff/records/crossings.toml overdrive --corner $$corner --out build/signoff/crossings-overdrive-$$corner \
 	    > build/crossings/overdrive-$$corner.log 2>&1; echo "overdrive $$corner: exit $$?"; \
 	  grep -E "^overdrive " build/crossings/overdrive-$$corner.log; done
+
+# the transistors' two-tone in both modes at the slow and fast corners, a recorded run outside CI
+COMPARE_CORNERS := ss_2v3_m40c ff_2v7_105c
+
+twotone-corners: rtl layout model
+	@mkdir -p build/records
+	@for corner in $(COMPARE_CORNERS); do \
+	  TWOTONE_COMPARE=1 signoff sim signoff/shapacg.toml twotone --corner $$corner --out build/signoff/records-twotone-$$corner \
+	    > build/records/twotone-$$corner.log 2>&1; echo "twotone $$corner: exit $$?"; \
+	  grep -E '^twotone ' build/records/twotone-$$corner.log; done
 
 # the model fitted at each corner by its bench, then its long records: imd3 against output in both modes,
 # and am-am and am-pm against vcg (doc/generated/model-records.rst, build/records)

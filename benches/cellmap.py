@@ -105,7 +105,7 @@ def main():
     head = rfbench.cell_harness(corner, "vsrc src 0 0", high, code=0, half=0, title="pa_cell dc code search")
     code, iq = rfbench.find_code(corner, head=head, name="cellmap_search")
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=rfbench.workers(PARALLEL)) as pool:
         maps = list(pool.map(lambda vcg: sweep(corner, code, vcg), values))
     align_phase(maps)
 

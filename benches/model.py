@@ -214,7 +214,7 @@ def main():
 
     # transistors
     code, iq, rest, curve, vcs, fixed = bias_points(corner, values)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=rfbench.workers(PARALLEL)) as pool:
         waves = list(pool.map(
             lambda item: stepped_run(corner, f"cell_{item[0] * 1000:.0f}mv", cell_harness(corner, source, *item),
                                      SAVED, timing), zip(values, vcs)))
@@ -256,7 +256,7 @@ def main():
     runs = [(f"model_{vcg * 1000:.0f}mv", source, vcg, timing, levels) for vcg in values]
     runs += [("model_adaptive", own_source, None, own_timing, own_levels),
              ("model_fixed", own_source, fixed, own_timing, own_levels)]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=rfbench.workers(PARALLEL)) as pool:
         def model_sweep(run):
             name, drive, vcg, run_timing, run_levels = run
             head = model_harness(corner.header, drive, parameters, vcg=vcg)

@@ -95,7 +95,7 @@ def main(folders):
         raise RecordError("no model bench runs given")
     fits = [ModelRun(folder) for folder in folders]
     imd3_rows, amam_rows, summary = [], [], []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=rfbench.workers(PARALLEL)) as pool:
         for fit in fits:
             top = fit.figures["p1db_dbm"] - fit.figures["gain_db"] + EXTRA_DB
             drives = np.arange(top - SPAN_DB - EXTRA_DB - 1, top + 0.01, 1.0)

@@ -17,6 +17,21 @@ CODE_BITS = 5
 SHAPER_OHM = 120.0  # output resistance of the shaper's vcg follower
 
 
+def workers(wanted):
+    """Simulations a bench may run at once: what it wants, never more than the cores it may use.
+
+    SHAPACG_JOBS lowers the cap further on a shared machine.
+    """
+    cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
+    limit = os.environ.get("SHAPACG_JOBS", "").strip()
+    if limit:
+        try:
+            cores = min(cores, int(limit))
+        except ValueError:
+            raise BenchError(f"SHAPACG_JOBS is not a whole number: {limit!r}") from None
+    return max(1, min(wanted, cores))
+
+
 class BenchError(RuntimeError):
     """A simulation failed or left no usable result."""
 

@@ -1,5 +1,6 @@
 """Two-tone IMD3 at 2.395 and 2.405 GHz, adaptive against fixed CG bias, at P1dB - 6 dB total output."""
 
+import os
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -14,6 +15,9 @@ SETTLE = 30e-9
 WINDOW = 200e-9
 BACK_OFF = 6.0
 COMPARED_CORNERS = ("tt_2v5_27c",)
+
+# TWOTONE_COMPARE=1 runs the fixed mode at any corner, for the records of the make target twotone-corners
+COMPARE_ALL = os.environ.get("TWOTONE_COMPARE", "") == "1"
 ATTEMPTS = 4
 
 # each mode's sweep runs as two halves side by side; the second half starts with the last level of the
@@ -38,15 +42,15 @@ STEP = 10e-12
 FULL_OPTIONS = "method=trap reltol=1e-3"
 
 
-def simulate(corner, code, adapt, total_input_dbm, name):
+def simulate(corner, code, adapt, total_input_dbm, name, tones=(LOWER, UPPER), stop=SETTLE + WINDOW):
     per_tone = rfbench.emf_amplitude(total_input_dbm - 10 * np.log10(2))
-    source = "\n".join([f"vlow src mid 0 sin(0 {per_tone:.6g} {LOWER:.6g})",
-                        f"vhigh mid 0 0 sin(0 {per_tone:.6g} {UPPER:.6g})"])
+    source = "\n".join([f"vlow src mid 0 sin(0 {per_tone:.6g} {tones[0]:.6g})",
+                        f"vhigh mid 0 0 sin(0 {per_tone:.6g} {tones[1]:.6g})"])
     deck = rfbench.harness(corner, source, code=code, adapt=adapt, title="shapacg two-tone run",
                            options=FULL_OPTIONS)
     deck += "\n".join([
         ".control", "set wr_singlescale", "set wr_vecnames", "save v(sec)",
-        f"tran {STEP:.3g} {SETTLE + WINDOW:.4g} 0 {STEP:.3g}",
+        f"tran {STEP:.3g} {stop:.4g} 0 {STEP:.3g}",
         f"wrdata {name}.txt v(sec)", ".endc", ".end"]) + "\n"
     rfbench.run(corner, name, deck)
     return read_wrdata(corner.folder / f"{name}.txt")
@@ -113,9 +117,9 @@ def main():
     code, iq = rfbench.find_code(corner)
 
     # the improvement over fixed bias is held at the typical corner only, so the fixed mode runs there alone
-    compare = corner.name in COMPARED_CORNERS
+    compare = corner.name in COMPARED_CORNERS or COMPARE_ALL
 
-    with ThreadPoolExecutor(max_workers=4 if compare else 2) as pool:
+    with ThreadPoolExecutor(max_workers=rfbench.workers(4 if compare else 2)) as pool:
         adaptive_pout = sweep_in_halves(pool, corner, code, 1, "twotone_sweep", SWEEP_DBM, SWEEP_SPLIT)
         if compare:
             fixed_pout = sweep_in_halves(pool, corner, code, 0, "twotone_sweep_fixed", FIXED_SWEEP_DBM,

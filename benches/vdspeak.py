@@ -37,7 +37,7 @@ def main():
     code, iq = rfbench.find_code(corner)
 
     # the two modes run side by side, which halves the job's time at the end of a CI run
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=rfbench.workers(2)) as pool:
         adaptive = pool.submit(peaks_at_output, corner, code, 1, "adaptive")
         fixed = pool.submit(peaks_at_output, corner, code, 0, "fixed")
         adaptive, fixed = adaptive.result(), fixed.result()
