@@ -11,8 +11,8 @@ from measure import SteppedSweep, Spectrum, at_compression, mean_value, p1db, pa
 # every corner (input -0.57 dBm at ss_2v3_m40c to 2.31 dBm at ff_2v7_105c), and the deepest level, the
 # costliest to simulate, is the first above it
 LEVELS_DBM = [-16, -12, -5, -3, -2, -1, 0, 1, 2, 3]
-LEVEL_TIME = 20e-9
-WINDOW = 10e-9
+LEVEL_TIME = 15e-9
+WINDOW = 5e-9
 RAMP = 1e-9
 STEP = 10e-12
 

@@ -244,7 +244,8 @@ def find_code(corner, adapt=1, target=TARGET_IQ, head=None, name=None):
                *apply_code("code"), "alterparam hf = 1", "reset", "op", "let icell = -i(vddrf)",
                "echo \"search_code = $code\"", "echo \"search_iq = $&icell\"", ".endc", ".end"]
     if head is None:
-        head = harness(corner, "vsrc src 0 0", code=0, half=0, adapt=adapt, title="shapacg dc code search")
+        head = harness(corner, "vsrc src 0 0", code=0, half=0, adapt=adapt, title="shapacg dc code search",
+                       options=OPTIONS + " noopiter")
     text = run(corner, name or f"search_adapt{adapt}", head + "\n".join(control) + "\n")
     return int(round(logged_value(text, "search_code"))), logged_value(text, "search_iq")
 

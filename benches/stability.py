@@ -1,4 +1,5 @@
-"""Rollett K and |Delta| of the power cell from 0.1 to 10 GHz, and the damping of vcg and vcs after a supply step.
+"""Rollett K and |Delta| of the power cell from 0.1 to 10 GHz, K at the cell's own ports from 10 MHz to 0.1 GHz,
+and the damping of vcg and vcs after a supply step.
 
 The damping is that of the ringing mode fitted to the settling after the step (measure.settling), so a
 slow bias tail that never rings does not count as ringing.
@@ -14,15 +15,19 @@ import rfbench
 from measure import mixed_mode, read_sparameters, read_wrdata, settling, stability_factors
 
 SWEEP = "dec 40 0.1g 10g"
+
+# the cell's own ports are also swept down to the envelope band, where K is printed and judges nothing
+CELL_SWEEP = "dec 40 10meg 10g"
+BAND_EDGE = 0.1e9
 CM_STEP = 50e-3
 CM_STEP_TIME = 10e-9
 CM_STOP = 300e-9
 
 
-def sparameters(corner, code, adapt, ports, count, name, title):
+def sparameters(corner, code, adapt, ports, count, name, title, sweep=SWEEP):
     deck = rfbench.harness(corner, None, code=code, adapt=adapt, ports=ports, title=title)
     entries = " ".join(f"s_{row}_{column}" for row in range(1, count + 1) for column in range(1, count + 1))
-    deck += "\n".join([".control", "set wr_singlescale", "set wr_vecnames", f"sp {SWEEP}",
+    deck += "\n".join([".control", "set wr_singlescale", "set wr_vecnames", f"sp {sweep}",
                        f"wrdata {name}.txt {entries}", ".endc", ".end"]) + "\n"
     rfbench.run(corner, name, deck)
     return read_sparameters(corner.folder / f"{name}.txt")
@@ -42,19 +47,19 @@ def balun_ports(corner, code, adapt):
 
 def cell_ports(corner, code, adapt):
     """Four single-ended ports on rfin_p/n and rfout_p/n. The drains are fed through an ideal bias tee
-    of the test fixture (10 uH, 1 uF), which is transparent from 0.1 GHz up."""
+    of the test fixture (1 mH, 10 uF), which is transparent from 10 MHz up."""
     ports = "\n".join([
         "vp1 rfin_p 0 dc 0 ac 1 portnum 1 z0 50",
         "vp2 rfin_n 0 dc 0 ac 1 portnum 2 z0 50",
-        "lfeedp vddrf rfout_p 10u",
-        "lfeedn vddrf rfout_n 10u",
-        "cblockp rfout_p outp 1u",
-        "cblockn rfout_n outn 1u",
+        "lfeedp vddrf rfout_p 1m",
+        "lfeedn vddrf rfout_n 1m",
+        "cblockp rfout_p outp 10u",
+        "cblockn rfout_n outn 10u",
         "vp3 outp 0 dc 0 ac 1 portnum 3 z0 50",
         "vp4 outn 0 dc 0 ac 1 portnum 4 z0 50",
     ])
     frequency, s = sparameters(corner, code, adapt, ports, 4, f"sp_cell_adapt{adapt}",
-                               "shapacg s-parameters at the cell's own ports")
+                               "shapacg s-parameters at the cell's own ports", CELL_SWEEP)
     return frequency, mixed_mode(s)
 
 
@@ -80,21 +85,31 @@ def main():
     rfbench.figure("trim_code", code)
     rfbench.figure("trim_iq_ma", iq * 1e3)
 
-    worst_k, worst_delta, worst_damping, worst_vcg = np.inf, 0.0, np.inf, np.inf
+    worst_k, worst_delta, worst_damping, worst_vcg, worst_low = np.inf, 0.0, np.inf, np.inf, np.inf
     for adapt in (1, 0):
         frequency, cell = cell_ports(corner, code, adapt)
+        band = frequency >= BAND_EDGE * (1 - 1e-9)
+        low = ~band
 
         # the common mode of the cell is printed beside the differential figures, and judges nothing
-        for label, (frequency, s), judged in (("balun", balun_ports(corner, code, adapt), True),
-                                              ("cell", (frequency, cell.sdd), True),
-                                              ("cell_cm", (frequency, cell.scc), False)):
+        for label, (frequency_band, s), judged in (("balun", balun_ports(corner, code, adapt), True),
+                                                   ("cell", (frequency[band], cell.sdd[band]), True),
+                                                   ("cell_cm", (frequency[band], cell.scc[band]), False)):
             k, delta = stability_factors(s)
             rfbench.figure(f"k_min_{label}_adapt{adapt}", float(np.min(k)))
-            rfbench.figure(f"k_min_{label}_adapt{adapt}_ghz", float(frequency[np.argmin(k)] / 1e9))
+            rfbench.figure(f"k_min_{label}_adapt{adapt}_ghz", float(frequency_band[np.argmin(k)] / 1e9))
             rfbench.figure(f"delta_max_{label}_adapt{adapt}", float(np.max(delta)))
             if judged:
                 worst_k = min(worst_k, float(np.min(k)))
                 worst_delta = max(worst_delta, float(np.max(delta)))
+
+        # below the band, from 10 MHz, differential and common mode
+        for label, s in (("cell_low", cell.sdd[low]), ("cell_cm_low", cell.scc[low])):
+            k, delta = stability_factors(s)
+            rfbench.figure(f"k_min_{label}_adapt{adapt}", float(np.min(k)))
+            rfbench.figure(f"k_min_{label}_adapt{adapt}_mhz", float(frequency[low][np.argmin(k)] / 1e6))
+            rfbench.figure(f"delta_max_{label}_adapt{adapt}", float(np.max(delta)))
+            worst_low = min(worst_low, float(np.min(k)))
 
         for label, zeta in common_mode_loop(corner, code, adapt).items():
             rfbench.figure(f"cm_damping_{label}_adapt{adapt}", zeta)
@@ -103,6 +118,7 @@ def main():
                 worst_vcg = min(worst_vcg, zeta)
 
     rfbench.figure("k_min", worst_k)
+    rfbench.figure("k_min_low", worst_low)
     rfbench.figure("delta_max", worst_delta)
     rfbench.figure("cm_damping_min", worst_damping)
     rfbench.figure("vcg_damping", worst_vcg)

@@ -42,7 +42,7 @@ def main():
     with_absent = os.environ.get("SIGNOFF_SEED", "") in ("", "1")
     deck = rfbench.harness(corner, "vsrc src 0 0", title="shapacg quiescent-current trim",
                            trim="{te*dvdd}", strobe=strobe_source(), itrim="{it}", params="te=0 it=0",
-                           options=rfbench.RF_OPTIONS)
+                           options=rfbench.RF_OPTIONS + " noopiter")
 
     threshold = 0.5 * corner.dvdd
     control = [".control", "op", "let iq = -i(vddrf)", "set iq_untrimmed = \"$&iq\""]

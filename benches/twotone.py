@@ -7,7 +7,7 @@ import numpy as np
 
 import onetone
 import rfbench
-from measure import Spectrum, p1db, read_wrdata, two_tone, two_tone_at_total, two_tone_drive_dbm
+from measure import Spectrum, mean_power_dbm, p1db, read_wrdata, two_tone, two_tone_drive_dbm, two_tone_total_dbm
 
 LOWER = 2.395e9
 UPPER = 2.405e9
@@ -18,22 +18,21 @@ COMPARED_CORNERS = ("tt_2v5_27c",)
 
 # TWOTONE_COMPARE=1 runs the fixed mode at any corner, for the records of the make target twotone-corners
 COMPARE_ALL = os.environ.get("TWOTONE_COMPARE", "") == "1"
-ATTEMPTS = 4
+ATTEMPTS = 3
 
-# each mode's sweep runs as two halves side by side; the second half starts with the last level of the
-# first as a settling level and drops its reading, so the levels after it follow the same step as in
+# the adaptive mode's sweep runs as two halves side by side; the second half starts with the last level of
+# the first as a settling level and drops its reading, so the levels after it follow the same step as in
 # one run (a level settles within its 9 ns, see the note on the drift of the top level)
 SWEEP_DBM = [-16, -12, -6, -2, 0, 1, 2, 3]
 SWEEP_SPLIT = 5
-FIXED_SWEEP_DBM = [-16, -12, -6, -2, 0, 1]
-FIXED_SWEEP_SPLIT = 3
 
-# the quasi-static first drive has no memory and has missed the total output by up to 0.1 dB either way
-# at tt_2v5_27c, so the first two full runs stand 0.15 dB below and above it, side by side, and IMD3 is
-# read between the two runs whose outputs bracket the target (measure.two_tone_at_total), never
-# extrapolated; a run that misses the bracket is followed by one aimed 0.05 dB past the target
-BRACKET_DB = 0.15
-OVERSHOOT_DB = 0.05
+# each mode is aimed by one beat period of two tones after the same settling as a full run: its mean
+# power reads the total output within 0.015 dB of the full run's two tones (CI run of commit 805d831),
+# where the quasi-static first drive had missed by up to 0.1 dB either way. The full run then lands
+# within TOLERANCE_DB of the target, and its IMD3 is read as it is, never extrapolated
+AIM_WINDOW = 100e-9
+TOLERANCE_DB = 0.05
+SLOPE_RANGE = (0.5, 1.5)
 
 # full runs take the trapezoidal rule at 10 ps: at the same drive it gave IMD3 within 0.21 dB of Gear's
 # method at 5 ps at all three corners, always on the high (worse) side, in half the time; Gear's method at
@@ -61,6 +60,12 @@ def two_tone_run(corner, code, adapt, total_input_dbm, name):
     return two_tone(Spectrum(wave["time"], wave["v(sec)"], SETTLE, WINDOW), LOWER, UPPER, load=50.0)
 
 
+def aim_run(corner, code, adapt, total_input_dbm, name):
+    """Total output in dBm over one beat period after the full run's settling."""
+    wave = simulate(corner, code, adapt, total_input_dbm, name, stop=SETTLE + AIM_WINDOW)
+    return mean_power_dbm(wave["time"], wave["v(sec)"], 50.0, SETTLE, AIM_WINDOW)
+
+
 def sweep_in_halves(pool, corner, code, adapt, name, levels, split):
     """Output power of every level of a stepped sweep run as two halves side by side."""
     first = pool.submit(onetone.sweep, corner, code, adapt, f"{name}_a", levels[:split])
@@ -68,48 +73,36 @@ def sweep_in_halves(pool, corner, code, adapt, name, levels, split):
     return lambda: np.concatenate([first.result()["pout"], second.result()["pout"][1:]])
 
 
-def brackets(runs, target_dbm):
-    totals = [result.total_dbm for _, result in runs]
-    return min(totals) <= target_dbm <= max(totals)
+def local_slope(sweep_dbm, sweep_pout, drive_dbm, step_db=0.25):
+    """Change of the quasi-static two-tone total output per dB of drive, from the one-tone sweep."""
+    rise = (two_tone_total_dbm(sweep_dbm, sweep_pout, drive_dbm + step_db)
+            - two_tone_total_dbm(sweep_dbm, sweep_pout, drive_dbm - step_db))
+    return float(np.clip(rise / (2 * step_db), *SLOPE_RANGE))
 
 
-class Search:
-    """Full two-tone runs of one mode until two of them bracket the target total output."""
+def search(corner, code, adapt, target_dbm, first_dbm, slope, label):
+    """Aim one mode at the target total output, then full runs until one lands within TOLERANCE_DB.
 
-    def __init__(self, pool, corner, code, adapt, target_dbm, sweep_dbm, sweep_pout, label):
-        self.pool, self.corner, self.code, self.adapt = pool, corner, code, adapt
-        self.target, self.label = target_dbm, label
-        self.runs = []
-        first = two_tone_drive_dbm(sweep_dbm, sweep_pout, target_dbm)
-        self.pending = [self.submit(first - BRACKET_DB, 0), self.submit(first + BRACKET_DB, 1)]
+    Returns the result of that run, its drive, the aiming run's total and the number of full runs.
+    """
+    aimed = aim_run(corner, code, adapt, first_dbm, f"twotone_{label}_aim")
+    drive = first_dbm + (target_dbm - aimed) / slope
+    runs = []
+    for attempt in range(ATTEMPTS):
+        result = two_tone_run(corner, code, adapt, drive, f"twotone_{label}_{attempt}")
+        runs.append((drive, result))
+        error = target_dbm - result.total_dbm
+        if abs(error) <= TOLERANCE_DB:
+            return result, drive, aimed, len(runs)
 
-    def submit(self, drive, index):
-        name = f"twotone_{self.label}_{index}"
-        return drive, self.pool.submit(two_tone_run, self.corner, self.code, self.adapt, drive, name)
-
-    def collect(self):
-        self.runs += [(drive, future.result()) for drive, future in self.pending]
-        self.pending = []
-
-    def result(self):
-        """IMD3 figures at the target, the drive read the same way, the bracketing runs and the run count."""
-        self.collect()
-        while not brackets(self.runs, self.target):
-            if len(self.runs) >= ATTEMPTS:
-                totals = ", ".join(f"{result.total_dbm:.3f}" for _, result in self.runs)
-                raise rfbench.BenchError(f"{self.label}: {len(self.runs)} runs gave totals of {totals} dBm, "
-                                         f"none on the far side of {self.target:.3f} dBm")
-
-            # secant through the two runs nearest the target, aimed a little past it
-            (d1, r1), (d2, r2) = sorted(self.runs, key=lambda run: abs(run[1].total_dbm - self.target))[:2]
-            slope = max((r2.total_dbm - r1.total_dbm) / (d2 - d1), 0.2) if d2 != d1 else 1.0
-            error = self.target - r1.total_dbm
-            self.pending = [self.submit(d1 + (error + np.sign(error) * OVERSHOOT_DB) / slope, len(self.runs))]
-            self.collect()
-        result, low, high, weight = two_tone_at_total([result for _, result in self.runs], self.target)
-        drives = {id(run): drive for drive, run in self.runs}
-        drive = (1.0 - weight) * drives[id(low)] + weight * drives[id(high)]
-        return result, drive, low, high, len(self.runs)
+        # secant through the last two points, the aiming run counted
+        previous_drive, previous_total = (runs[-2][0], runs[-2][1].total_dbm) if len(runs) > 1 else (first_dbm, aimed)
+        if drive != previous_drive:
+            slope = float(np.clip((result.total_dbm - previous_total) / (drive - previous_drive), *SLOPE_RANGE))
+        drive += error / slope
+    totals = ", ".join(f"{result.total_dbm:.3f}" for _, result in runs)
+    raise rfbench.BenchError(f"{label}: {len(runs)} runs gave totals of {totals} dBm, none within "
+                             f"{TOLERANCE_DB} dB of {target_dbm:.3f} dBm")
 
 
 def main():
@@ -118,38 +111,36 @@ def main():
 
     # the improvement over fixed bias is held at the typical corner only, so the fixed mode runs there alone
     compare = corner.name in COMPARED_CORNERS or COMPARE_ALL
+    modes = {"adaptive": 1, "fixed": 0} if compare else {"adaptive": 1}
 
-    with ThreadPoolExecutor(max_workers=rfbench.workers(4 if compare else 2)) as pool:
-        adaptive_pout = sweep_in_halves(pool, corner, code, 1, "twotone_sweep", SWEEP_DBM, SWEEP_SPLIT)
-        if compare:
-            fixed_pout = sweep_in_halves(pool, corner, code, 0, "twotone_sweep_fixed", FIXED_SWEEP_DBM,
-                                         FIXED_SWEEP_SPLIT)
-        point = p1db(SWEEP_DBM, adaptive_pout())
+    # both modes start from the adaptive sweep's estimate; the fixed mode's lower gain is taken up by its aim
+    with ThreadPoolExecutor(max_workers=rfbench.workers(2)) as pool:
+        sweep_pout = sweep_in_halves(pool, corner, code, 1, "twotone_sweep", SWEEP_DBM, SWEEP_SPLIT)()
+        point = p1db(SWEEP_DBM, sweep_pout)
         target = point.output_dbm - BACK_OFF
-        searches = {"adaptive": Search(pool, corner, code, 1, target, SWEEP_DBM, adaptive_pout(), "adaptive")}
-        if compare:
-            searches["fixed"] = Search(pool, corner, code, 0, target, FIXED_SWEEP_DBM, fixed_pout(), "fixed")
-        found = {label: search.result() for label, search in searches.items()}
+        first = two_tone_drive_dbm(SWEEP_DBM, sweep_pout, target)
+        slope = local_slope(SWEEP_DBM, sweep_pout, first)
+        searches = {label: pool.submit(search, corner, code, adapt, target, first, slope, label)
+                    for label, adapt in modes.items()}
+        found = {label: future.result() for label, future in searches.items()}
 
     rfbench.figure("trim_code", code)
     rfbench.figure("trim_iq_ma", iq * 1e3)
     rfbench.figure("p1db_dbm", point.output_dbm)
     rfbench.figure("target_dbm", target)
-    adaptive, drive, low, high, runs = found["adaptive"]
-    rfbench.figure("drive_adaptive_dbm", drive)
-    rfbench.figure("runs_adaptive", runs)
-    rfbench.figure("pout_adaptive_low_dbm", low.total_dbm)
-    rfbench.figure("pout_adaptive_high_dbm", high.total_dbm)
+    for label in modes:
+        result, drive, aimed, runs = found[label]
+        rfbench.figure(f"drive_{label}_dbm", drive)
+        rfbench.figure(f"aim_{label}_dbm", aimed)
+        rfbench.figure(f"runs_{label}", runs)
+        rfbench.figure(f"pout_{label}_dbm", result.total_dbm)
+    adaptive = found["adaptive"][0]
     rfbench.figure("imd3_dbc", adaptive.imd3_worst_dbc)
     rfbench.figure("imd3_lower_dbc", adaptive.imd3_lower_dbc)
     rfbench.figure("imd3_upper_dbc", adaptive.imd3_upper_dbc)
     rfbench.figure("asymmetry_db", adaptive.imd3_asymmetry_db)
     if compare:
-        fixed, drive, low, high, runs = found["fixed"]
-        rfbench.figure("drive_fixed_dbm", drive)
-        rfbench.figure("runs_fixed", runs)
-        rfbench.figure("pout_fixed_low_dbm", low.total_dbm)
-        rfbench.figure("pout_fixed_high_dbm", high.total_dbm)
+        fixed = found["fixed"][0]
         rfbench.figure("imd3_fixed_dbc", fixed.imd3_worst_dbc)
         rfbench.figure("imd3_gain_db", fixed.imd3_worst_dbc - adaptive.imd3_worst_dbc)
 

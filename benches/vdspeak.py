@@ -8,7 +8,9 @@ import onetone
 import rfbench
 
 OUTPUT_DBM = 12.0
-SEARCH_LEVELS_DBM = [-5, -3, -1, 1]
+# 12 dBm lies between -3 and -0.3 dBm of drive at the three corners; a run at the drive read between two
+# levels 2.5 dB apart has landed within the tolerance the first time
+SEARCH_LEVELS_DBM = [-4, -1.5, 1]
 TOLERANCE = 0.1
 ATTEMPTS = 4
 

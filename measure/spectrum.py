@@ -95,6 +95,34 @@ def mean_value(time, values, start, duration):
     return float(area / duration)
 
 
+def mean_power_dbm(time, values, load, start, duration):
+    """Mean power in dBm into load (ohm) of the voltage across it over [start, start + duration], every
+    frequency together: the square of the linearly interpolated waveform, integrated exactly."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if load <= 0:
+        raise WaveformError(f"a load of {load} ohm is not positive")
+    if time.ndim != 1 or time.shape != values.shape or np.any(np.diff(time) <= 0):
+        raise WaveformError("time must increase strictly and match values in length")
+    stop = start + duration
+    slack = 1e-9 * duration
+    if duration <= 0 or start < time[0] - slack or stop > time[-1] + slack:
+        raise WaveformError(
+            f"window [{start:.6g}, {stop:.6g}] s is not inside the waveform "
+            f"[{time[0]:.6g}, {time[-1]:.6g}] s"
+        )
+    if not np.all(np.isfinite(values)):
+        raise WaveformError("the waveform holds a value that is not finite")
+    inside = (time > start) & (time < stop)
+    knots = np.concatenate(([start], time[inside], [stop]))
+    levels = np.interp(knots, time, values)
+    first, second = levels[:-1], levels[1:]
+    energy = np.sum((first * first + first * second + second * second) / 3.0 * np.diff(knots))
+    if energy <= 0:
+        raise WaveformError("the waveform carries no power in its window")
+    return float(watts_to_dbm(energy / duration / load))
+
+
 def tone_power_dbm(time, values, frequency, load, start, duration, points=None):
     """Power in dBm into load (ohm) of one tone of the voltage values across it."""
     return Spectrum(time, values, start, duration, points).power_dbm(frequency, load)

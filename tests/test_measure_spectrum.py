@@ -6,6 +6,7 @@ import pytest
 from measure import (
     CoherenceError,
     Spectrum,
+    mean_power_dbm,
     mean_value,
     peak_to_dbm,
     tone_power_dbm,
@@ -153,3 +154,46 @@ def test_two_tone_at_total_picks_the_nearest_pair_in_any_order():
         assert low is ordered[1] and high is ordered[2]
         assert weight == pytest.approx(0.2 / 0.7)
         assert result.imd3_worst_dbc == pytest.approx(ordered[1].imd3_worst_dbc + 2 * 0.2, abs=1e-9)
+
+
+def test_mean_power_of_two_tones_over_a_beat_period():
+    time = uneven_time(START + 100e-9, 7)
+    wave = 0.8 * np.sin(2 * np.pi * 2.395e9 * time) + 0.3 * np.sin(2 * np.pi * 2.405e9 * time + 1.0)
+    expected = 10 * math.log10((0.8**2 + 0.3**2) / (2 * LOAD) / 1e-3)
+    assert abs(mean_power_dbm(time, wave, LOAD, START, 100e-9) - expected) < 0.01
+
+
+def test_mean_power_counts_every_frequency():
+    time = uneven_time(START + 20e-9, 8)
+    fundamental = 1.0 * np.sin(2 * np.pi * 2.4e9 * time)
+    harmonic = 0.5 * np.sin(2 * np.pi * 4.8e9 * time)
+    alone = mean_power_dbm(time, fundamental, LOAD, START, 20e-9)
+    both = mean_power_dbm(time, fundamental + harmonic, LOAD, START, 20e-9)
+    assert abs(alone - dbm(1.0)) < 0.01
+    assert abs(both - (alone + 10 * math.log10(1.25))) < 0.01
+
+
+def test_mean_power_of_a_constant_is_exact():
+    time = np.array([0.0, 1e-9, 3e-9, 4e-9])
+    assert mean_power_dbm(time, np.full(4, 2.0), 50.0, 0.5e-9, 3e-9) == pytest.approx(10 * math.log10(4 / 50 / 1e-3))
+
+
+@pytest.mark.parametrize("start, duration", [(-1e-9, 5e-9), (1e-9, 10e-9), (1e-9, 0.0)])
+def test_mean_power_window_outside_fails(start, duration):
+    time = np.linspace(0, 5e-9, 11)
+    with pytest.raises(MeasureError):
+        mean_power_dbm(time, np.ones(11), 50.0, start, duration)
+
+
+def test_mean_power_garbled_input_fails():
+    time = np.linspace(0, 5e-9, 11)
+    with pytest.raises(MeasureError):
+        mean_power_dbm(time, np.ones(10), 50.0, 0.0, 1e-9)
+    values = np.ones(11)
+    values[4] = np.nan
+    with pytest.raises(MeasureError):
+        mean_power_dbm(time, values, 50.0, 0.0, 5e-9)
+    with pytest.raises(MeasureError):
+        mean_power_dbm(time[::-1], np.ones(11), 50.0, 0.0, 1e-9)
+    with pytest.raises(MeasureError):
+        mean_power_dbm(time, np.zeros(11), 50.0, 0.0, 1e-9)
