@@ -8,8 +8,7 @@ import onetone
 import rfbench
 
 OUTPUT_DBM = 12.0
-# 12 dBm lies between -3 and -0.3 dBm of drive at the three corners; a run at the drive read between two
-# levels 2.5 dB apart has landed within the tolerance the first time
+# 12 dBm lies between -3 and -0.3 dBm of drive at the three corners
 SEARCH_LEVELS_DBM = [-4, -1.5, 1]
 TOLERANCE = 0.1
 ATTEMPTS = 4
@@ -19,12 +18,24 @@ ATTEMPTS = 4
 RUN_TIME = 30e-9
 
 
+def first_drive(levels, output_dbm, target_dbm):
+    """Drive at which the parabola through the three levels reaches the target output; a straight line
+    between levels 2.5 dB apart near compression missed by 0.1 dB."""
+    coefficients = np.polyfit(levels, output_dbm, 2)
+    coefficients[-1] -= target_dbm
+    roots = [float(root.real) for root in np.roots(coefficients)
+             if abs(root.imag) < 1e-9 and levels[0] <= root.real <= levels[-1]]
+    if len(roots) != 1:
+        raise rfbench.BenchError(f"the sweep's parabola reaches {target_dbm} dBm {len(roots)} times inside it")
+    return roots[0]
+
+
 def peaks_at_output(corner, code, adapt, label):
     """Find the drive for OUTPUT_DBM, then return the device peaks of a run at that drive."""
     sweep = onetone.sweep(corner, code, adapt, f"vdspeak_sweep_{label}", SEARCH_LEVELS_DBM)
     if not sweep["pout"][0] < OUTPUT_DBM < sweep["pout"][-1]:
         raise rfbench.BenchError(f"{label}: {OUTPUT_DBM} dBm is outside the sweep's output range")
-    first = float(np.interp(OUTPUT_DBM, sweep["pout"], SEARCH_LEVELS_DBM))
+    first = first_drive(SEARCH_LEVELS_DBM, sweep["pout"], OUTPUT_DBM)
 
     def measure(drive, attempt):
         run = onetone.sweep(corner, code, adapt, f"vdspeak_{label}_{attempt}", [drive], level_time=RUN_TIME)
