@@ -12,6 +12,8 @@ VCG ?=
 TYPICAL_BENCHES := idle system onetone
 TYPICAL_JOBS ?= $(words $(TYPICAL_BENCHES))
 TYPICAL_FLAGS ?=
+empty :=
+space := $(empty) $(empty)
 
 include rtl/rtl.mk
 include flow/flow.mk
@@ -36,12 +38,16 @@ typical: rtl layout
 	@mkdir -p build/typical
 	@$(MAKE) --no-print-directory -k -j $(TYPICAL_JOBS) $(TYPICAL_BENCHES:%=typical-%)
 
-# one bench of typical, its log in build/typical; its figures and rows are printed when it ends
+# one bench of typical, its log in build/typical; its figures and rows are printed when it ends.
+# signoff sim judges every row at the corner it runs, so rows held at another corner alone (gain_slow, at
+# ss_2v3_m40c) are left out of the printout
+OTHER_CORNER_ROWS := gain_slow
+
 typical-%:
 	@echo "$*: started at $$(date +%T)"
 	@start=$$(date +%s); \
 	signoff sim $(TYPICAL_FLAGS) signoff/shapacg.toml $* --corner $(TYPICAL) > build/typical/$*.log 2>&1; status=$$?; \
-	grep -E '^($* |row |SIGNOFF)' build/typical/$*.log | sed 's/^/$*: /'; \
+	grep -E '^($* |row |SIGNOFF)' build/typical/$*.log | grep -vE '^row ($(subst $(space),|,$(OTHER_CORNER_ROWS))),' | sed 's/^/$*: /'; \
 	echo "$*: finished in $$(( $$(date +%s) - start )) s, exit $$status, log build/typical/$*.log"; \
 	exit $$status
 
