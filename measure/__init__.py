@@ -34,6 +34,7 @@ from .spectrum import (
     two_tone_at_total,
     two_tone_from_powers,
     two_tone_imd3,
+    two_tone_search,
     watts_to_dbm,
 )
 from .settling import Settling, settling
@@ -91,6 +92,7 @@ __all__ = [
     "two_tone_at_total",
     "two_tone_drive_dbm",
     "two_tone_imd3",
+    "two_tone_search",
     "two_tone_total_dbm",
     "uniform_grid",
     "watts_to_dbm",

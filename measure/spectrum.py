@@ -180,3 +180,35 @@ def two_tone_at_total(results, target_dbm):
 def two_tone_imd3(time, values, lower, upper, load, start, duration, points=None):
     """Two-tone figures straight from a waveform of the load voltage."""
     return two_tone(Spectrum(time, values, start, duration, points), lower, upper, load)
+
+
+def two_tone_search(run, first_drive_dbm, target_dbm, bracket_db=0.15, overshoot_db=0.05, attempts=4):
+    """Two-tone runs until two of them bracket a total output of target_dbm, and the figures read there.
+
+    run(drive_dbm, index) returns the TwoToneResult of one run at a total input of drive_dbm. The first two
+    runs stand bracket_db below and above first_drive_dbm. While none brackets the target, the next run is
+    aimed overshoot_db past it along the secant through the two runs nearest it, with the slope held at
+    0.2 or more. Returns what two_tone_at_total returns, the drive read the same way, and the number of runs.
+    """
+    drives = [first_drive_dbm - bracket_db, first_drive_dbm + bracket_db]
+    runs = [run(drive, index) for index, drive in enumerate(drives)]
+    while True:
+        totals = np.array([result.total_dbm for result in runs])
+        if not np.all(np.isfinite(totals)):
+            raise MeasureError(f"a two-tone run gave a total output of {totals} dBm")
+        if totals.min() <= target_dbm <= totals.max():
+            break
+        if len(runs) >= attempts:
+            listed = ", ".join(f"{total:.3f}" for total in totals)
+            raise MeasureError(f"{len(runs)} runs gave totals of {listed} dBm, none on the far side of "
+                               f"{target_dbm:.3f} dBm")
+        nearest = np.argsort(np.abs(totals - target_dbm))[:2]
+        (d1, t1), (d2, t2) = ((drives[index], totals[index]) for index in nearest)
+        slope = max((t2 - t1) / (d2 - d1), 0.2) if d2 != d1 else 1.0
+        error = target_dbm - t1
+        drives.append(d1 + (error + np.sign(error) * overshoot_db) / slope)
+        runs.append(run(drives[-1], len(runs)))
+    result, low, high, weight = two_tone_at_total(runs, target_dbm)
+    position = {id(item): index for index, item in enumerate(runs)}
+    drive = (1.0 - weight) * drives[position[id(low)]] + weight * drives[position[id(high)]]
+    return result, low, high, weight, drive, len(runs)

@@ -14,6 +14,7 @@ from measure import (
     two_tone_at_total,
     two_tone_from_powers,
     two_tone_imd3,
+    two_tone_search,
 )
 
 START = 10e-9
@@ -153,3 +154,59 @@ def test_two_tone_at_total_picks_the_nearest_pair_in_any_order():
         assert low is ordered[1] and high is ordered[2]
         assert weight == pytest.approx(0.2 / 0.7)
         assert result.imd3_worst_dbc == pytest.approx(ordered[1].imd3_worst_dbc + 2 * 0.2, abs=1e-9)
+
+
+class CompressingAmplifier:
+    """Two-tone runs of an amplifier of 10 dB gain whose total output saturates softly at ceiling_dbm, with
+    products that follow the third-order law of third_order_run at its output; the drives it was run at."""
+
+    def __init__(self, ceiling_dbm=20.0):
+        self.ceiling = ceiling_dbm
+        self.drives = []
+
+    def total_dbm(self, drive_dbm):
+        linear = drive_dbm + 10.0
+        return linear - 10 * math.log10(1 + 10 ** ((linear - self.ceiling) / 10))
+
+    def __call__(self, drive_dbm, index):
+        assert index == len(self.drives)
+        self.drives.append(drive_dbm)
+        return third_order_run(self.total_dbm(drive_dbm) - 10 * math.log10(2))
+
+
+def test_two_tone_search_reads_between_its_first_two_runs():
+    amplifier = CompressingAmplifier()
+    target = amplifier.total_dbm(-10.05)
+    result, low, high, weight, drive, runs = two_tone_search(amplifier, -10.0, target)
+    assert runs == 2
+    assert amplifier.drives == pytest.approx([-10.15, -9.85])
+    assert result.total_dbm == pytest.approx(target, abs=1e-9)
+    assert drive == pytest.approx(-10.05, abs=0.001)
+    tone = target - 10 * math.log10(2)
+    assert result.imd3_worst_dbc == pytest.approx(2 * tone - 40.0, abs=0.01)
+
+
+def test_two_tone_search_aims_past_a_target_out_of_its_first_bracket():
+    for first in (-13.0, -7.0):
+        amplifier = CompressingAmplifier()
+        target = amplifier.total_dbm(-10.0)
+        result, low, high, weight, drive, runs = two_tone_search(amplifier, first, target)
+        assert runs == 3
+        assert min(low.total_dbm, high.total_dbm) <= target <= max(low.total_dbm, high.total_dbm)
+        assert result.total_dbm == pytest.approx(target, abs=1e-9)
+        assert drive == pytest.approx(-10.0, abs=0.01)
+
+
+def test_two_tone_search_gives_up_on_a_target_it_cannot_reach():
+    amplifier = CompressingAmplifier(ceiling_dbm=5.0)
+    with pytest.raises(MeasureError, match="far side"):
+        two_tone_search(amplifier, -10.0, 8.0, attempts=4)
+    assert len(amplifier.drives) == 4
+
+
+def test_two_tone_search_refuses_a_garbled_run():
+    def broken(drive_dbm, index):
+        return two_tone_from_powers(float("nan"), float("nan"), -50.0, -50.0)
+
+    with pytest.raises(MeasureError, match="total output"):
+        two_tone_search(broken, -10.0, 0.0)
