@@ -15,12 +15,12 @@ CHECKS = ((1.60, -7.40), (1.79, -5.45), (1.99, -6.00), (2.10, -5.15))
 COLUMNS = ("vcg_v", "total_input_dbm", "total_dbm", "imd3_lower_dbc", "imd3_upper_dbc")
 
 
-def two_tone_run(corner, code, vcg, total_input_dbm):
+def two_tone_run(corner, vcg, vcs, total_input_dbm):
     name = f"cellcheck_{vcg * 1000:.0f}mv"
     per_tone = rfbench.emf_amplitude(total_input_dbm - 10 * math.log10(2))
     source = "\n".join([f"vlow src mid 0 sin(0 {per_tone:.6g} {twotone.LOWER:.6g})",
                         f"vhigh mid 0 0 sin(0 {per_tone:.6g} {twotone.UPPER:.6g})"])
-    deck = rfbench.cell_harness(corner, source, vcg, code=code, title="pa_cell two-tone run at a held vcg")
+    deck = rfbench.cell_harness(corner, source, vcg, vcs, title="pa_cell two-tone run at a held vcg")
     deck += "\n".join([
         ".control", "set wr_singlescale", "set wr_vecnames", "save v(sec)",
         f"tran {twotone.STEP:.3g} {twotone.SETTLE + twotone.WINDOW:.4g} 0 {twotone.STEP:.3g}",
@@ -34,15 +34,14 @@ def two_tone_run(corner, code, vcg, total_input_dbm):
 def main():
     corner = rfbench.Corner()
     offset = cellmap.VCG_OFFSET[corner.name]
-    head = rfbench.cell_harness(corner, "vsrc src 0 0", cellmap.VCG_HIGH_TT + offset, code=0, half=0,
-                                title="pa_cell dc code search")
-    code, iq = rfbench.find_code(corner, head=head, name="cellcheck_search")
+    code, iq = rfbench.cell_code(corner, "cellcheck_search")
+    vcs = rfbench.held_vcs(corner, code, [vcg + offset for vcg, _ in CHECKS], "cellcheck_vcs")
     rfbench.figure("trim_code", code)
     rfbench.figure("trim_iq_ma", iq * 1e3)
 
     rows = []
-    for vcg, drive in CHECKS:
-        result = two_tone_run(corner, code, vcg + offset, drive)
+    for (vcg, drive), held in zip(CHECKS, vcs):
+        result = two_tone_run(corner, vcg + offset, held, drive)
         tag = f"{(vcg + offset) * 1000:.0f}mv"
         rfbench.figure(f"pout_{tag}_dbm", result.total_dbm)
         rfbench.figure(f"imd3_lower_{tag}_dbc", result.imd3_lower_dbc)

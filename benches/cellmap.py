@@ -9,11 +9,10 @@ import numpy as np
 
 import onetone
 import rfbench
-from measure import Spectrum, mean_value, p1db, read_wrdata
+from measure import Spectrum, SteppedSweep, mean_value, p1db, read_wrdata
 from measure.compression import CompressionError
 
 VCG_TT = (1.60, 1.70, 1.80, 1.90, 2.00, 2.10)
-VCG_HIGH_TT = 1.99
 
 # vcg tracks the threshold of the cg device, so every corner moves the whole list by the shift of its vgs
 # at 6 ma with the source at 0.86 v (a dc operating point of the device alone)
@@ -43,35 +42,29 @@ def vcg_list(corner):
     return sorted(value + VCG_OFFSET[corner.name] for value in values)
 
 
-def window_start(index):
-    """Start of the reading window of level index, which ends where the ramp to the next level begins."""
-    return (index + 1) * LEVEL_TIME - onetone.RAMP - WINDOW
-
-
-def sweep(corner, code, vcg):
+def sweep(corner, code, vcg, vcs):
     """One stepped sweep at a held vcg; the first level is undriven and gives Iq."""
     name = f"cellmap_{vcg * 1000:.0f}mv"
     levels = [-math.inf, *LEVELS_DBM]
-
-    # a pwl source carries its last ramp on past its last point, so the top level is given twice to hold it
-    source = onetone.stepped_source([*levels, levels[-1]], LEVEL_TIME)
-    deck = rfbench.cell_harness(corner, source, vcg, code=code, title="pa_cell stepped one-tone sweep at a held vcg")
+    timing = SteppedSweep(len(levels), LEVEL_TIME, onetone.RAMP, WINDOW)
+    deck = rfbench.cell_harness(corner, onetone.stepped_source(levels, timing), vcg, vcs,
+                                title="pa_cell stepped one-tone sweep at a held vcg")
     deck += "\n".join([
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {' '.join(SAVED)}",
-        f"tran {STEP:.3g} {len(levels) * LEVEL_TIME:.4g} 0 {STEP:.3g}",
+        f"tran {STEP:.3g} {timing.stop:.4g} 0 {STEP:.3g}",
         f"wrdata {name}.txt {' '.join(SAVED)}",
         ".endc", ".end"]) + "\n"
     rfbench.run(corner, name, deck)
 
     wave = read_wrdata(corner.folder / f"{name}.txt", SAVED)
     time = wave["time"]
-    supply = [-1e3 * mean_value(time, wave["i(vddrf)"], window_start(index), WINDOW) for index in range(len(levels))]
+    supply = [-1e3 * mean_value(time, wave["i(vddrf)"], start, WINDOW) for start, _ in timing.windows()]
     rows = []
     for index, level in enumerate(LEVELS_DBM, 1):
-        start = window_start(index)
+        start = timing.window_start(index)
         output = Spectrum(time, wave["v(sec)"], start, WINDOW)
         source = Spectrum(time, wave["v(src)"], start, WINDOW)
         phasor = output.phasor(rfbench.CARRIER) / source.phasor(rfbench.CARRIER)
@@ -100,13 +93,12 @@ def align_phase(maps):
 def main():
     corner = rfbench.Corner()
     values = vcg_list(corner)
-    high = VCG_HIGH_TT + VCG_OFFSET[corner.name]
 
-    head = rfbench.cell_harness(corner, "vsrc src 0 0", high, code=0, half=0, title="pa_cell dc code search")
-    code, iq = rfbench.find_code(corner, head=head, name="cellmap_search")
+    code, iq = rfbench.cell_code(corner, "cellmap_search")
+    vcs = rfbench.held_vcs(corner, code, values, "cellmap_vcs")
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=rfbench.workers(PARALLEL)) as pool:
-        maps = list(pool.map(lambda vcg: sweep(corner, code, vcg), values))
+        maps = list(pool.map(lambda item: sweep(corner, code, *item), zip(values, vcs)))
     align_phase(maps)
 
     with open(corner.folder / "cellmap.csv", "w", newline="") as out:
@@ -118,7 +110,6 @@ def main():
 
     rfbench.figure("trim_code", code)
     rfbench.figure("trim_iq_ma", iq * 1e3)
-    rfbench.figure("vcg_high_v", high)
     for vcg, rows in zip(values, maps):
         tag = f"{vcg * 1000:.0f}mv"
         gain = np.array([row["gain_db"] for row in rows])

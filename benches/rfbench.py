@@ -15,6 +15,17 @@ NOMINAL_CODE = 11
 CARRIER = 2.4e9
 CODE_BITS = 5
 SHAPER_OHM = 120.0  # output resistance of the shaper's vcg follower
+VCS_OHM = 50.0  # the vcs diode, one tenth of the cell at 1.2 ma
+
+# port order of each block, as its subcircuit gives it; every instance line of the benches is built here
+BLOCK_PORTS = {
+    "pa_cell": "rfin_p rfin_n rfout_p rfout_n gate_p gate_n vcs vcg vss",
+    "env_det": "gate_p gate_n env envref vdd vss",
+    "cg_shaper": "env envref vcg ibsh tail vdd vss",
+    "cs_bias": "vcs vcg sense_rep itrim ibsh itail trim_en adapt_en half code4 code3 code2 code1 code0 vdd dvdd vss",
+    "shapacg": "rfin_p rfin_n rfout_p rfout_n vdd dvdd vss adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk "
+               "half cmp_out itrim",
+}
 
 
 def workers(wanted):
@@ -34,6 +45,15 @@ def workers(wanted):
 
 class BenchError(RuntimeError):
     """A simulation failed or left no usable result."""
+
+
+def instance(name, block, **nets):
+    """Instance line of a block, each port on the net of its own name unless nets renames it."""
+    ports = BLOCK_PORTS[block].split()
+    unknown = sorted(set(nets) - set(ports))
+    if unknown:
+        raise BenchError(f"{block} has no port {', '.join(unknown)}")
+    return " ".join([name, *(nets.get(port, port) for port in ports), block])
 
 
 class Corner:
@@ -136,45 +156,81 @@ def harness(corner, source, code=NOMINAL_CODE, half=1, adapt=1, title="shapacg t
     lines += [
         ports,
         "",
-        "xdut rfin_p rfin_n rfout_p rfout_n vdd dvdd 0 adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk half cmp_out itrim shapacg",
+        instance("xdut", "shapacg", vss="0"),
     ]
     return "\n".join(lines) + "\n"
 
 
-def cell_harness(corner, source, vcg, code=NOMINAL_CODE, half=1, title="pa_cell testbench"):
-    """Deck text up to .control: pa_cell on the board with cs_bias and env_det as in the macro.
-
-    cg_shaper is left out. Its follower is replaced by the source vcgset behind
-    SHAPER_OHM, and the shaper's current inputs return to vdd. vcg is a
-    parameter (vcgset), so a control block can move it with alterparam.
-    """
+def cell_harness(corner, source, vcg, vcs, title="pa_cell block run at a held vcg"):
+    """Deck text up to .control: pa_cell with its detector on the board, vcs and vcg held behind the output
+    resistances of their drivers, at values found at DC by dc_harness."""
     lines = [
         title,
         f".include {corner.header}",
         f".include {corner.netlist}",
         f".include {ROOT}/benches/baluns.spice",
-        *supplies_and_logic(code, half, 1, "0", "0", f"vcgset={vcg:.6g}"),
-        "ritrim itrim 0 100k",
-        "",
-        "vvcg vcg_s 0 {vcgset}",
-        f"rvcg vcg_s vcg {SHAPER_OHM:g}",
-        "",
+        f".option {RF_OPTIONS}",
+        "vdd vdd 0 {vdd}",
+        "vddrf vddrf 0 {vdd}",
+        f"vvcg vcg_s 0 {vcg:.6g}",
+        f"rvcg vcg_s vcg {SHAPER_OHM:g} ; the shaper's output resistance",
+        f"vvcs vcs_s 0 {vcs:.6g}",
+        f"rvcs vcs_s vcs {VCS_OHM:g} ; the vcs diode's output resistance",
         board_ports(source),
-        "",
-        "xpa rfin_p rfin_n rfout_p rfout_n gate_p gate_n vcs vcg 0 pa_cell",
-        "xenv gate_p gate_n vcs env envref vdd 0 env_det",
-        "xbias vcs vcg sense_rep itrim vdd vdd vdd trim_en adapt_en half code4 code3 code2 code1 code0 vdd dvdd 0 cs_bias",
-        "",
-        "cwvcs vcs 0 60f",
-        "cwvcg vcg 0 80f",
-        "cwenv env 0 10f",
-        "cwref envref 0 10f",
-        "cwrep sense_rep 0 40f",
-        "cwtrim itrim 0 40f",
-        "cwgp gate_p 0 15f",
-        "cwgn gate_n 0 15f",
+        instance("xpa", "pa_cell", vss="0"),
+        instance("xenv", "env_det", vss="0"),
+        "cenv env 0 20f ; the shaper's input pair and its wire, as the detector's load",
+        "cref envref 0 20f ; the same on the reference side",
+        "cwvcs vcs 0 60f ; estimated wire, as in the macro",
+        "cwvcg vcg 0 80f ; estimated wire, as in the macro",
+        "cwgp gate_p 0 15f ; estimated wire, as in the macro",
+        "cwgn gate_n 0 15f ; estimated wire, as in the macro",
     ]
     return "\n".join(lines) + "\n"
+
+
+def dc_harness(corner, code, half, held=None, title="pa_cell with its bias, dc"):
+    """The cell, detector, shaper and bias at DC. With held=None the shaper drives vcg as in the macro,
+    through envoffset in series with its env input; otherwise vcg is held at vcgset behind the shaper's
+    output resistance and the shaper drives a copy of the vcg node's load."""
+    shaper_out = "vcg" if held is None else "vcgsh"
+    lines = [
+        title,
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT}/benches/baluns.spice",
+        *supplies_and_logic(code, half, 1, "0", "0", f"vcgset={held or 0:.6g}"),
+        "ritrim itrim 0 100k ; the pin left open, as in the field",
+        board_ports("vsrc src 0 0"),
+        "",
+        instance("xpa", "pa_cell", vss="0"),
+        instance("xenv", "env_det", vss="0"),
+        "venvoffset envsh env 0",
+        instance("xshape", "cg_shaper", env="envsh", vcg=shaper_out, tail="itail", vss="0"),
+        instance("xbias", "cs_bias", vss="0"),
+        "cwvcs vcs 0 60f ; estimated wire, as in the macro",
+        "cwvcg vcg 0 80f ; estimated wire, as in the macro",
+    ]
+    if held is not None:
+        lines += ["vvcg vcg_s 0 {vcgset}", f"rvcg vcg_s vcg {SHAPER_OHM:g} ; the shaper's output resistance",
+                  "xcsh vcgsh 0 cap_cmim w=52u l=52u ; 4 pf, as the cell's vcg bypass",
+                  "xcgates vcgsh 0 cap_cmim w=30u l=30u ; 1.4 pf, about the two cg gates"]
+    return "\n".join(lines) + "\n"
+
+
+def cell_code(corner, name):
+    """Code search of the cell's block runs, with the shaper driving vcg as in the undriven macro."""
+    return find_code(corner, head=dc_harness(corner, 0, 0, title="pa_cell code search"), name=name)
+
+
+def held_vcs(corner, code, values, name):
+    """vcs at each held vcg, from operating points of the DC harness at the code."""
+    control = [".control"]
+    for index, vcg in enumerate(values):
+        control += [f"alter vvcg dc = {vcg:.6g}", "op", f"let vcs{index} = v(vcs)", f"echo \"vcs_{index} = $&vcs{index}\""]
+    deck = dc_harness(corner, code, 1, held=values[0], title="vcs at held vcg") + "\n".join([*control, ".endc", ".end"])
+    text = run(corner, name, deck + "\n")
+    return [logged_value(text, f"vcs_{index}") for index in range(len(values))]
 
 
 def run(corner, name, deck):
@@ -264,6 +320,16 @@ def reach_output(measure, target_dbm, first_drive_dbm, label, tolerance=0.1, att
         previous = (drive, output_dbm)
         drive += error / slope
     raise BenchError(f"{label}: output still {error:+.2f} dB from {target_dbm:.2f} dBm after {attempts} runs")
+
+
+def revision():
+    """The commit that records are made from, marked when the working tree differed from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if commit.returncode != 0:
+        raise BenchError("the records need the commit they were made from, and git gave none")
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
+    return commit.stdout.strip() + (" with uncommitted changes" if changed else "")
 
 
 def figure(name, value, digits=4):
