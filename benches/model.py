@@ -1,4 +1,5 @@
-"""Fit of the Verilog-A model of pa_cell from block runs at held vcg values, and its gain against the transistors."""
+"""Fit of the Verilog-A model of pa_cell from block runs at held vcg values, its gain against the transistors
+and the whole macro, and its two-tone IMD3 in both modes."""
 
 import concurrent.futures
 import csv
@@ -8,7 +9,9 @@ import numpy as np
 
 import onetone
 import rfbench
-from measure import SteppedSweep, Spectrum, mean_value, p1db, read_wrdata
+import twotone
+from measure import (SteppedSweep, Spectrum, mean_value, p1db, read_wrdata, two_tone, two_tone_drive_dbm,
+                     two_tone_search)
 from measure.compression import CompressionError
 from measure.modelfit import adaptive_vcg, fit_knee, fit_surface, largest_gain_error
 
@@ -25,11 +28,24 @@ LEVELS_DBM = onetone.LEVELS_DBM
 # range it holds its output and so compresses within them whatever the cell
 OWN_LEVELS_DBM = [*LEVELS_DBM, 4, 5, 6, 7, 8, 9]
 STEP = onetone.STEP
+
+# levels of 12 ns, read over their last 5 ns (12 carrier periods) before the ramp; against the one-tone
+# bench's 20 ns levels the cell's gain moved by at most 0.015 dB and the macro's by 0.035 dB, in half the
+# time (note on the cost of the model bench)
+LEVEL_TIME = 12e-9
+WINDOW = 5e-9
+
+# the macro's sweep runs up to the first of these levels that lies MACRO_MARGIN_DB past the model's own
+# compression point, since the levels near compression cost the most
+MACRO_LEVELS_DBM = (-16, -12, -4, -2, 0, 1, 2, 3, 4)
+MACRO_MARGIN_DB = 0.5
+MACRO_SAVED = ("v(src)", "v(sec)", "v(xdut.vcg)")
+
+# two-tone runs of the model: Gear at 5 ps is within 0.03 dB of 2.5 ps
+TWO_TONE_STEP = 5e-12
+
 PARALLEL = 5
 MODEL = "pa_cell_model"
-
-# the vcs diode is one tenth of the cell at 1.2 ma, about 50 ohm
-VCS_OHM = 50.0
 
 # offsets added to env at the shaper's input, for its static curve
 OFFSET_STOP = 0.3
@@ -47,42 +63,12 @@ SAVED = ("v(src)", "v(sec)", "v(env)", "v(envref)")
 MODEL_SAVED = ("v(src)", "v(sec)", "v(vcg)")
 
 
-def dc_harness(corner, code, half, held=None, title="pa_cell with its bias, dc"):
-    """The cell, detector, shaper and bias at DC. With held=None the shaper drives vcg as in the macro,
-    through envoffset in series with its env input; otherwise vcg is held at vcgset behind the shaper's
-    output resistance and the shaper drives a copy of the vcg node's load."""
-    shaper_out = "vcg" if held is None else "vcgsh"
-    lines = [
-        title,
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {rfbench.ROOT}/benches/baluns.spice",
-        *rfbench.supplies_and_logic(code, half, 1, "0", "0", f"vcgset={held or 0:.6g}"),
-        "ritrim itrim 0 100k ; the pin left open, as in the field",
-        rfbench.board_ports("vsrc src 0 0"),
-        "",
-        "xpa rfin_p rfin_n rfout_p rfout_n gate_p gate_n vcs vcg 0 pa_cell",
-        "xenv gate_p gate_n env envref vdd 0 env_det",
-        "venvoffset envsh env 0",
-        f"xshape envsh envref {shaper_out} ibsh itail vdd 0 cg_shaper",
-        "xbias vcs vcg sense_rep itrim ibsh itail trim_en adapt_en half code4 code3 code2 code1 code0 vdd dvdd 0 cs_bias",
-        "cwvcs vcs 0 60f ; estimated wire, as in the macro",
-        "cwvcg vcg 0 80f ; estimated wire, as in the macro",
-    ]
-    if held is not None:
-        lines += ["vvcg vcg_s 0 {vcgset}", f"rvcg vcg_s vcg {rfbench.SHAPER_OHM:g} ; the shaper's output resistance",
-                  "xcsh vcgsh 0 cap_cmim w=52u l=52u ; 4 pf, as the cell's vcg bypass",
-                  "xcgates vcgsh 0 cap_cmim w=30u l=30u ; 1.4 pf, about the two cg gates"]
-    return "\n".join(lines) + "\n"
-
-
 def bias_points(corner, values):
     """Code search with the shaper driving vcg, the shaper's static curve against an env offset, vcg in
     fixed mode, and vcs at each held vcg."""
-    code, iq = rfbench.find_code(corner, head=dc_harness(corner, 0, 0, title="pa_cell code search"),
-                                 name="model_search")
+    code, iq = rfbench.cell_code(corner, "model_search")
 
-    curve_deck = dc_harness(corner, code, 1, title="shaper static curve") + "\n".join([
+    curve_deck = rfbench.dc_harness(corner, code, 1, title="shaper static curve") + "\n".join([
         ".control", "set wr_singlescale", "set wr_vecnames",
         "op", "print v(env)-v(envref)",
         f"dc venvoffset 0 {OFFSET_STOP:g} {OFFSET_STEP:g}",
@@ -93,42 +79,8 @@ def bias_points(corner, values):
     rest = rfbench.logged_value(text, "v(env)-v(envref)")
     fixed = rfbench.logged_value(text, "vcg_fixed")
     curve = read_wrdata(corner.folder / "shaper_curve.txt", ("v(vcg)", "v(vcs)"), scale="v-sweep")
-
-    control = [".control"]
-    for index, vcg in enumerate(values):
-        control += [f"alterparam vcgset = {vcg:.6g}", "reset", "op", f"let vcs{index} = v(vcs)",
-                    f"echo \"vcs_{index} = $&vcs{index}\""]
-    text = rfbench.run(corner, "held_vcs", dc_harness(corner, code, 1, held=values[0], title="vcs at held vcg")
-                       + "\n".join([*control, ".endc", ".end"]) + "\n")
-    vcs = [rfbench.logged_value(text, f"vcs_{index}") for index in range(len(values))]
+    vcs = rfbench.held_vcs(corner, code, values, "held_vcs")
     return code, iq, rest, curve, vcs, fixed
-
-
-def cell_harness(corner, source, vcg, vcs, title="pa_cell block run at a held vcg"):
-    """pa_cell with its detector on the board, vcs and vcg held behind the output resistances of their drivers."""
-    lines = [
-        title,
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {rfbench.ROOT}/benches/baluns.spice",
-        f".option {rfbench.RF_OPTIONS}",
-        "vdd vdd 0 {vdd}",
-        "vddrf vddrf 0 {vdd}",
-        f"vvcg vcg_s 0 {vcg:.6g}",
-        f"rvcg vcg_s vcg {rfbench.SHAPER_OHM:g} ; the shaper's output resistance",
-        f"vvcs vcs_s 0 {vcs:.6g}",
-        f"rvcs vcs_s vcs {VCS_OHM:g} ; the vcs diode's output resistance",
-        rfbench.board_ports(source),
-        "xpa rfin_p rfin_n rfout_p rfout_n gate_p gate_n vcs vcg 0 pa_cell",
-        "xenv gate_p gate_n env envref vdd 0 env_det",
-        "cenv env 0 20f ; the shaper's input pair and its wire, as the detector's load",
-        "cref envref 0 20f ; the same on the reference side",
-        "cwvcs vcs 0 60f ; estimated wire, as in the macro",
-        "cwvcg vcg 0 80f ; estimated wire, as in the macro",
-        "cwgp gate_p 0 15f ; estimated wire, as in the macro",
-        "cwgn gate_n 0 15f ; estimated wire, as in the macro",
-    ]
-    return "\n".join(lines) + "\n"
 
 
 def model_harness(header, source, parameters, vcg=None, title="pa_cell model"):
@@ -205,19 +157,93 @@ def compression_input(levels, output_dbm):
         return math.inf
 
 
+def sweep_timing(levels):
+    return SteppedSweep(len(levels), LEVEL_TIME, onetone.RAMP, WINDOW)
+
+
+def model_sweep(corner, parameters, name, levels, vcg=None):
+    """A stepped sweep of the model, vcg held or, with vcg None, set by its own envelope path."""
+    timing = sweep_timing(levels)
+    head = model_harness(corner.header, onetone.stepped_source(levels, timing), parameters, vcg=vcg)
+    return read_levels(stepped_run(corner, name, head, MODEL_SAVED, timing), timing, np.array(levels, dtype=float),
+                       ("v(vcg)",))
+
+
+def macro_levels(model_input_dbm):
+    """Levels of the macro's sweep up to the first that lies MACRO_MARGIN_DB past the model's compression input."""
+    beyond = [level for level in MACRO_LEVELS_DBM[2:] if level >= model_input_dbm + MACRO_MARGIN_DB]
+    top = beyond[0] if beyond else MACRO_LEVELS_DBM[-1]
+    return [level for level in MACRO_LEVELS_DBM if level <= top]
+
+
+def macro_sweep(corner, code, levels, name="macro"):
+    """The whole macro in adaptive mode through a stepped sweep, as the one-tone bench drives it."""
+    timing = sweep_timing(levels)
+    head = rfbench.harness(corner, onetone.stepped_source(levels, timing), code=code, adapt=1,
+                           title="shapacg stepped one-tone sweep", options=rfbench.RF_OPTIONS)
+    return read_levels(stepped_run(corner, name, head, MACRO_SAVED, timing), timing, np.array(levels, dtype=float),
+                       ("v(xdut.vcg)",))
+
+
+def macro_comparison(corner, code, parameters, model_input_dbm):
+    """The macro's one-tone sweep and the model's, with its own envelope path, at the same levels, or None
+    when the macro does not compress within MACRO_LEVELS_DBM."""
+    levels = macro_levels(model_input_dbm)
+    macro = macro_sweep(corner, code, levels, "macro")
+    try:
+        point = p1db(levels, macro["output_dbm"])
+    except CompressionError as problem:
+        if len(levels) == len(MACRO_LEVELS_DBM):
+            print(f"the macro does not compress within {levels[-1]:g} dBm ({problem}), so it is not compared")
+            return None
+
+        # the model compressed too early for this macro, so the sweep is run again over every level
+        levels = list(MACRO_LEVELS_DBM)
+        macro = macro_sweep(corner, code, levels, "macro_all")
+        try:
+            point = p1db(levels, macro["output_dbm"])
+        except CompressionError as problem:
+            print(f"the macro does not compress within {levels[-1]:g} dBm ({problem}), so it is not compared")
+            return None
+    model = model_sweep(corner, parameters, "model_macro", levels)
+    return np.array(levels, dtype=float), macro, model, point
+
+
+def two_tone_run(runner, parameters, vcg, drive_dbm, name):
+    """IMD3 figures of one two-tone run of the model at a total available input of drive_dbm, as the two-tone
+    bench runs the macro."""
+    per_tone = rfbench.emf_amplitude(drive_dbm - 10 * math.log10(2))
+    source = "\n".join([f"vlow src mid 0 sin(0 {per_tone:.6g} {twotone.LOWER:.6g})",
+                        f"vhigh mid 0 0 sin(0 {per_tone:.6g} {twotone.UPPER:.6g})"])
+    head = model_harness(runner.header, source, parameters, vcg=vcg, title="pa_cell model two-tone run")
+    wave = transient(runner, name, head, ("v(sec)",), twotone.SETTLE + twotone.WINDOW, TWO_TONE_STEP)
+    spectrum = Spectrum(wave["time"], wave["v(sec)"], twotone.SETTLE, twotone.WINDOW)
+    return two_tone(spectrum, twotone.LOWER, twotone.UPPER, load=50.0)
+
+
+def two_tone_at(corner, parameters, vcg, label, levels, sweep, target_dbm):
+    """IMD3 of the model at a total output of target_dbm, read between two runs that bracket it."""
+    first = two_tone_drive_dbm(levels, sweep["output_dbm"], target_dbm)
+    result, *_, runs = two_tone_search(
+        lambda drive, index: two_tone_run(corner, parameters, vcg, drive, f"twotone_{label}_{index}"),
+        first, target_dbm, twotone.BRACKET_DB, twotone.OVERSHOOT_DB, twotone.ATTEMPTS)
+    return result, runs
+
+
 def main():
     corner = rfbench.Corner()
     values = list(VCG_HELD)
     levels = np.array(LEVELS_DBM, dtype=float)
-    timing = SteppedSweep(len(LEVELS_DBM), onetone.LEVEL_TIME, onetone.RAMP, onetone.WINDOW)
+    timing = sweep_timing(LEVELS_DBM)
     source = onetone.stepped_source(LEVELS_DBM, timing)
 
     # transistors
     code, iq, rest, curve, vcs, fixed = bias_points(corner, values)
     with concurrent.futures.ThreadPoolExecutor(max_workers=rfbench.workers(PARALLEL)) as pool:
         waves = list(pool.map(
-            lambda item: stepped_run(corner, f"cell_{item[0] * 1000:.0f}mv", cell_harness(corner, source, *item),
-                                     SAVED, timing), zip(values, vcs)))
+            lambda item: stepped_run(corner, f"cell_{item[0] * 1000:.0f}mv",
+                                     rfbench.cell_harness(corner, source, *item), SAVED, timing),
+            zip(values, vcs)))
     cells = [read_levels(wave, timing, levels, ("v(env)", "v(envref)")) for wave in waves]
 
     # gain and phase surfaces
@@ -251,19 +277,14 @@ def main():
     # the model through the same sweep at each held vcg, and through a longer one with its own envelope
     # path and at the fixed mode's vcg
     own_levels = np.array(OWN_LEVELS_DBM, dtype=float)
-    own_timing = SteppedSweep(len(own_levels), onetone.LEVEL_TIME, onetone.RAMP, onetone.WINDOW)
-    own_source = onetone.stepped_source(OWN_LEVELS_DBM, own_timing)
-    runs = [(f"model_{vcg * 1000:.0f}mv", source, vcg, timing, levels) for vcg in values]
-    runs += [("model_adaptive", own_source, None, own_timing, own_levels),
-             ("model_fixed", own_source, fixed, own_timing, own_levels)]
+    runs = [(f"model_{vcg * 1000:.0f}mv", LEVELS_DBM, vcg) for vcg in values]
+    runs += [("model_adaptive", OWN_LEVELS_DBM, None), ("model_fixed", OWN_LEVELS_DBM, fixed)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=rfbench.workers(PARALLEL)) as pool:
-        def model_sweep(run):
-            name, drive, vcg, run_timing, run_levels = run
-            head = model_harness(corner.header, drive, parameters, vcg=vcg)
-            return read_levels(stepped_run(corner, name, head, MODEL_SAVED, run_timing), run_timing, run_levels,
-                               ("v(vcg)",))
-
-        models = list(pool.map(model_sweep, runs))
+        models = list(pool.map(lambda run: model_sweep(corner, parameters, *run), runs))
+    adaptive_model = models[len(values)]
+    fixed_model = models[len(values) + 1]
+    adaptive_point = p1db(own_levels, adaptive_model["output_dbm"])
+    fixed_compression = p1db(own_levels, fixed_model["output_dbm"])
 
     # agreement up to the transistors' compression point at each held vcg
     worst = (-1.0, 0.0, 0.0)
@@ -284,12 +305,7 @@ def main():
             for index, level in enumerate(levels):
                 writer.writerow([f"{vcg:.4f}", f"{level:g}", f"{cell['gain_db'][index]:.4f}",
                                  f"{model['gain_db'][index]:.4f}", f"{cell['phase_deg'][index]:.3f}",
-                                 f"{model['phase_deg'][index]:.3f}", f"{models[len(values)]['v(vcg)'][index]:.4f}"])
-
-    adaptive_model = models[len(values)]
-    fixed_model = models[len(values) + 1]
-    adaptive_point = p1db(own_levels, adaptive_model["output_dbm"])
-    fixed_compression = p1db(own_levels, fixed_model["output_dbm"])
+                                 f"{model['phase_deg'][index]:.3f}", f"{adaptive_model['v(vcg)'][index]:.4f}"])
 
     rfbench.figure("trim_code", code)
     rfbench.figure("trim_iq_ma", iq * 1e3)
@@ -305,6 +321,35 @@ def main():
     rfbench.figure("vcg_fixed_v", fixed)
     rfbench.figure("vcg_p1db_v", float(np.interp(adaptive_point.input_dbm, own_levels, adaptive_model["v(vcg)"])))
     rfbench.figure("knee_input_dbm", 10 * math.log10((knee.knee / unit_drive / 2) ** 2 / (2 * 50) / 1e-3))
+
+    # the macro's own sweep beside the model's two-tone runs of both modes at its own P1dB - 6 dB
+    target = adaptive_point.output_dbm - twotone.BACK_OFF
+    with concurrent.futures.ThreadPoolExecutor(max_workers=rfbench.workers(2)) as pool:
+        macro = pool.submit(macro_comparison, corner, code, parameters, adaptive_point.input_dbm)
+        adaptive_imd3 = pool.submit(two_tone_at, corner, parameters, None, "adaptive", own_levels, adaptive_model,
+                                    target)
+        fixed_imd3 = pool.submit(two_tone_at, corner, parameters, fixed, "fixed", own_levels, fixed_model, target)
+        (adaptive_imd3, adaptive_runs), (fixed_imd3, fixed_runs) = adaptive_imd3.result(), fixed_imd3.result()
+        compared = macro.result()
+
+    rfbench.figure("imd3_target_dbm", target)
+    rfbench.figure("imd3_adaptive_dbc", adaptive_imd3.imd3_worst_dbc)
+    rfbench.figure("imd3_fixed_dbc", fixed_imd3.imd3_worst_dbc)
+    rfbench.figure("imd3_gain_db", fixed_imd3.imd3_worst_dbc - adaptive_imd3.imd3_worst_dbc)
+    rfbench.figure("imd3_asymmetry_db", adaptive_imd3.imd3_asymmetry_db)
+    rfbench.figure("imd3_runs", adaptive_runs + fixed_runs)
+
+    if compared is not None:
+        macro_levels_dbm, macro, macro_model, macro_point = compared
+        error, level = largest_gain_error(macro_levels_dbm, macro["gain_db"], macro_model["gain_db"],
+                                          macro_point.input_dbm)
+        phase = ((macro["phase_deg"] - macro["phase_deg"][0]) -
+                 (macro_model["phase_deg"] - macro_model["phase_deg"][0]))[macro_levels_dbm <= macro_point.input_dbm]
+        rfbench.figure("p1db_macro_dbm", macro_point.output_dbm)
+        rfbench.figure("gain_error_macro_db", error)
+        rfbench.figure("gain_error_macro_input_dbm", level)
+        rfbench.figure("phase_error_macro_deg", float(np.max(np.abs(phase))))
+        rfbench.figure("macro_levels", len(macro_levels_dbm))
 
 
 if __name__ == "__main__":
