@@ -19,7 +19,7 @@ include flow/flow.mk
 OPENVAF ?= openvaf
 MODEL_OSDI := build/model/pa_cell_model.osdi
 
-.PHONY: model model-records curves all typical layout pictures unit signoff test clean cellmap cellcheck cellmap-doc crossings twotone-corners
+.PHONY: model model-records curves all typical layout pictures unit signoff test clean cellmap cellcheck cellmap-doc crossings twotone-corners spacing
 
 all: rtl layout model
 
@@ -97,9 +97,24 @@ twotone-corners: rtl layout model
 	    > build/records/twotone-$$corner.log 2>&1; echo "twotone $$corner: exit $$?"; \
 	  grep -E '^twotone ' build/records/twotone-$$corner.log; done
 
+# the transistors' two-tone in both modes at 2, 10 and 20 MHz tone spacing and against output at 10 MHz,
+# at tt_2v5_27c, a recorded run outside CI (doc/generated/spacing-tt_2v5_27c.rst, failures too)
+SPACING_CORNER := tt_2v5_27c
+
+spacing: rtl layout model
+	@mkdir -p build/records
+	@status=0; signoff sim signoff/records/spacing.toml spacing --corner $(SPACING_CORNER) --out build/signoff/records-spacing \
+	  > build/records/spacing-$(SPACING_CORNER).log 2>&1 || status=$$?; \
+	grep -E '^spacing ' build/records/spacing-$(SPACING_CORNER).log; \
+	$(PYTHON) benches/spacing.py --summary build/signoff/records-spacing/spec/spacing/$(SPACING_CORNER) \
+	  build/records/spacing-$(SPACING_CORNER).log || status=1; \
+	echo "spacing: exit $$status"; exit $$status
+
 # the model fitted at each corner by its bench, then its long records: imd3 against output in both modes,
-# and am-am and am-pm against vcg (doc/generated/model-records.rst, build/records)
+# and am-am and am-pm against vcg (doc/generated/model-records.rst, build/records); the transistors'
+# improvement stands beside the model's where a two-tone run of it is in build (twotone-corners, a sign-off run)
 RECORD_CORNERS := tt_2v5_27c ss_2v3_m40c ff_2v7_105c
+TWOTONE_LOGS ?= $(wildcard build/records/twotone-*.log $(RUN)/spec/twotone/*/command.log)
 
 model-records: model
 	@mkdir -p build/records
@@ -107,7 +122,8 @@ model-records: model
 	  signoff sim signoff/shapacg.toml model --corner $$corner --out build/signoff/records-model-$$corner \
 	    > build/records/model-$$corner.log 2>&1 || { echo "model $$corner: failed, see build/records/model-$$corner.log"; exit 1; }; \
 	  grep -E '^model ' build/records/model-$$corner.log; done
-	$(PYTHON) benches/model_records.py $(foreach corner,$(RECORD_CORNERS),build/signoff/records-model-$(corner)/spec/model/$(corner))
+	$(PYTHON) benches/model_records.py $(foreach corner,$(RECORD_CORNERS),build/signoff/records-model-$(corner)/spec/model/$(corner)) \
+	  $(if $(strip $(TWOTONE_LOGS)),--twotone $(TWOTONE_LOGS))
 
 # the datasheet's curves in doc/, from a sign-off run that has the one-tone records and from the model records
 RUN ?= build/signoff/shapacg

@@ -1,12 +1,11 @@
 """Long records of the fitted model: IMD3 against total output in both modes, and AM-AM and AM-PM against vcg."""
 
+import argparse
 import concurrent.futures
 import csv
-import math
 import pathlib
 import re
 import shutil
-import subprocess
 import sys
 
 import numpy as np
@@ -14,8 +13,8 @@ import numpy as np
 import model
 import onetone
 import rfbench
-from measure import MeasureError, SteppedSweep, Spectrum, p1db, two_tone, two_tone_at_total
-from twotone import BACK_OFF, LOWER, SETTLE, UPPER, WINDOW
+from measure import MeasureError, SteppedSweep, p1db, two_tone_at_total
+from twotone import BACK_OFF
 
 OUT = rfbench.ROOT / "build" / "records"
 SUMMARY = rfbench.ROOT / "doc" / "generated" / "model-records.rst"
@@ -23,7 +22,6 @@ SUMMARY = rfbench.ROOT / "doc" / "generated" / "model-records.rst"
 # total output from P1dB - 20 dB to P1dB, in steps of 1 dB of drive with two more above
 SPAN_DB = 20.0
 EXTRA_DB = 2.0
-STEP = 5e-12
 
 AMAM_VCG = (1.60, 1.70, 1.80, 1.90, 2.00, 2.10)
 AMAM_LEVELS = list(range(-20, 7))
@@ -51,7 +49,7 @@ class ModelRun:
         self.header = bench_folder / "header.spice"
         log = (bench_folder / "command.log").read_text()
         self.figures = {}
-        for name in ("p1db_dbm", "gain_db", "p1db_fixed_dbm", "vcg_fixed_v"):
+        for name in ("p1db_dbm", "gain_db", "p1db_fixed_dbm", "vcg_fixed_v", "imd3_gain_db"):
             match = re.findall(rf"^{name} = (\S+)$", log, re.MULTILINE)
             if not match:
                 raise RecordError(f"{bench_folder}: no {name} in the command log")
@@ -68,14 +66,9 @@ class ModelRun:
 
 
 def two_tone_record(run, mode, drive_dbm):
-    per_tone = rfbench.emf_amplitude(drive_dbm - 10 * math.log10(2))
-    source = "\n".join([f"vlow src mid 0 sin(0 {per_tone:.6g} {LOWER:.6g})",
-                        f"vhigh mid 0 0 sin(0 {per_tone:.6g} {UPPER:.6g})"])
     vcg = None if mode == "adaptive" else run.figures["vcg_fixed_v"]
     name = f"twotone_{mode}_{drive_dbm:+.1f}".replace("+", "p").replace("-", "m").replace(".", "_")
-    wave = model.transient(run, name, run.deck(source, vcg, "pa_cell model two-tone run"), ("v(sec)",),
-                           SETTLE + WINDOW, STEP)
-    return two_tone(Spectrum(wave["time"], wave["v(sec)"], SETTLE, WINDOW), LOWER, UPPER, load=50.0)
+    return model.two_tone_run(run, run.parameters, vcg, drive_dbm, name)
 
 
 def amam_record(run, vcg):
@@ -90,10 +83,34 @@ def amam_record(run, vcg):
     return list(zip(levels, result["output_dbm"], result["gain_db"], phase, result["v(vcg)"]))
 
 
-def main(folders):
+def transistor_gains(logs):
+    """imd3_gain_db of the two-tone bench by corner, and the log it came from: the output of signoff sim
+    (make twotone-corners) or a run's command.log, whose folder is named after its corner."""
+    gains = {}
+    for log in logs:
+        path = pathlib.Path(log)
+        text = path.read_text()
+        summaries = re.findall(r"^twotone (\S+): (.*)$", text, re.MULTILINE)
+        if summaries:
+            found = [(corner, re.search(r"(?:^|, )imd3_gain_db=([^,\s]+)", figures)) for corner, figures in summaries]
+            found = [(corner, match.group(1)) for corner, match in found if match]
+        elif re.search(r"^imd3_dbc = ", text, re.MULTILINE):
+            found = [(path.parent.name, value) for value in re.findall(r"^imd3_gain_db = (\S+)$", text, re.MULTILINE)]
+        else:
+            raise RecordError(f"{log} holds no figures of the two-tone bench")
+        for corner, value in found:
+            try:
+                gains[corner] = (float(value), path)
+            except ValueError:
+                raise RecordError(f"{log}: imd3_gain_db is not a number: {value}") from None
+    return gains
+
+
+def main(folders, twotone_logs=()):
     if not folders:
         raise RecordError("no model bench runs given")
     fits = [ModelRun(folder) for folder in folders]
+    transistors = transistor_gains(twotone_logs)
     imd3_rows, amam_rows, summary = [], [], []
     with concurrent.futures.ThreadPoolExecutor(max_workers=rfbench.workers(PARALLEL)) as pool:
         for fit in fits:
@@ -131,27 +148,22 @@ def main(folders):
         writer = csv.writer(out)
         writer.writerow(["corner", "vcg_v", "input_dbm", "output_dbm", "gain_db", "am_pm_deg", "mean_vcg_v"])
         writer.writerows(amam_rows)
-    write_summary(fits, summary)
+    write_summary(fits, summary, transistors)
 
 
-def revision():
-    """The commit the records were made from, marked when the working tree differed from it."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=rfbench.ROOT, capture_output=True, text=True)
-    if commit.returncode != 0:
-        raise RecordError("the records need the commit they were made from, and git gave none")
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=rfbench.ROOT,
-                             capture_output=True, text=True).stdout.strip()
-    return commit.stdout.strip() + (" with uncommitted changes" if changed else "")
+def relative(path):
+    path = pathlib.Path(path).resolve()
+    return str(path.relative_to(rfbench.ROOT)) if path.is_relative_to(rfbench.ROOT) else str(path)
 
 
-def write_summary(fits, summary):
+def write_summary(fits, summary, transistors):
     lines = [
         ".. generated by benches/model_records.py (make model-records); do not edit",
         "",
         "Model records",
         "=============",
         "",
-        f"Made by ``make model-records`` at commit {revision()}, from the model fitted at each corner by the",
+        f"Made by ``make model-records`` at commit {rfbench.revision()}, from the model fitted at each corner by the",
         "model bench (its runs in build/signoff/records-model-CORNER). Every figure here is the model's, not",
         "the transistors'.",
         "",
@@ -174,6 +186,24 @@ def write_summary(fits, summary):
     for corner, mode, target, worst, asymmetry in summary:
         lines += [f"   * - {corner}", f"     - {mode}", f"     - {target:.2f}", f"     - {worst:.2f}",
                   f"     - {asymmetry:.2f}"]
+    lines += ["", "Improvement of adaptive over fixed bias", "---------------------------------------", "",
+              "The fixed mode's IMD3 less the adaptive mode's at the total output above. The model bench's own",
+              "figure (imd3_gain_db) is read between two runs within 0.3 dB of that output, these records between",
+              "runs 1 dB of drive apart. The transistors' figure is the two-tone bench's, where a run of it was",
+              "given to the records (make twotone-corners, or a sign-off run's folder at tt_2v5_27c).", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - corner", "     - model, these records (dB)", "     - model, its bench (dB)",
+              "     - transistors (dB)", "     - transistors' run"]
+    worst = {(corner, mode): value for corner, mode, _, value, _ in summary}
+    for fit in fits:
+        improvement = worst[(fit.corner, "fixed")] - worst[(fit.corner, "adaptive")]
+        if fit.corner in transistors:
+            value, log = transistors[fit.corner]
+            known = [f"     - {value:.2f}", f"     - {relative(log)}"]
+        else:
+            known = ["     - not run", "     -"]
+        lines += [f"   * - {fit.corner}", f"     - {improvement:.2f}", f"     - {fit.figures['imd3_gain_db']:.2f}",
+                  *known]
     lines += ["", "Compression against vcg", "-----------------------", "",
               "Stepped one-tone sweeps of the model from -20 to +6 dBm, vcg held at each value or set by the",
               "model's envelope path (adaptive).", "", ".. list-table::", "   :header-rows: 1", "",
@@ -190,8 +220,12 @@ def write_summary(fits, summary):
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="long records of the fitted model")
+    parser.add_argument("folders", nargs="*", help="run folders of the model bench, one a corner")
+    parser.add_argument("--twotone", nargs="*", default=[], help="logs of the two-tone bench on transistors")
+    arguments = parser.parse_args()
     try:
-        main(sys.argv[1:])
+        main(arguments.folders, arguments.twotone)
     except (RecordError, MeasureError, rfbench.BenchError, OSError) as problem:
         print(f"model_records: {problem}", file=sys.stderr)
         sys.exit(1)
