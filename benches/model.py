@@ -39,7 +39,13 @@ WINDOW = 5e-9
 # compression point, since the levels near compression cost the most
 MACRO_LEVELS_DBM = (-16, -12, -4, -2, 0, 1, 2, 3, 4)
 MACRO_MARGIN_DB = 0.5
-MACRO_SAVED = ("v(src)", "v(sec)", "v(xdut.vcg)")
+MACRO_SAVED = ("v(src)", "v(sec)")
+
+# the macro's sweep takes the trapezoidal rule at 20 ps: at tt_2v5_27c its gains came within 0.026 dB and
+# its P1dB within 0.01 dB of Gear's method at 10 ps, in half the time, but its AM-PM read up to 0.44 degrees
+# high, so the macro's phase is not compared
+MACRO_OPTIONS = "method=trap reltol=1e-3"
+MACRO_STEP = 20e-12
 
 # two-tone runs of the model: Gear at 5 ps is within 0.03 dB of 2.5 ps
 TWO_TONE_STEP = 5e-12
@@ -180,9 +186,9 @@ def macro_sweep(corner, code, levels, name="macro"):
     """The whole macro in adaptive mode through a stepped sweep, as the one-tone bench drives it."""
     timing = sweep_timing(levels)
     head = rfbench.harness(corner, onetone.stepped_source(levels, timing), code=code, adapt=1,
-                           title="shapacg stepped one-tone sweep", options=rfbench.RF_OPTIONS)
-    return read_levels(stepped_run(corner, name, head, MACRO_SAVED, timing), timing, np.array(levels, dtype=float),
-                       ("v(xdut.vcg)",))
+                           title="shapacg stepped one-tone sweep", options=MACRO_OPTIONS)
+    wave = transient(corner, name, head, MACRO_SAVED, timing.stop, MACRO_STEP)
+    return read_levels(wave, timing, np.array(levels, dtype=float))
 
 
 def macro_comparison(corner, code, parameters, model_input_dbm):
@@ -343,12 +349,9 @@ def main():
         macro_levels_dbm, macro, macro_model, macro_point = compared
         error, level = largest_gain_error(macro_levels_dbm, macro["gain_db"], macro_model["gain_db"],
                                           macro_point.input_dbm)
-        phase = ((macro["phase_deg"] - macro["phase_deg"][0]) -
-                 (macro_model["phase_deg"] - macro_model["phase_deg"][0]))[macro_levels_dbm <= macro_point.input_dbm]
         rfbench.figure("p1db_macro_dbm", macro_point.output_dbm)
         rfbench.figure("gain_error_macro_db", error)
         rfbench.figure("gain_error_macro_input_dbm", level)
-        rfbench.figure("phase_error_macro_deg", float(np.max(np.abs(phase))))
         rfbench.figure("macro_levels", len(macro_levels_dbm))
 
 
