@@ -120,7 +120,9 @@ model-records: model
 	@mkdir -p build/records
 	@for corner in $(RECORD_CORNERS); do \
 	  signoff sim signoff/shapacg.toml model --corner $$corner --out build/signoff/records-model-$$corner \
-	    > build/records/model-$$corner.log 2>&1 || { echo "model $$corner: failed, see build/records/model-$$corner.log"; exit 1; }; \
+	    > build/records/model-$$corner.log 2>&1; \
+	  [ -f build/signoff/records-model-$$corner/spec/model/$$corner/pa_cell_model.param ] \
+	    || { echo "model $$corner: failed, see build/records/model-$$corner.log"; exit 1; }; \
 	  grep -E '^model ' build/records/model-$$corner.log; done
 	$(PYTHON) benches/model_records.py $(foreach corner,$(RECORD_CORNERS),build/signoff/records-model-$(corner)/spec/model/$(corner)) \
 	  $(if $(strip $(TWOTONE_LOGS)),--twotone $(TWOTONE_LOGS))
