@@ -151,9 +151,12 @@ def main(folders, twotone_logs=()):
     write_summary(fits, summary, transistors)
 
 
-def relative(path):
-    path = pathlib.Path(path).resolve()
-    return str(path.relative_to(rfbench.ROOT)) if path.is_relative_to(rfbench.ROOT) else str(path)
+def source_of(log):
+    """The command that made a log of the two-tone bench, as the records name it."""
+    path = pathlib.Path(log).resolve()
+    if path.parent == rfbench.ROOT / "build" / "records":
+        return "``make twotone-corners``"
+    return f"``signoff sim signoff/shapacg.toml twotone --corner {path.parent.name}``"
 
 
 def write_summary(fits, summary, transistors):
@@ -189,8 +192,8 @@ def write_summary(fits, summary, transistors):
     lines += ["", "Improvement of adaptive over fixed bias", "---------------------------------------", "",
               "The fixed mode's IMD3 less the adaptive mode's at the total output above. The model bench's own",
               "figure (imd3_gain_db) is read between two runs within 0.3 dB of that output, these records between",
-              "runs 1 dB of drive apart. The transistors' figure is the two-tone bench's, where a run of it was",
-              "given to the records (make twotone-corners, or a sign-off run's folder at tt_2v5_27c).", "",
+              "runs 1 dB of drive apart. The transistors' figure is the two-tone bench's, from the run named beside",
+              "it, where one was given to the records.", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - corner", "     - model, these records (dB)", "     - model, its bench (dB)",
               "     - transistors (dB)", "     - transistors' run"]
@@ -199,7 +202,7 @@ def write_summary(fits, summary, transistors):
         improvement = worst[(fit.corner, "fixed")] - worst[(fit.corner, "adaptive")]
         if fit.corner in transistors:
             value, log = transistors[fit.corner]
-            known = [f"     - {value:.2f}", f"     - {relative(log)}"]
+            known = [f"     - {value:.2f}", f"     - {source_of(log)}"]
         else:
             known = ["     - not run", "     -"]
         lines += [f"   * - {fit.corner}", f"     - {improvement:.2f}", f"     - {fit.figures['imd3_gain_db']:.2f}",

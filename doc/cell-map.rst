@@ -11,12 +11,13 @@ Testbench
 ---------
 
 The ``cellmap`` bench (benches/cellmap.py, run from the configuration signoff/records/cellmap.toml, which
-is not part of CI) simulates pa_cell between the board baluns of benches/baluns.spice. cs_bias supplies
-vcs as in the macro. Its DAC code is searched at DC for 12 mA of cell current with vcg at its high value
-and is then held for every vcg. env_det loads the CS gates. cg_shaper is not in the bench: vcg is driven
-from a source through 120 ohm, the output resistance of the shaper's follower, into the cell's own 10 pF
-bypass. The shaper's current inputs of cs_bias return to vdd, and the nodes carry the estimated wire
-loads of the top level.
+is not part of CI) simulates pa_cell between the board baluns of benches/baluns.spice, in the harness of
+the model bench's block runs (``rfbench.cell_harness``). env_det loads the CS gates and is loaded in turn
+by the shaper's input. vcs and vcg are held by sources behind the output resistances of their drivers,
+50 ohm for the vcs diode and 120 ohm for the shaper's follower, into the cell's own vcg bypass. The DAC
+code is searched at DC for 12 mA of cell current with cs_bias and cg_shaper in place and the shaper
+driving vcg as in the undriven macro, and is then held for every vcg. vcs at each held vcg comes from an
+operating point of the same DC deck. The nodes carry the estimated wire loads of the top level.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +34,8 @@ loads of the top level.
      - 5 ps
    * - vcg at tt_2v5_27c
      - 1.60, 1.70, 1.80, 1.90, 2.00 and 2.10 V
-   * - vcg high for the code search
-     - 1.99 V at tt_2v5_27c
+   * - vcg for the code search
+     - the shaper's own, undriven
    * - vcg offset at the other corners
      - +76 mV at ss_2v3_m40c and -75 mV at ff_2v7_105c, the shift of the CG device's V_GS at 6 mA
 
@@ -68,15 +69,21 @@ The map of one corner is made and documented by::
     make cellmap CORNER=tt_2v5_27c         # build/cellmap/tt_2v5_27c.csv
     make cellmap-doc CORNER=tt_2v5_27c     # the tables below and doc/cell_map.png
 
-``VCG="1.65 1.75 ..."`` replaces the list of tt values. At tt_2v5_27c (commit c51f50f) each run took
-about 7.5 minutes, and the whole map 22.6 minutes on two processes (45 core-minutes). Within every window
-the output power moved by at most 0.003 dB, so the levels are settled.
+``VCG="1.65 1.75 ..."`` replaces the list of tt values. At tt_2v5_27c (commit c51f50f, with cs_bias in
+every run) each run took about 7.5 minutes, and the whole map 22.6 minutes on two processes
+(45 core-minutes). Within every window the output power moved by at most 0.003 dB, so the levels are
+settled. With vcs held behind the diode's output resistance the whole map took 8.5 minutes on two
+processes (16.8 CPU-minutes) and ``make cellcheck`` 1.7 minutes at tt_2v5_27c.
 
 The ``cellcheck`` bench of the same configuration runs the same circuit with two equal tones at 2.395
 and 2.405 GHz, at four held vcg values and fixed drives, and reads them as the ``twotone`` bench does
 (30 ns of settling, then a 200 ns window). ``make cellcheck CORNER=tt_2v5_27c`` writes
-build/cellmap/tt_2v5_27c-check.csv, which ``make cellmap-doc`` sets beside the calculation. It took
-8.2 minutes at tt_2v5_27c as one process.
+build/cellmap/tt_2v5_27c-check.csv, which ``make cellmap-doc`` sets beside the calculation.
+
+The tables and the plot below are those of commit c51f50f, which chose the shaper's trajectory, and the
+cell has changed since. The map of the present cell at tt_2v5_27c (``make cellmap`` in the new harness)
+gives P1dB from 11.53 dBm at 1.60 V to 16.28 dBm at 2.10 V, an expansion of 0.71 to 1.34 dB, and a
+quiescent current from 9.82 to 12.26 mA at code 10.
 
 Map at the typical corner
 -------------------------

@@ -520,6 +520,18 @@ is set to the envelope bench's delay less that of the detector's poles and is no
 sweep does not see it. The model is valid near the 2.4 GHz carrier (its AM-PM uses the carrier frequency),
 for drives up to the top of the fitted sweep (3 dBm available), and at the corner of its fit.
 
+The same bench then checks the fitted model against runs that it was not fitted on. The whole macro is
+swept in adaptive mode as the one-tone bench drives it, up to the first level past its compression point,
+and the model with its own envelope path is swept through the same levels; the largest gain difference up
+to the macro's P1dB is printed (gain_error_macro_db). The model also runs the two-tone test of the
+specification in both modes: 2.395 and 2.405 GHz, 30 ns of settling and a 200 ns window, at a total output
+6 dB under the model's own P1dB in adaptive mode, read between two runs that bracket it. The adaptive mode
+uses the model's envelope path and the fixed mode holds vcg at the macro's fixed-mode value, so the
+improvement of adaptive over fixed bias (imd3_gain_db) is known at every corner, where the transistors'
+two-tone bench compares the modes at tt_2v5_27c only. All sweeps of this bench use levels of 12 ns read
+over 5 ns, and the macro's sweep the trapezoidal rule at 20 ps (note on the cost of the model's block
+runs).
+
 Layout
 ------
 

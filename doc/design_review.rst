@@ -170,3 +170,19 @@ finding. The other corners come with the corner runs of the whole configuration.
      - In fixed mode an 8.5% copy of the DAC sum is added back into it, so the vcs diode carries the same
        share more at every code.
      - ``trim`` (``iq_fixed`` with 40 samples at every corner)
+   * - R28
+     - ``make cellmap`` and ``make cellcheck`` stopped with "Too many parameters for subcircuit type
+       env_det": their harness still gave env_det the vcs port that it had lost.
+     - low
+     - One harness for the cell's block runs (pa_cell and env_det with vcs and vcg held behind their
+       drivers' output resistances), shared by the model bench, cellmap and cellcheck, and every block
+       instance of the benches built in one place from the blocks' port lists.
+     - tests/test_harness.py (each harness's deck, every instance against its subcircuit's ports);
+       ``make cellmap`` and ``make cellcheck`` at tt_2v5_27c
+   * - R30
+     - The model's gain row compared the model with the same block runs that it was fitted on.
+     - low
+     - The model bench also compares the model with its own envelope path against the whole macro's
+       one-tone sweep in adaptive mode, and runs the model's two-tone in both modes at its own
+       P1dB - 6 dB, whose improvement at tt_2v5_27c is read beside the ``twotone`` bench's.
+     - ``model`` (``model_gain_macro``, printed; ``model_imd3_gain`` at every corner)

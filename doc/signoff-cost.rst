@@ -112,6 +112,12 @@ about 3 CPU-minutes a corner alone, because its RF sweeps run on the cell and de
 at DC (note on the cost of the model's block runs); with its fault it adds about 8 job-minutes, and the
 flow 2.
 
+The model bench later gained the whole macro's one-tone sweep and the model's two-tone runs in both modes.
+Its levels are 12 ns long and the macro sweeps only up to its compression point, so the bench took 2.84
+CPU-minutes at ff_2v7_105c (``/usr/bin/time -v`` around ``signoff sim``, user and system time) against
+2.60 for the bench of commit bb1cb3b run just before it, and 2 minutes 9 seconds. It runs at most two
+simulations at once after its block runs, so its time-out of 8 minutes holds on a machine of 2 cores.
+
 How the RF benches spend their time
 -----------------------------------
 

@@ -124,6 +124,7 @@ are kept in doc/ with the command that made them:
 
     make cellmap       # gain and phase of pa_cell against drive at six held vcg values
     make model-records # the fitted model's IMD3 against output in both modes, and AM-AM and AM-PM against vcg
+    make spacing       # the driver's two-tone in both modes at 2, 10 and 20 MHz tone spacing, and against output
     make flow          # sar_trim through the stock OpenROAD flow, in build/flow
     make curves        # the datasheet's curves, from a sign-off run and the model records
     make crossings     # shortest bench of each block at the crossings of the ranges, and the overdrive case
