@@ -438,7 +438,9 @@ Typical curves
 The curves are drawn by doc/curves.py (``make curves``) from the run folder of the CI run of commit
 1e5c826 and from ``make model-records`` at the same commit, whose fitted model parameters equal those of
 the CI run at every corner. Transistor curves are those of the sign-off benches; curves labelled model
-are runs of the Verilog-A model fitted at that corner (doc/generated/model-records.rst).
+are runs of the Verilog-A model fitted at that corner. doc/generated/model-records.rst holds the model
+records of a later commit, whose block runs use shorter levels; at the test point its IMD3 lies within
+0.1 dB of the curves'.
 
 .. figure:: curves_onetone.png
 
