@@ -395,6 +395,18 @@ Model and logic
      - 14.05
      - 13.35
      - 13.70
+   * - model IMD3 improvement, adaptive over fixed (dB)
+     - model's own P1dB - 6 dB, 10 MHz spacing
+     - at least 4 (project row)
+     - 3.86
+     - 4.52
+     - 0.65
+   * - model gain against the macro's one-tone sweep (dB)
+     - largest difference, every drive up to the macro's P1dB, adaptive mode
+     - at most 0.5 (stretch)
+     - 0.227
+     - 0.162
+     - 0.190
    * - failed checks of the SAR logic bench
      - RTL in Icarus
      - 0
@@ -427,7 +439,11 @@ Model and logic
      -
 
 The model's P1dB lies within 0.17 dB of the transistors' at the corner supply (13.93, 13.21 and 13.53 dBm
-in the one-tone bench). The logic and flow figures have no process corner and are entered under tt. The
+in the one-tone bench). The model's IMD3 improvement and its gain against the macro come from the model
+bench at commit 120a67a (``make model-records``), not from the CI run above. On transistors the two-tone
+bench gives an improvement of 4.72, 5.00 and 0.66 dB at the same commit (its own run at tt_2v5_27c and
+``make twotone-corners``), so the model reads 0.86 dB low at tt_2v5_27c, and the row is missed there and
+at ff_2v7_105c (note on the model's improvement). The logic and flow figures have no process corner and are entered under tt. The
 flow's worst setup slack is that of the 20 ns bound on the release of rst_n at the reset pins. The worst
 clocked path, from a tester input, has 158.8 ns of slack and the worst path between registers 197.7 ns
 (OpenSTA on the routed database of that run, slow corner).
