@@ -31,7 +31,7 @@ STEP = onetone.STEP
 
 # levels of 12 ns, read over their last 5 ns (12 carrier periods) before the ramp; against the one-tone
 # bench's 20 ns levels the cell's gain moved by at most 0.015 dB and the macro's by 0.035 dB, in half the
-# time (note on the cost of the model bench)
+# time (note on the cost of the model's block runs)
 LEVEL_TIME = 12e-9
 WINDOW = 5e-9
 
@@ -47,7 +47,7 @@ MACRO_SAVED = ("v(src)", "v(sec)")
 MACRO_OPTIONS = "method=trap reltol=1e-3"
 MACRO_STEP = 20e-12
 
-# two-tone runs of the model: Gear at 5 ps is within 0.03 dB of 2.5 ps
+# two-tone runs of the model: Gear at 5 ps came within 0.03 dB of 2.5 ps at tt_2v5_27c
 TWO_TONE_STEP = 5e-12
 
 PARALLEL = 5
@@ -194,25 +194,21 @@ def macro_sweep(corner, code, levels, name="macro"):
 def macro_comparison(corner, code, parameters, model_input_dbm):
     """The macro's one-tone sweep and the model's, with its own envelope path, at the same levels, or None
     when the macro does not compress within MACRO_LEVELS_DBM."""
-    levels = macro_levels(model_input_dbm)
-    macro = macro_sweep(corner, code, levels, "macro")
-    try:
-        point = p1db(levels, macro["output_dbm"])
-    except CompressionError as problem:
-        if len(levels) == len(MACRO_LEVELS_DBM):
-            print(f"the macro does not compress within {levels[-1]:g} dBm ({problem}), so it is not compared")
-            return None
-
-        # the model compressed too early for this macro, so the sweep is run again over every level
-        levels = list(MACRO_LEVELS_DBM)
-        macro = macro_sweep(corner, code, levels, "macro_all")
+    attempts = [macro_levels(model_input_dbm)]
+    if len(attempts[0]) < len(MACRO_LEVELS_DBM):
+        # should the model compress too early for this macro, the sweep is run again over every level
+        attempts.append(list(MACRO_LEVELS_DBM))
+    for levels in attempts:
+        macro = macro_sweep(corner, code, levels, f"macro_{len(levels)}")
         try:
             point = p1db(levels, macro["output_dbm"])
         except CompressionError as problem:
-            print(f"the macro does not compress within {levels[-1]:g} dBm ({problem}), so it is not compared")
-            return None
-    model = model_sweep(corner, parameters, "model_macro", levels)
-    return np.array(levels, dtype=float), macro, model, point
+            failure = problem
+            continue
+        model = model_sweep(corner, parameters, "model_macro", levels)
+        return np.array(levels, dtype=float), macro, model, point
+    print(f"the macro does not compress within {MACRO_LEVELS_DBM[-1]:g} dBm ({failure}), so it is not compared")
+    return None
 
 
 def two_tone_run(runner, parameters, vcg, drive_dbm, name):
