@@ -67,6 +67,12 @@ linearity map of pa_cell, the crossings of the ranges (where the CS device peaks
 6 dB past P1dB at ff_2v7_105c and 2.7 V, listed as open), the model's long records and the cost of
 sign-off. doc/datasheet.rst is the reference manual, with the trim procedure and the main curves.
 
+Rows added after that run: the model bench now also gives the improvement of adaptive over fixed bias at
+every corner from two-tone runs of the fitted model (model_imd3_gain, at least 4 dB), and its gain against
+the whole macro's one-tone sweep (model_gain_macro, printed). At commit 120a67a the model's improvement is
+3.86, 4.52 and 0.65 dB at tt_2v5_27c, ss_2v3_m40c and ff_2v7_105c against 4.72, 5.00 and 0.66 dB on
+transistors, so the row is missed at tt_2v5_27c and ff_2v7_105c and listed in `signoff/pending`.
+
 ## Blocks
 
 | block | file | view | function |
