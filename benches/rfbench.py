@@ -191,7 +191,7 @@ def cell_harness(corner, source, vcg, vcs, title="pa_cell block run at a held vc
 
 def dc_harness(corner, code, half, held=None, title="pa_cell with its bias, dc"):
     """The cell, detector, shaper and bias at DC. With held=None the shaper drives vcg as in the macro,
-    through envoffset in series with its env input; otherwise vcg is held at vcgset behind the shaper's
+    through venvoffset in series with its env input; otherwise vcg is held at vcgset behind the shaper's
     output resistance and the shaper drives a copy of the vcg node's load."""
     shaper_out = "vcg" if held is None else "vcgsh"
     lines = [
