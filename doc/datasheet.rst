@@ -395,6 +395,18 @@ Model and logic
      - 14.05
      - 13.35
      - 13.70
+   * - model IMD3 improvement, adaptive over fixed (dB)
+     - model's own P1dB - 6 dB, 10 MHz spacing
+     - at least 4 (project row)
+     - 3.86
+     - 4.52
+     - 0.65
+   * - model gain against the macro's one-tone sweep (dB)
+     - largest difference, every drive up to the macro's P1dB, adaptive mode
+     - at most 0.5 (stretch)
+     - 0.227
+     - 0.162
+     - 0.190
    * - failed checks of the SAR logic bench
      - RTL in Icarus
      - 0
@@ -427,7 +439,11 @@ Model and logic
      -
 
 The model's P1dB lies within 0.17 dB of the transistors' at the corner supply (13.93, 13.21 and 13.53 dBm
-in the one-tone bench). The logic and flow figures have no process corner and are entered under tt. The
+in the one-tone bench). The model's IMD3 improvement and its gain against the macro come from the model
+bench at commit 120a67a (``make model-records``), not from the CI run above. On transistors the two-tone
+bench gives an improvement of 4.72, 5.00 and 0.66 dB at the same commit (its own run at tt_2v5_27c and
+``make twotone-corners``), so the model reads 0.86 dB low at tt_2v5_27c, and the row is missed there and
+at ff_2v7_105c (note on the model's improvement). The logic and flow figures have no process corner and are entered under tt. The
 flow's worst setup slack is that of the 20 ns bound on the release of rst_n at the reset pins. The worst
 clocked path, from a tester input, has 158.8 ns of slack and the worst path between registers 197.7 ns
 (OpenSTA on the routed database of that run, slow corner).
@@ -438,7 +454,9 @@ Typical curves
 The curves are drawn by doc/curves.py (``make curves``) from the run folder of the CI run of commit
 1e5c826 and from ``make model-records`` at the same commit, whose fitted model parameters equal those of
 the CI run at every corner. Transistor curves are those of the sign-off benches; curves labelled model
-are runs of the Verilog-A model fitted at that corner (doc/generated/model-records.rst).
+are runs of the Verilog-A model fitted at that corner. doc/generated/model-records.rst holds the model
+records of a later commit, whose block runs use shorter levels; at the test point its IMD3 lies within
+0.1 dB of the curves'.
 
 .. figure:: curves_onetone.png
 
@@ -519,6 +537,18 @@ its run folder, and compares the model with the transistors through the same ste
 is set to the envelope bench's delay less that of the detector's poles and is not fitted, since a stepped
 sweep does not see it. The model is valid near the 2.4 GHz carrier (its AM-PM uses the carrier frequency),
 for drives up to the top of the fitted sweep (3 dBm available), and at the corner of its fit.
+
+The same bench then checks the fitted model against runs that it was not fitted on. The whole macro is
+swept in adaptive mode as the one-tone bench drives it, up to the first level past its compression point,
+and the model with its own envelope path is swept through the same levels; the largest gain difference up
+to the macro's P1dB is printed (gain_error_macro_db). The model also runs the two-tone test of the
+specification in both modes: 2.395 and 2.405 GHz, 30 ns of settling and a 200 ns window, at a total output
+6 dB under the model's own P1dB in adaptive mode, read between two runs that bracket it. The adaptive mode
+uses the model's envelope path and the fixed mode holds vcg at the macro's fixed-mode value, so the
+improvement of adaptive over fixed bias (imd3_gain_db) is known at every corner, where the transistors'
+two-tone bench compares the modes at tt_2v5_27c only. All sweeps of this bench use levels of 12 ns read
+over 5 ns, and the macro's sweep the trapezoidal rule at 20 ps (note on the cost of the model's block
+runs).
 
 Layout
 ------
