@@ -6,11 +6,11 @@ xcib ibsh vdd cap_cmim w=26u l=26u ; 1 pf holds every copy's vsg through a suppl
 xpp sp ibsh vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 100 ua first tail
 
 * preamplifier
-* two resistively loaded lv pmos pairs with a gain near 3 each, short for speed, so the steering pair turns
-* over within about 15 mv of env; the reference side's source resistor sets the threshold
+* three resistively loaded lv pmos pairs with a gain near 2 to 4 each, short for speed, so the steering pair
+* turns over within about 15 mv of env at every corner; the reference side's source resistor sets the threshold
 xa1 oe env sp sp sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; env side, own well at the pair's source, every terminal under 0.8 v
 xa2 or envref st sp sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; reference side
-xrt sp st vss rppd w=2u l=2u ; 250 ohm, a threshold near 20 mv of env
+xrt sp st vss rsil w=0.5u l=20.5u ; 250 ohm, a threshold near 20 mv of env; rsil moves the knee up where it is hot and down where it is cold
 xre oe vss vss rppd w=1u l=25u ; 6.5 k, 0.33 v at 50 ua
 xrr or vss vss rppd w=1u l=25u ; same as xre
 xpp2 sb ibsh vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 100 ua second tail
@@ -18,24 +18,31 @@ xb1 pe or sb sb sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.
 xb2 pr oe sb sb sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; follows the reference
 xrpe pe vss vss rppd w=1u l=30u ; 7.8 k, 0.39 v at 50 ua
 xrpr pr vss vss rppd w=1u l=30u ; same as xrpe
+xpp3 sc ibsh vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 100 ua third tail
+xg1 qr pe sc sc sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; drives the level side of the steering pair
+xg2 qe pr sc sc sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; drives the far side
+xrqe qe vss vss rppd w=1u l=17u ; 4.4 k, a gain near 2 at the fast corner and a light load for the second stage
+xrqr qr vss vss rppd w=1u l=17u ; same as xrqe
 
 * steering pair
 * its tail is a copy of cs_bias's tail sink, which is off in fixed mode; the reference side feeds the
 * level node, so a rising env moves the tail away from it
+* the pair's well is on vdd: its body effect keeps xq1 out of triode with its drain on the level node and its
+* gate near 0.3 v, where the hot fast corner's low threshold let xq2 take a third of the tail at rest
 xtd tail tail vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 40 ua diode on cs_bias's tail sink
 xtt ss tail vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; steering tail
-xq1 lvl pr ss ss sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; feeds the level node while env is low, own well
-xq2 vss pe ss ss sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; takes the tail once env passes the threshold
+xq1 lvl qr ss vdd sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; feeds the level node while env is low, small for a light third stage
+xq2 vss qe ss vdd sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; takes the tail once env passes the threshold
 
 * level node
 * the level is the cs drain voltage at rest, so the cg gate sits one replica vgs above it
 * a supply step reaches the level through xpa's drain-to-well junction, so xpa feeds it through a
 * cascode in its own well, and a plate on the cascode's source returns the step's charge to ground
 xpa pa ibsh vdd vdd sg13_hv_pmos w=64u l=2u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; 160 ua
-xpk lvl pcg pa pa sg13_hv_pmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; cascode, its source near 1.4 v
+xpk lvl pcg pa pa sg13_hv_pmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; cascode, its source near 1.6 v
 xcpa pa vss cap_cmim w=26u l=26u ; 1 pf
-xpb pcg ibsh vdd vdd sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 25 ua
-xnb pcg pcg vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode gate near 0.5 v
+xpb pcg ibsh vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 100 ua, so the cascode gate is stiff against a supply step
+xnb pcg pcg vss vss sg13_lv_nmos w=2u l=0.75u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode gate near 0.75 v, so xpk stays saturated with the level at 1.05 v at the fast corner
 * the load is mostly rsil: its +3100 ppm/k lifts the level where the cs needs more headroom at its crest
 * (hot, fast) and lowers it where vcg nears vdd (cold, slow), against the reference's own process spread
 xrl lvl lm vss rppd w=2u l=2u ; 0.3 k

@@ -9,7 +9,7 @@ SIZES = {
     "xpp2": {"w": "40u", "l": "2u", "ng": "4"},
     "xpa": {"w": "64u", "l": "2u", "ng": "8"},
     "xpk": {"w": "32u", "l": "0.45u", "ng": "4"},
-    "xpb": {"w": "10u", "l": "2u", "ng": "2"},
+    "xpb": {"w": "40u", "l": "2u", "ng": "4"},
     "xpt": {"w": "10u", "l": "2u", "ng": "2"},
     "xpc": {"w": "10u", "l": "2u", "ng": "2"},
     "xtd": {"w": "16u", "l": "2u", "ng": "2"},
@@ -18,8 +18,11 @@ SIZES = {
     "xa2": {"w": "10u", "l": "0.13u", "ng": "2"},
     "xb1": {"w": "10u", "l": "0.13u", "ng": "2"},
     "xb2": {"w": "10u", "l": "0.13u", "ng": "2"},
-    "xq1": {"w": "40u", "l": "0.45u", "ng": "4"},
-    "xq2": {"w": "40u", "l": "0.45u", "ng": "4"},
+    "xpp3": {"w": "40u", "l": "2u", "ng": "4"},
+    "xg1": {"w": "10u", "l": "0.13u", "ng": "2"},
+    "xg2": {"w": "10u", "l": "0.13u", "ng": "2"},
+    "xq1": {"w": "20u", "l": "0.45u", "ng": "4"},
+    "xq2": {"w": "20u", "l": "0.45u", "ng": "4"},
     "xrep": {"w": "16u", "l": "0.45u", "ng": "2"},
     "xnt": {"w": "4u", "l": "0.25u", "ng": "1"},
     "xet": {"w": "32u", "l": "0.25u", "ng": "8"},
@@ -33,14 +36,16 @@ SIZES = {
     "xdm": {"w": "40u", "l": "0.45u", "ng": "4"},
     "xdb": {"w": "40u", "l": "0.45u", "ng": "4"},
     "xnd": {"w": "12u", "l": "0.45u", "ng": "2"},
-    "xnb": {"w": "2u", "l": "0.5u", "ng": "1"},
+    "xnb": {"w": "2u", "l": "0.75u", "ng": "1"},
     "xm2": {"w": "200u", "l": "0.45u", "ng": "20"},
     "xsk": {"w": "60u", "l": "0.45u", "ng": "10"},
-    "xrt": {"w": "2u", "l": "2u"},
+    "xrt": {"w": "0.5u", "l": "20.5u"},
     "xre": {"w": "1u", "l": "25u"},
     "xrr": {"w": "1u", "l": "25u"},
     "xrpe": {"w": "1u", "l": "30u"},
     "xrpr": {"w": "1u", "l": "30u"},
+    "xrqe": {"w": "1u", "l": "17u"},
+    "xrqr": {"w": "1u", "l": "17u"},
     "xrl": {"w": "2u", "l": "2u"},
     "xrls": {"w": "0.5u", "l": "35.5u", "b": "9"},
     "xrs": {"w": "2u", "l": "37.7u"},
@@ -63,8 +68,11 @@ NETS = {
     "xa2": ("or", "envref", "st"),
     "xb1": ("pe", "or", "sb"),
     "xb2": ("pr", "oe", "sb"),
-    "xq1": ("lvl", "pr", "ss"),
-    "xq2": ("vss", "pe", "ss"),
+    "xpp3": ("sc", "ibsh", "vdd"),
+    "xg1": ("qr", "pe", "sc"),
+    "xg2": ("qe", "pr", "sc"),
+    "xq1": ("lvl", "qr", "ss"),
+    "xq2": ("vss", "qe", "ss"),
     "xrep": ("vdd", "vcg", "srep"),
     "xnt": ("nt", "nt", "vss"),
     "xet": ("etail", "nt", "vss"),
@@ -86,6 +94,8 @@ NETS = {
     "xrr": ("or", "vss"),
     "xrpe": ("pe", "vss"),
     "xrpr": ("pr", "vss"),
+    "xrqe": ("qe", "vss"),
+    "xrqr": ("qr", "vss"),
     "xrl": ("lvl", "lm"),
     "xrls": ("lm", "vss"),
     "xrs": ("srep", "vss"),
@@ -100,10 +110,11 @@ PORTS = ["env", "envref", "vcg", "ibsh", "tail", "vdd", "vss"]
 PMOS_LINES = [
     [("pmos", "sp", ["dummy", "xa1", "xa2", "xa2", "xa1", "dummy"]),
      ("pmos", "sb", ["dummy", "xb1", "xb2", "xb2", "xb1", "dummy"]),
+     ("pmos", "sc", ["dummy", "xg1", "xg2", "xg2", "xg1", "dummy"]),
      ("pmosHV", "pa", ["xpk"]),
-     ("pmosHV", "ss", ["dummy", "xq1", "xq2", "xq2", "xq1", "dummy"]),
+     ("pmosHV", "vdd", ["dummy", "xq1", "xq2", "xq2", "xq1", "dummy"]),
      ("pmosHV", "vdd", ["dummy", "xdm", "xda", "xdb", "xm2", "dummy"])],
-    [("pmosHV", "vdd", ["dummy", "xpt", "xpp", "xpa", "xpa", "xpp2", "xpc", "xpb", "dummy"]),
+    [("pmosHV", "vdd", ["dummy", "xpt", "xpp", "xpa", "xpa", "xpp2", "xpp3", "xpc", "xpb", "dummy"]),
      ("pmosHV", "vdd", ["dummy", "xtd", "xtt", "dummy"])],
 ]
 NMOS_LINES = [
@@ -113,7 +124,9 @@ NMOS_LINES = [
      ("nmos", ["xnb"])],
 ]
 CAPS = ["xcpa", "xcib"]
-RESISTORS = ["dummy", "xre", "xrr", "dummy", "xrpe", "xrpr", "dummy", "xrt", "xrs", "xrl", "xrls"]
+RESISTORS = ["dummy", "xre", "xrr", "dummy", "xrpe", "xrpr", "dummy", "xrqe", "xrqr", "dummy", "xrt", "xrs", "xrl",
+             "xrls"]
+RSIL = {"xrt", "xrls"}
 
 OUTPUT = "build/gds/cg_shaper.gds"
 
@@ -389,7 +402,7 @@ def plan_resistors(entries):
             ends = [(net, head, head.bottom > 0) for net, head in zip(nets, (heads[0], heads[-1]))]
             advance = extent.width()
         else:
-            cell = pcell("rppd", size)
+            cell = pcell("rsil" if name in RSIL else "rppd", size)
             offset = x
             lower, upper = shapes_of(cell, "Metal1", offset)
             ends = [(nets[0], upper, True), (nets[1], lower, False)]
