@@ -10,7 +10,7 @@ xpp sp ibsh vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=4
 * turns over within about 15 mv of env at every corner; the reference side's source resistor sets the threshold
 xa1 oe env sp sp sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; env side, own well at the pair's source, every terminal under 0.8 v
 xa2 or envref st sp sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; reference side
-xrt sp st vss rsil w=0.5u l=20.5u ; 250 ohm, a threshold near 20 mv of env; rsil moves the knee up where it is hot and down where it is cold
+xrt sp st vss rsil w=0.5u l=22.5u ; 330 ohm, a threshold near 20 mv of env; rsil moves the knee up where it is hot and down where it is cold
 xre oe vss vss rppd w=1u l=25u ; 6.5 k, 0.33 v at 50 ua
 xrr or vss vss rppd w=1u l=25u ; same as xre
 xpp2 sb ibsh vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 100 ua second tail
