@@ -7,10 +7,11 @@ xpp sp ibsh vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=4
 
 * preamplifier
 * three resistively loaded lv pmos pairs with a gain near 2 to 4 each, short for speed, so the steering pair
-* turns over within about 15 mv of env at every corner; the reference side's source resistor sets the threshold
+* turns over within 10 to 35 mv of env at every corner
+* the reference side's source resistor sets the threshold
 xa1 oe env sp sp sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; env side, own well at the pair's source, every terminal under 0.8 v
 xa2 or envref st sp sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; reference side
-xrt sp st vss rsil w=0.5u l=22.5u ; 330 ohm, a threshold near 20 mv of env; rsil moves the knee up where it is hot and down where it is cold
+xrt sp st vss rsil w=0.5u l=22.5u ; 330 ohm at 27 c, a threshold near 20 mv of env, rsil so that the knee moves up when hot and down when cold
 xre oe vss vss rppd w=1u l=25u ; 6.5 k, 0.33 v at 50 ua
 xrr or vss vss rppd w=1u l=25u ; same as xre
 xpp2 sb ibsh vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 100 ua second tail
@@ -27,11 +28,11 @@ xrqr qr vss vss rppd w=1u l=17u ; same as xrqe
 * steering pair
 * its tail is a copy of cs_bias's tail sink, which is off in fixed mode; the reference side feeds the
 * level node, so a rising env moves the tail away from it
-* the pair's well is on vdd: its body effect keeps xq1 out of triode with its drain on the level node and its
-* gate near 0.3 v, where the hot fast corner's low threshold let xq2 take a third of the tail at rest
+* the pair's well is on vdd, so its body effect keeps xq1 saturated with its drain on the level node and its
+* gate near 0.3 v, where in a well on ss xq1 ran in triode at the fast hot corner and xq2 took most of the tail at rest
 xtd tail tail vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 40 ua diode on cs_bias's tail sink
 xtt ss tail vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; steering tail
-xq1 lvl qr ss vdd sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; feeds the level node while env is low, small for a light third stage
+xq1 lvl qr ss vdd sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; feeds the level node while env is low, 20 um to load the third stage lightly
 xq2 vss qe ss vdd sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; takes the tail once env passes the threshold
 
 * level node

@@ -2,7 +2,7 @@ Layout of cg_shaper
 ===================
 
 cg_shaper is drawn by ``layout/cg_shaper.py``, a KLayout script that places the kit's SG13_dev PCells
-(pmos, pmosHV, nmos, nmosHV, rppd, cmim, ptap1, ntap1 and via_stack) and routes them from a net table.
+(pmos, pmosHV, nmos, nmosHV, rppd, rsil, cmim, ptap1, ntap1 and via_stack) and routes them from a net table.
 ``make layout`` writes ``build/gds/cg_shaper.gds``. Every device size is set in the ``SIZES`` table at
 the top of the script, the nets of every device in ``NETS``, and the order of the devices in the lists
 ``PMOS_LINES``, ``NMOS_LINES`` and ``RESISTORS``. A new size is one edit in ``SIZES``, and the rows,
@@ -10,7 +10,7 @@ straps, risers and bus move with it.
 
 .. image:: ../cg_shaper_layout.png
 
-The picture is made by ``make pictures`` (``layout/snapshot.py``) from the GDS of commit a709de0.
+The picture is made by ``make pictures`` (``layout/snapshot.py``) from the GDS of commit d253586.
 
 Floorplan
 ---------
@@ -36,19 +36,23 @@ devices and nothing else, so the lv pairs of the preamplifier stay thin-oxide de
      - own well on sb
      - common-centroid quad of the second preamplifier pair (lv)
    * - pmos, lower line, third
+     - dummy, xg1, xg2, xg2, xg1, dummy
+     - own well on sc
+     - common-centroid quad of the third preamplifier pair (lv)
+   * - pmos, lower line, fourth
      - xpk
      - own well on pa
      - level cascode under xpa and next to xq1, both drains on lvl
-   * - pmos, lower line, fourth
-     - dummy, xq1, xq2, xq2, xq1, dummy
-     - own well on ss
-     - common-centroid quad of the steering pair
    * - pmos, lower line, fifth
+     - dummy, xq1, xq2, xq2, xq1, dummy
+     - vdd
+     - common-centroid quad of the steering pair
+   * - pmos, lower line, sixth
      - dummy, xdm, xda, xdb, xm2, dummy
      - vdd
      - diodes together, pass device next to its diode xdb
    * - pmos, upper line, first
-     - dummy, xpt, xpp, xpa, xpa, xpp2, xpc, xpb, dummy
+     - dummy, xpt, xpp, xpa, xpa, xpp2, xpp3, xpc, xpb, dummy
      - vdd
      - every copy of ibsh in one row
    * - pmos, upper line, second
@@ -72,21 +76,26 @@ devices and nothing else, so the lv pairs of the preamplifier stay thin-oxide de
      - ptap1
      - cascode gate diode beside the other lv nmos
    * - right of the nmos lines
-     - dummy, xre, xrr, dummy, xrpe, xrpr, dummy, xrt, xrs, xrl, xrls
+     - dummy, xre, xrr, dummy, xrpe, xrpr, dummy, xrqe, xrqr, dummy, xrt, xrs, xrl, xrls
      - ptap1
-     - preamplifier loads side by side between dummies, the level load and the replica resistor together
+     - preamplifier loads in pairs between dummies, the level load and the replica resistor together
 
 A device named twice in a row is drawn as two halves with half the width and half the fingers
-(xa1, xa2, xb1, xb2, xq1, xq2, xc1, xc2, xe1, xe2 and xpa). LVS merges parallel devices, so the
+(xa1, xa2, xb1, xb2, xg1, xg2, xq1, xq2, xc1, xc2, xe1, xe2 and xpa). LVS merges parallel devices, so the
 schematic keeps one instance of each. A dummy copies one finger of its neighbour and has its gate,
 source and drain on the row's tap net, which is the well's net in a pmos row. The dummy bars of the
-resistor group are shorted in Metal1 and tied to vss. The sources of xa1, xb1, xb2, xq1, xq2 and
+resistor group are shorted in Metal1 and tied to vss. The sources of xa1, xb1, xb2, xg1, xg2 and
 xpk are on their well's net and drop straight to the row's ntap1 strip, which carries that net (sp,
-sb, ss or pa) to its riser. Each well is spaced at least 1.8 um from the next one.
+sb, sc or pa) to its riser. Each well is spaced at least 1.8 um from the next one.
+
+The steering pair's well is on vdd for its body effect (see the note on the adaptive span at the
+corners), so its common source ss has a Metal2 strap of its own and the drain junction of xq1 faces vdd.
+That junction (3.8 um2 at 20 um) is a third of xpa's, and the supply step of the stability bench still
+settles with the damping that the specification's row asks for.
 
 xpk has a well of its own on pa, so the junction of its drain (lvl) faces pa, which xcpa holds, and
-not vdd. It stands in the lower line, under the first half of xpa and next to xq1, so the lvl risers
-of both drains are short and reach the bus without crossing the upper line. xnb is only 2 um
+not vdd. It stands in the lower line, under xpp2 and next to xq1, so the lvl risers of both drains are
+short and reach the bus without crossing the upper line. xnb is only 2 um
 wide, too short for the three straps of the lv row, and is drawn as a row of its own beside it.
 
 Source and drain columns carry one Metal2 strap per net across the row, and the gates of each device
@@ -97,7 +106,7 @@ leftmost free place in its span, and the risers whose spans end first are placed
 assigns the strap and track heights, the riser positions and the bus tracks itself, and stops with an
 error when a row has too many straps for its fingers or a riser finds no room.
 
-The rsil level load (xrls) has nine bends, which the kit's rsil PCell cannot draw. The script draws it
+The threshold resistor xrt is a straight rsil PCell (0.5 um by 20.5 um). The rsil level load (xrls) has nine bends, which the kit's rsil PCell cannot draw. The script draws it
 from ten 35.5 um stripes at the minimum poly space of 0.18 um, joined by bends at alternate ends, with
 the contact heads of a straight rsil PCell at both ends. This is the geometry that the kit's model
 assumes for l = 35.5 um and b = 9, and extraction reports exactly those values. Both heads lie at the
@@ -128,11 +137,11 @@ also tied to the substrate ring.
 Results
 -------
 
-The block is 99.4 um by 96.8 um (9618 um2). ``signoff run -j 2 signoff/cg_shaper.toml`` on commit
-a709de0 found no DRC error in the kit's KLayout deck, matched LVS (41 devices and 7 ports, after the
-halves and fingers were merged and the dummies dropped), extracted 546 fF of wiring capacitance, and
-caught the planted fault in LVS. The whole run took 37 s. The extracted netlist of that run holds
-33 fF of wiring capacitance on lvl.
+The block is 115.0 um by 98.3 um (11306 um2). ``signoff run -j 1 signoff/cg_shaper.toml`` on commit
+da8b4e3 found no DRC error in the kit's KLayout deck, matched LVS (46 devices and 7 ports, after the
+halves and fingers were merged and the dummies dropped), extracted 626 fF of wiring capacitance, and
+caught the planted fault in LVS. The whole run took 2 minutes on one core. The extracted netlist of
+that run holds 34 fF of wiring capacitance on lvl.
 
 The ``block`` bench drives the extracted netlist with its real load: the two 500 um sg13_hv_nmos CG
 gates of pa_cell, whose sources are held at 0.9 V and drains at vdd, and the 4 pF vcg plate. ibsh is
@@ -150,48 +159,72 @@ envref with 5 mV at 10 MHz on top, and the phase of the falling vcg is read over
      - ss_2v3_m40c
      - ff_2v7_105c
    * - vcg, adaptive, undriven (vcg_high_v)
-     - 2.055 V
-     - 2.039 V
-     - 1.919 V
+     - 2.085 V
+     - 2.033 V
+     - 2.079 V
    * - vcg, fixed (vcg_low_v)
-     - 1.817 V
-     - 1.795 V
-     - 1.785 V
+     - 1.815 V
+     - 1.789 V
+     - 1.816 V
    * - change of vcg with vdd, adaptive (vcg_supply_mv_per_v)
-     - -14.1 mV/V
-     - 0.4 mV/V
-     - -20.5 mV/V
+     - -8.7 mV/V
+     - 18.3 mV/V
+     - -7.0 mV/V
    * - change of vcg with vdd, schematic
-     - -14.1 mV/V
-     - 0.4 mV/V
-     - -20.5 mV/V
+     - -8.7 mV/V
+     - 18.2 mV/V
+     - -7.0 mV/V
    * - lag of vcg behind env at 10 MHz (vcg_lag_ns)
-     - 2.38 ns
-     - 2.32 ns
-     - 2.40 ns
+     - 2.35 ns
+     - 2.35 ns
+     - 2.35 ns
    * - lag of vcg behind env, schematic
-     - 2.25 ns
-     - 2.18 ns
-     - 2.33 ns
+     - 2.06 ns
+     - 2.16 ns
+     - 2.08 ns
    * - gain from env to vcg at 10 MHz (vcg_gain)
-     - 7.5
-     - 9.8
-     - 2.2
+     - 12.3
+     - 3.6
+     - 7.6
    * - mean vcg during the lag run (vcg_mid_v)
-     - 1.893 V
-     - 1.852 V
-     - 1.865 V
+     - 1.874 V
+     - 1.800 V
+     - 1.946 V
    * - supply current (idd_ma)
-     - 1.65 mA
-     - 1.47 mA
-     - 1.75 mA
+     - 1.84 mA
+     - 1.64 mA
+     - 2.01 mA
 
-The schematic rows come from ``signoff sim -j 2 signoff/cg_shaper.toml block --schematic`` on the same
-commit, and agree with the extracted ones in vcg_high_v, vcg_low_v and idd_ma to the printed digits.
+The schematic rows come from ``signoff sim -j 1 signoff/cg_shaper.toml block --schematic`` on the same
+commit, and agree with the extracted ones in vcg_high_v, vcg_low_v and idd_ma within 1 mV and 0.01 mA.
 The vcg_supply row (at most 100 mV/V either way at every corner) is met at all three corners. The
-layout adds 0.07 to 0.14 ns to the lag of the schematic. The gain is lowest at ff_2v7_105c, where the
-whole swing from vcg high to vcg low is 0.13 V against 0.24 V at tt_2v5_27c. The run has no mismatch.
+layout adds 0.19 to 0.29 ns to the lag of the schematic, most of it on the preamplifier's six output
+nodes. At ss_2v3_m40c the lag run's 25 mV offset lies past the knee (15 to 25 mV there), so vcg sits
+near its floor and the gain is low. The run has no mismatch.
+
+The shaper draws 1.84 mA at tt_2v5_27c, over the 1.5 mA that the architecture allots to it. The third
+stage takes 0.1 mA and the cascode-gate branch 0.1 mA (0.025 mA before).
 
 In fixed mode the tail diode carries no current, and the operating point at ss_2v3_m40c then fell back
 to a transient one. The bench gives the tail node a starting guess (``.nodeset``), after which every
-operating point converges directly, with the same figures.
+operating point converges directly, with the same figures. In fixed mode the steering pair's common
+source ss is left without any current at all, since the pair's well is no longer on it; an operating
+point of the block at ss_2v3_m40c fell back to a transient one once in the run of d253586 and not in
+the run of da8b4e3.
+
+Floating nets in the extraction
+-------------------------------
+
+The extracted netlist ties 14 nets to ground through ``Rfloat`` (1e15 ohm), which is how the extraction
+marks a net that touches no device terminal. All of them lie at y = -40.53 um, the lower edge of the
+resistor bodies, and each is the body of one of the 14 resistors of the resistor row, the three dummies
+included: Magic gives a resistor's body (``pres`` for rppd, ``nres`` for rsil in ``flat.ext``) a node of
+its own and lists it as the body terminal of the device, which the kit's three-terminal models do not
+have. No metal of the block floats. The dummy resistors have both heads joined in Metal1 and tied to
+vss, and the dummy transistors have every terminal on their rail.
+
+These nodes cannot be tied to vss without shorting the resistors, so the count stays at one for each
+resistor. What the simulation loses is the body's own capacitance, 0.7 to 10.6 fF for the rppd bars
+and 25.7 fF for the rsil level load xrls, which belongs half to each end of its resistor. For lvl this
+is about 13 fF more than the 34 fF that the extraction puts on it.
+

@@ -109,3 +109,20 @@ offset env - envref is below 1e-4 mV because the run has no mismatch.
 The CS gate levels (vcs_dc) in ``signoff/env_det.toml`` were read from the envelope bench of the macro
 on the schematic at the same three corners, with the CS gate nodes saved, and must be read again when
 cs_bias changes.
+
+Floating nets in the extraction
+-------------------------------
+
+The extracted netlist ties 8 nets to ground through ``Rfloat`` (1e15 ohm), which is how the extraction
+marks a net that touches no device terminal. Each of them is the body of one of the 8 rppd resistors:
+Magic gives a resistor's body (layer ``pres`` in ``flat.ext``) a node of its own, names it after the lower
+left corner of the body (for example ``net_20_26_2_4`` for the first section of the srf filter, whose
+body starts at x = 20.26 um, y = 2.4 um), and lists it as the body terminal of the ``rppd`` device, which
+the kit's three-terminal rppd model does not have. No metal of the block floats. The dummy followers
+have gate, source and drain on vss, and every resistor head is wired.
+
+These nodes cannot be tied to vss without shorting the resistors, so the count stays at one for each
+resistor. What the simulation loses is the body's own capacitance, 2.3 to 2.5 fF for each 12 um filter
+section, 1.8 fF for each 9.6 um load and 7.0 to 7.2 fF for each 38 um common-mode resistor (extraction at
+commit bb1cb3b), which belongs half to each end of its resistor and is left out of the extracted load of
+srf, sref, the filter nodes and gcm.
