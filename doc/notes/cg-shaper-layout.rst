@@ -10,7 +10,7 @@ straps, risers and bus move with it.
 
 .. image:: ../cg_shaper_layout.png
 
-The picture is made by ``make pictures`` (``layout/snapshot.py``) from the GDS of commit d253586.
+The picture is made by ``make pictures`` (``layout/snapshot.py``) from the GDS of commit da8b4e3.
 
 Floorplan
 ---------
