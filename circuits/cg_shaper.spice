@@ -43,7 +43,7 @@ xpa pa ibsh vdd vdd sg13_hv_pmos w=64u l=2u ng=8 as=14.56p ad=12.16p ps=83.64u p
 xpk lvl pcg pa pa sg13_hv_pmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; cascode, its source near 1.6 v
 xcpa pa vss cap_cmim w=26u l=26u ; 1 pf
 xpb pcg ibsh vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 100 ua, so the cascode gate is stiff against a supply step
-xnb pcg pcg vss vss sg13_lv_nmos w=2u l=0.75u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode gate near 0.75 v, so xpk stays saturated with the level at 1.05 v at the fast corner
+xnb pcg pcg vss vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; cascode gate near 0.6 v, so xpk stays saturated at the fast corner and xpa at the slow one
 * the load is mostly rsil: its +3100 ppm/k lifts the level where the cs needs more headroom at its crest
 * (hot, fast) and lowers it where vcg nears vdd (cold, slow), against the reference's own process spread
 xrl lvl lm vss rppd w=2u l=2u ; 0.3 k
