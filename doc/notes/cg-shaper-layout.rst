@@ -10,7 +10,7 @@ straps, risers and bus move with it.
 
 .. image:: ../cg_shaper_layout.png
 
-The picture is made by ``make pictures`` (``layout/snapshot.py``) from the GDS of commit da8b4e3.
+The picture is made by ``make pictures`` (``layout/snapshot.py``) from the GDS of commit f9fc871.
 
 Floorplan
 ---------
@@ -138,7 +138,7 @@ Results
 -------
 
 The block is 115.0 um by 98.3 um (11306 um2). ``signoff run -j 1 signoff/cg_shaper.toml`` on commit
-da8b4e3 found no DRC error in the kit's KLayout deck, matched LVS (46 devices and 7 ports, after the
+f9fc871 found no DRC error in the kit's KLayout deck, matched LVS (46 devices and 7 ports, after the
 halves and fingers were merged and the dummies dropped), extracted 626 fF of wiring capacitance, and
 caught the planted fault in LVS. The whole run took 2 minutes on one core. The extracted netlist of
 that run holds 34 fF of wiring capacitance on lvl.
@@ -159,37 +159,37 @@ envref with 5 mV at 10 MHz on top, and the phase of the falling vcg is read over
      - ss_2v3_m40c
      - ff_2v7_105c
    * - vcg, adaptive, undriven (vcg_high_v)
-     - 2.085 V
-     - 2.033 V
-     - 2.079 V
+     - 2.086 V
+     - 2.037 V
+     - 2.080 V
    * - vcg, fixed (vcg_low_v)
-     - 1.815 V
-     - 1.789 V
      - 1.816 V
+     - 1.794 V
+     - 1.817 V
    * - change of vcg with vdd, adaptive (vcg_supply_mv_per_v)
-     - -8.7 mV/V
-     - 18.3 mV/V
-     - -7.0 mV/V
+     - -10.8 mV/V
+     - 4.5 mV/V
+     - -8.0 mV/V
    * - change of vcg with vdd, schematic
-     - -8.7 mV/V
-     - 18.2 mV/V
-     - -7.0 mV/V
+     - -10.8 mV/V
+     - 4.4 mV/V
+     - -8.0 mV/V
    * - lag of vcg behind env at 10 MHz (vcg_lag_ns)
-     - 2.35 ns
-     - 2.35 ns
-     - 2.35 ns
+     - 2.36 ns
+     - 2.36 ns
+     - 2.49 ns
    * - lag of vcg behind env, schematic
-     - 2.06 ns
-     - 2.16 ns
      - 2.08 ns
+     - 2.16 ns
+     - 2.23 ns
    * - gain from env to vcg at 10 MHz (vcg_gain)
      - 12.3
      - 3.6
      - 7.6
    * - mean vcg during the lag run (vcg_mid_v)
-     - 1.874 V
-     - 1.800 V
-     - 1.946 V
+     - 1.876 V
+     - 1.804 V
+     - 1.947 V
    * - supply current (idd_ma)
      - 1.84 mA
      - 1.64 mA
@@ -198,7 +198,7 @@ envref with 5 mV at 10 MHz on top, and the phase of the falling vcg is read over
 The schematic rows come from ``signoff sim -j 1 signoff/cg_shaper.toml block --schematic`` on the same
 commit, and agree with the extracted ones in vcg_high_v, vcg_low_v and idd_ma within 1 mV and 0.01 mA.
 The vcg_supply row (at most 100 mV/V either way at every corner) is met at all three corners. The
-layout adds 0.19 to 0.29 ns to the lag of the schematic, most of it on the preamplifier's six output
+layout adds 0.20 to 0.29 ns to the lag of the schematic, most of it on the preamplifier's six output
 nodes. At ss_2v3_m40c the lag run's 25 mV offset lies past the knee (15 to 25 mV there), so vcg sits
 near its floor and the gain is low. The run has no mismatch.
 
@@ -206,11 +206,11 @@ The shaper draws 1.84 mA at tt_2v5_27c, over the 1.5 mA that the architecture al
 stage takes 0.1 mA and the cascode-gate branch 0.1 mA (0.025 mA before).
 
 In fixed mode the tail diode carries no current, and the operating point at ss_2v3_m40c then fell back
-to a transient one. The bench gives the tail node a starting guess (``.nodeset``), after which every
-operating point converges directly, with the same figures. In fixed mode the steering pair's common
-source ss is left without any current at all, since the pair's well is no longer on it; an operating
-point of the block at ss_2v3_m40c fell back to a transient one once in the run of d253586 and not in
-the run of da8b4e3.
+to a transient one. The bench gives the tail node a starting guess (``.nodeset``), after which the
+operating points converged directly at 805d831. Since the steering pair's well moved to vdd, its common
+source ss carries no current at all in fixed mode, and the fixed-mode operating point at ss_2v3_m40c
+falls back to a transient one again (signoff notes it). Its vcg_low_v agrees with the schematic run
+within 0.1 mV.
 
 Floating nets in the extraction
 -------------------------------

@@ -119,3 +119,159 @@ is cascoded, the detector's sections are 3.2 kohm and the vcg bypass 4 pF. The C
 gives an improvement of 4.78 dB at tt_2v5_27c and an IMD3 of -37.24 dBc or better at every corner. The
 CI run of commit e7eec05, whose two-tone bench reads IMD3 at the target between two bracketing runs by
 the trapezoidal rule at 10 ps, gives 4.72 dB and -37.14 dBc or better.
+
+The slow and fast corners
+-------------------------
+
+The specification holds the improvement at tt_2v5_27c only. Runs of commit 805d831 gave 5.0 dB at
+ss_2v3_m40c and 0.6 dB at ff_2v7_105c, where the steering pair did not steer at rest and the knee was a
+third as steep as at tt. The cause is given in the note on the adaptive span at the corners. Each
+attempt below was first judged by the shaper's static curve and the quasi-static calculation, then by
+the ``twotone`` bench with ``TWOTONE_COMPARE=1``, which runs both modes at any corner.
+
+Attempt 1: third stage and steering pair on vdd
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A third preamplifier stage was added, the steering pair was halved to 20 um and put in a well on vdd,
+and the level cascode's gate diode was lengthened (1 um by 1.5 um) so that the cascode stays saturated
+at ff. The threshold resistor stayed rppd. ``twotone --corner ff_2v7_105c --schematic`` on the working
+tree of that design (not committed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - P1dB
+     - IMD3 adaptive
+     - IMD3 fixed
+     - improvement
+   * - ff_2v7_105c
+     - 13.42 dBm
+     - -38.61 dBc
+     - -34.07 dBc
+     - 4.54 dB
+
+The row's 4 dB was met at ff with 0.5 dB to spare. The quasi-static calculation gave 5.0 dB at ss with
+the knee 4 mV later than its best place there, and 6.8 dB at tt with the knee 4 mV earlier than its best.
+
+Attempt 2: rsil threshold
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The threshold resistor became rsil (0.5 um by 20.5 um, 250 ohm at 27 C), so that the knee moves up where
+it is hot and down where it is cold. The quasi-static calculation gave 6.8, 6.1 and 6.0 dB at tt, ss and
+ff. The ``envelope`` bench on the schematic gave a lag of 3.19, 3.44 and 2.95 ns (4 ns allowed), but
+the ``stability`` bench gave a vcg damping of 0.44 at tt and 0.47 at ff, under the row's 0.5. The long
+cascode-gate diode made pcg a high-impedance node (about 10 kohm), and the supply step reached vcg
+through it. This design was not kept.
+
+Attempt 3: stiff cascode gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cascode gate diode went back to a short device (2 um by 0.75 um) fed 100 uA instead of 25 uA, which
+holds pcg at 0.73 to 0.76 V with a quarter of the impedance. ``TWOTONE_COMPARE=1 signoff sim
+signoff/shapacg.toml twotone --corner CORNER`` at commit d253586, extracted env_det and cg_shaper:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - P1dB
+     - IMD3 adaptive
+     - IMD3 fixed
+     - improvement
+     - asymmetry
+   * - tt_2v5_27c
+     - 13.77 dBm
+     - -38.11 dBc
+     - -33.61 dBc
+     - 4.50 dB
+     - 1.82 dB
+   * - ss_2v3_m40c
+     - 12.98 dBm
+     - -41.62 dBc
+     - -35.62 dBc
+     - 6.00 dB
+     - 0.83 dB
+   * - ff_2v7_105c
+     - 13.38 dBm
+     - -40.07 dBc
+     - -34.00 dBc
+     - 6.07 dB
+     - 0.15 dB
+
+The slow and fast corners gained 1.0 and 5.5 dB, but the typical corner, where the specification's
+row is judged, lost 0.2 dB against the CI run of 805d831 (4.72 dB). The quasi-static calculation had
+put the knee at tt about 4 mV earlier than its best place and the one at ss near its best. The vcg
+damping was 0.56, 0.77 and 0.68 at tt, ss and ff.
+
+Attempt 4: threshold at its place for the typical corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rsil threshold resistor was lengthened from 20.5 um to 22.5 um (330 ohm at 27 C), which moves the
+knee about 1.5 mV later at every corner. The quasi-static calculation gave 7.5, 5.7 and 5.9 dB at tt,
+ss and ff (6.8, 6.1 and 6.0 dB in attempt 3). The same runs at commit da8b4e3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - P1dB
+     - IMD3 adaptive
+     - IMD3 fixed
+     - improvement
+     - asymmetry
+   * - tt_2v5_27c
+     - 13.77 dBm
+     - -39.35 dBc
+     - -33.60 dBc
+     - 5.75 dB
+     - 1.63 dB
+   * - ss_2v3_m40c
+     - 12.97 dBm
+     - -41.20 dBc
+     - -35.63 dBc
+     - 5.57 dB
+     - 2.66 dB
+
+The ``envelope`` bench then found the vcg driver's dropout at ss_2v3_m40c at 0.160 V, over the row's
+0.15 V (0.136 V at 805d831). The cascode gate of attempt 3 had raised pa to 1.84 V there, so xpa ran
+out of headroom before the driver did once the supply fell. This design was not kept, and ff was not
+run.
+
+Attempt 5: cascode gate for both corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cascode-gate diode became 3 um by 0.5 um at 100 uA, which puts pcg at 0.60, 0.65 and 0.56 V at tt,
+ss and ff. xpa keeps 0.57 V at ss with 2.3 V and xpk 0.39 V at ff (saturation voltages 0.35 and
+0.30 V). The same runs at commit f9fc871:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - P1dB
+     - IMD3 adaptive
+     - IMD3 fixed
+     - improvement
+     - asymmetry
+   * - tt_2v5_27c
+     - TT_P1DB
+     - TT_AD
+     - TT_FX
+     - TT_GAIN
+     - TT_ASYM
+   * - ss_2v3_m40c
+     - SS_P1DB
+     - SS_AD
+     - SS_FX
+     - SS_GAIN
+     - SS_ASYM
+   * - ff_2v7_105c
+     - FF_P1DB
+     - FF_AD
+     - FF_FX
+     - FF_GAIN
+     - FF_ASYM
+
+This design is kept. The rows that the change touches are listed in the note on the adaptive span at
+the corners.
