@@ -52,8 +52,8 @@ lowest (0.31 V lv, 0.49 V hv at 105 C):
   fixed-mode vcg).
 - The first preamplifier stage had no headroom. Its input sits at env, near 0 V, so its sources sit one
   lv threshold above it (0.45 V at ff), and its 0.31 V output left 0.14 V across the devices against a
-  saturation voltage of 0.21 V. Its output conductance (134 uS) was that of its load, and its gain fell
-  to 1.66. With the triode steering pair the whole curve was a third as steep as at tt.
+  saturation voltage of 0.21 V. Its output conductance (134 uS) was close to that of its load (169 uS),
+  and its gain fell to 1.66. With the triode steering pair the whole curve was a third as steep as at tt.
 - The level cascode xpk ran in triode once lvl rose. Its gate comes from an lv nmos diode, 0.41 V at ff,
   so xpk had 0.25 V across it against 0.32 V of saturation voltage. lvl then lagged the steering current
   by 0.9 ns at 10 MHz, against 0.36 ns at tt.
@@ -80,8 +80,8 @@ unchanged.
    * - xq1, xq2
      - 40 um, well on ss
      - 20 um, well on vdd
-     - the body effect raises the threshold to 0.98 V at ff, so xq1 stays saturated; the smaller pair
-       loads the stage that drives it less
+     - the body effect raises the threshold to 0.98 V at ff, so xq1 stays saturated, and the smaller
+       pair loads the stage that drives it less
    * - xpp3, xg1, xg2, xrqe, xrqr
      - none
      - a third lv pmos stage, 100 uA, 4.4 kohm rppd loads
@@ -112,15 +112,15 @@ extracted blocks, file ``shaper_curve.txt``) before and after the change:
      - 2.040 / 1.818 / 1.818 V
      - 2.033 / 1.814 / 1.814 V
      - 1.890 / 1.788 / 1.762 V
-   * - vcg undriven / floor / fixed mode, da8b4e3
-     - 2.064 / 1.815 / 1.815 V
-     - 2.027 / 1.807 / 1.807 V
-     - 2.033 / 1.790 / 1.789 V
+   * - vcg undriven / floor / fixed mode, f9fc871
+     - 2.065 / 1.817 / 1.817 V
+     - 2.031 / 1.812 / 1.812 V
+     - 2.034 / 1.791 / 1.790 V
    * - steepest slope of vcg against env, bb1cb3b
      - 7.8 V/V
      - 11.4 V/V
      - 2.3 V/V
-   * - steepest slope of vcg against env, da8b4e3
+   * - steepest slope of vcg against env, f9fc871
      - 15.2 V/V
      - 18.1 V/V
      - 7.2 V/V
@@ -128,26 +128,26 @@ extracted blocks, file ``shaper_curve.txt``) before and after the change:
      - -8.77 dBm
      - -8.35 dBm
      - -7.25 dBm
-   * - knee of the fitted model (knee_input_dbm), da8b4e3
+   * - knee of the fitted model (knee_input_dbm), f9fc871
      - -7.98 dBm
-     - -8.59 dBm
+     - -8.50 dBm
      - -7.00 dBm
 
-The span from undriven to the fixed mode is now 0.249, 0.220 and 0.244 V. The model's rows hold at
-da8b4e3 (gain error 0.14, 0.15 and 0.10 dB, P1dB of the model 13.92, 13.24 and 13.53 dBm at tt, ss and
-ff).
+The span from undriven to the fixed mode is now 0.248, 0.219 and 0.244 V, and the fast corner's fixed
+mode sits on the floor of its adaptive curve as the other corners' do.
 
 The quasi-static calculation (``measure.quasistatic``, transistor gain and phase of pa_cell at five held
 vcg from the model bench at bb1cb3b, the detector's output from the same runs, the shaper's curve read
 on the schematic, a lag of 3.5 ns) gave 6.0, 5.0 and 2.0 dB of improvement at tt, ss and ff before the
-change and 7.5, 5.7 and 5.9 dB after it. It read the transistors' improvement within 0.2 dB at ss and
-ff and about 1.5 dB high at tt, both before and after.
+change and 7.4, 5.8 and 5.9 dB after it. Against the transistors it read 1.3 to 1.7 dB high at tt both
+times, within 0.3 dB at ss both times, and 1.4 dB high at ff before the change but 0.3 dB low after it,
+so it ranked the candidates but did not replace the two-tone runs.
 
 Results
 -------
 
-``TWOTONE_COMPARE=1 signoff sim signoff/shapacg.toml twotone --corner CORNER`` at commit d253586, with
-env_det and cg_shaper from their extracted layouts:
+``TWOTONE_COMPARE=1 signoff sim signoff/shapacg.toml twotone --corner CORNER`` at commit f9fc871, with
+env_det and cg_shaper from their extracted layouts, against the runs of 805d831:
 
 .. list-table::
    :header-rows: 1
@@ -157,26 +157,131 @@ env_det and cg_shaper from their extracted layouts:
      - IMD3 adaptive
      - IMD3 fixed
      - improvement
+     - improvement at 805d831
      - asymmetry
    * - tt_2v5_27c
-     - TT_P1DB
-     - TT_AD
-     - TT_FX
-     - TT_GAIN
-     - TT_ASYM
+     - 13.78 dBm
+     - -39.30 dBc
+     - -33.59 dBc
+     - 5.71 dB
+     - 4.7 dB
+     - 1.63 dB
    * - ss_2v3_m40c
-     - 12.98 dBm
-     - -41.62 dBc
-     - -35.62 dBc
-     - 6.00 dB
-     - 0.83 dB
+     - 13.08 dBm
+     - -41.09 dBc
+     - -35.23 dBc
+     - 5.86 dB
+     - 5.0 dB
+     - 1.86 dB
    * - ff_2v7_105c
      - 13.38 dBm
-     - -40.07 dBc
-     - -34.00 dBc
-     - 6.07 dB
-     - 0.15 dB
+     - -40.21 dBc
+     - -33.97 dBc
+     - 6.23 dB
+     - 0.6 dB
+     - 0.77 dB
 
-The fixed mode's vcg at ff rose from 1.763 V to 1.789 V, because the backward path through the steering
-pair is gone, and its IMD3 at ff is now -34.0 dBc against -36.5 dBc. The adaptive mode's own IMD3 at ff
-improved from -37.1 dBc to -40.1 dBc.
+At ff the improvement has two parts. The adaptive mode's own IMD3 fell from -37.1 dBc to -40.21 dBc, and
+the fixed mode's rose from -36.5 dBc to -33.97 dBc, because the fixed mode's vcg rose from 1.763 V to
+1.789 V once the backward path through the steering pair was gone. The fixed mode now holds vcg at the
+floor of the adaptive curve, which is the compression-level value that the fixed mode stands for.
+
+The rows that the change touches, each from ``signoff sim signoff/shapacg.toml BENCH --corner CORNER``
+at commit f9fc871 (the trim bench with ``--samples 4``), against the figures of 805d831 in the
+architecture:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - 805d831
+     - f9fc871
+     - bench and corner
+   * - p1db, ff_2v7_105c at 2.3 V
+     - at least 12 dBm
+     - 13.03 dBm
+     - 12.92 dBm
+     - onetone, ff_2v7_105c, ``--at vdd=2.3``
+   * - pae
+     - at least 20%
+     - 21.08%
+     - 20.85%
+     - onetone, ff_2v7_105c
+   * - vds_hv, vds_lv
+     - at most 3.63, 1.32 V
+     - 2.88, 1.13 V
+     - 2.74, 1.14 V
+     - vdspeak, ff_2v7_105c
+   * - imd3
+     - at most -30 dBc
+     - -37.1 dBc (ff)
+     - -39.30, -41.09, -40.21 dBc
+     - twotone, tt, ss, ff
+   * - envelope_delay
+     - at most 4 ns
+     - 3.58, 3.72, 3.25 ns
+     - 3.58, 3.79, 3.42 ns
+     - envelope, tt, ss, ff
+   * - vcg_supply
+     - -100 to 100 mV/V
+     - met
+     - -0.9, 16.5, -2.1 mV/V
+     - envelope, tt, ss, ff
+   * - vcg_supply_fixed
+     - -100 to 100 mV/V
+     - met
+     - -13.6, -4.1, -15.6 mV/V
+     - envelope, tt, ss, ff
+   * - vcg_dropout
+     - at most 0.15 V
+     - 0.136 V
+     - 0.140 V
+     - envelope, ss_2v3_m40c
+   * - vcg_damping
+     - at least 0.5
+     - 0.68
+     - 0.59, 0.80, 0.71
+     - stability, tt, ss, ff
+   * - iq_trim (4 samples)
+     - at most 5%
+     - met
+     - 1.80%, 1.53%
+     - trim, ss, ff
+   * - iq_fixed (4 samples)
+     - at most 5%
+     - met
+     - 1.08%, 2.60%
+     - trim, ss, ff
+   * - startup
+     - 0.5 to 1.5
+     - met
+     - 0.91
+     - startup, ss_2v3_m40c
+   * - idd_idle
+     - at most 28 mA
+     - met
+     - 15.48 mA
+     - idle, tt_2v5_27c
+   * - function
+     - at least 10 dB
+     - 12.29 dB
+     - 12.25 dB
+     - system, ff_2v7_105c
+   * - model_gain
+     - at most 0.5 dB
+     - met
+     - 0.14, 0.15, 0.10 dB
+     - model, tt, ss, ff
+   * - model_p1db
+     - at least 12 dBm
+     - met
+     - 13.94, 13.32, 13.55 dBm
+     - model, tt, ss, ff
+
+The shaper now draws 1.84 mA at tt_2v5_27c (1.65 mA before), over the 1.5 mA that the architecture
+allots to it, and the macro idles at 15.5 mA. PAE at ff_2v7_105c keeps 0.85% of margin. The envelope
+lag grew by 0.07 ns at ss and 0.17 ns at ff, and the level node's share at ss (2.94 ns against the
+stretch row's 2.5 ns) stays missed as before (2.87 ns). The sideband asymmetry, a stretch row of 1.5 dB,
+is 1.63, 1.86 and 0.77 dB at tt, ss and ff (4.28 dB at ss before). Only ff was run for vds_hv, vds_lv,
+pae and function, and only ss and ff for the trim rows, with four samples.

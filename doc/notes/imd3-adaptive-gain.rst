@@ -255,23 +255,23 @@ ss and ff. xpa keeps 0.57 V at ss with 2.3 V and xpk 0.39 V at ff (saturation vo
      - improvement
      - asymmetry
    * - tt_2v5_27c
-     - TT_P1DB
-     - TT_AD
-     - TT_FX
-     - TT_GAIN
-     - TT_ASYM
+     - 13.78 dBm
+     - -39.30 dBc
+     - -33.59 dBc
+     - 5.71 dB
+     - 1.63 dB
    * - ss_2v3_m40c
-     - SS_P1DB
-     - SS_AD
-     - SS_FX
-     - SS_GAIN
-     - SS_ASYM
+     - 13.08 dBm
+     - -41.09 dBc
+     - -35.23 dBc
+     - 5.86 dB
+     - 1.86 dB
    * - ff_2v7_105c
-     - FF_P1DB
-     - FF_AD
-     - FF_FX
-     - FF_GAIN
-     - FF_ASYM
+     - 13.38 dBm
+     - -40.21 dBc
+     - -33.97 dBc
+     - 6.23 dB
+     - 0.77 dB
 
 This design is kept. The rows that the change touches are listed in the note on the adaptive span at
 the corners.
