@@ -151,13 +151,14 @@ tree of that design (not committed):
      - -34.07 dBc
      - 4.54 dB
 
-The row's 4 dB was met at ff with 0.5 dB to spare. The quasi-static calculation gave 5.0 dB at ss with
-the knee 4 mV later than its best place there, and 6.8 dB at tt with the knee 4 mV earlier than its best.
+The 4 dB that the corners are held to was met at ff with 0.5 dB to spare. The quasi-static calculation
+gave 5.8 dB at ff, 5.0 dB at ss with the knee 4 mV later than its best place there, and 6.8 dB at tt
+with the knee 4 mV earlier than its best.
 
 Attempt 2: rsil threshold
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The threshold resistor became rsil (0.5 um by 20.5 um, 250 ohm at 27 C), so that the knee moves up where
+The threshold resistor became rsil (0.5 um by 20.5 um, 300 ohm at 27 C), so that the knee moves up where
 it is hot and down where it is cold. The quasi-static calculation gave 6.8, 6.1 and 6.0 dB at tt, ss and
 ff. The ``envelope`` bench on the schematic gave a lag of 3.19, 3.44 and 2.95 ns (4 ns allowed), but
 the ``stability`` bench gave a vcg damping of 0.44 at tt and 0.47 at ff, under the row's 0.5. The long
@@ -200,7 +201,7 @@ signoff/shapacg.toml twotone --corner CORNER`` at commit d253586, extracted env_
      - 0.15 dB
 
 The slow and fast corners gained 1.0 and 5.5 dB, but the typical corner, where the specification's
-row is judged, lost 0.2 dB against the CI run of 805d831 (4.72 dB). The quasi-static calculation had
+row is judged, lost 0.2 dB against 805d831 (4.7 dB). The quasi-static calculation had
 put the knee at tt about 4 mV earlier than its best place and the one at ss near its best. The vcg
 damping was 0.56, 0.77 and 0.68 at tt, ss and ff.
 
