@@ -14,3 +14,8 @@ level that this gives.
 
 Fix. The bench takes vcg in fixed mode from an operating point of the same DC harness with adapt_en low,
 prints it as vcg_fixed_v, and runs the model's fixed mode there; the model records take the same value.
+
+The 26 mV came from the steering pair conducting backwards from the level node to vss while its tail
+was off (see the note on the adaptive span at the corners). Since commit f9fc871 the pair sits in a well
+on vdd and that path is gone, so the floor of the curve and the fixed mode's vcg agree within 1 mV at
+every corner (1.791 V and 1.790 V at ff_2v7_105c). The bench still reads the fixed mode's own value.
