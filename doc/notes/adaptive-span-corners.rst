@@ -285,3 +285,38 @@ lag grew by 0.07 ns at ss and 0.17 ns at ff, and the level node's share at ss (2
 stretch row's 2.5 ns) stays missed as before (2.87 ns). The sideband asymmetry, a stretch row of 1.5 dB,
 is 1.63, 1.86 and 0.77 dB at tt, ss and ff (4.28 dB at ss before). Only ff was run for vds_hv, vds_lv,
 pae and function, and only ss and ff for the trim rows, with four samples.
+
+Crossings
+---------
+
+The shortest benches that the change can move were run again at the crossings of the ranges
+(``signoff sim signoff/records/crossings.toml BENCH --corner CORNER`` at commit 0929c26), against the
+figures of 571f368 in the note on the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - ss, 2.3 V, -40 C, bcs
+     - ff, 2.3 V, 105 C, wcs
+   * - onetone: P1dB, PAE at P1dB, gain
+     - 13.10 dBm, 24.1%, 13.9 dB (13.14 dBm, 24.4%)
+     - 12.23 dBm, 21.8%, 13.1 dB (12.30 dBm, 21.9%)
+   * - onetone: vcg at the lowest level, at P1dB
+     - 2.019 V, 1.807 V
+     - 1.946 V, 1.727 V
+   * - stability: least K, vcg damping
+     - not run
+     - 1.029, 0.71 (1.029, 0.86)
+   * - cg_shaper block: vcg high, vcg low, supply movement
+     - 1.77 V, 1.58 V, -11 mV/V (1.77 V, 1.58 V, -14 mV/V)
+     - 2.17 V, 2.11 V, +360 mV/V (2.08 V, 2.00 V, +67 mV/V)
+
+The block bench feeds the shaper an ideal 25 uA, so at the fast hot crossing with wcs resistors its
+levels come out too high (the rsil load is high there and the reference current does not fall with it),
+and with vcg 0.13 V under vdd the driver drops out and follows the supply. Now that the steering pair
+steers fully and the level cascode stays saturated, the level sits higher there than before. In the
+whole driver the reference falls with the same resistors, and vcg sits at 1.95 V at the lowest level of
+the one-tone sweep, 0.35 V under vdd. ``overdrive`` at ff_2v7_105c gives 15.25 dBm at P1dB + 6 dB with
+peaks of 3.21 V on the CG device and 1.34 V on the CS device (3.23 V and 1.36 V before), so the CS
+device's overdrive case stays open as listed.
