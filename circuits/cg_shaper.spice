@@ -47,7 +47,7 @@ xnb pcg pcg vss vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=
 * the load is mostly rsil: its +3100 ppm/k lifts the level where the cs needs more headroom at its crest
 * (hot, fast) and lowers it where vcg nears vdd (cold, slow), against the reference's own process spread
 xrl lvl lm vss rppd w=2u l=2u ; 0.3 k
-xrls lm vss vss rsil w=0.5u l=35.5u b=9 ; 4.6 k, 0.82 v from xpa alone (vcg low) and 0.99 v with the steering tail (vcg high)
+xrls lm vss vss rsil w=0.5u l=35.5u b=9 ; 4.6 k, 0.82 v from xpa alone (vcg low) and 1.01 v with the steering tail (vcg high)
 
 * replica cg device
 * a follower from vdd at the density of the cg at rest, so srep = vcg - vgs of the cg
