@@ -17,7 +17,8 @@ iref ibsh 0 25u
 itail tail 0 {40u * adapt}
 
 * in fixed mode the tail diode carries no current, and without a starting guess for its node the
-* operating point at the slow corner falls back to a transient one
+* operating point at the slow corner falls back to a transient one; the steering pair's source then
+* carries nothing either, and the fallback can still be taken there
 .nodeset v(tail)={vdd - 0.7}
 
 xdut env envref vcg ibsh tail vdd 0 cg_shaper

@@ -18,7 +18,7 @@ xdut gate_p gate_n env envref vdd 0 env_det
 * first preamplifier pair of cg_shaper, its 100 ua tail fed from its own supply so idd_ua is the detector's alone
 xa1 oe env sp sp sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xa2 or envref st sp sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xrt sp st 0 rppd w=2u l=2u
+xrt sp st 0 rsil w=0.5u l=22.5u
 xre oe 0 0 rppd w=1u l=25u
 xrr or 0 0 rppd w=1u l=25u
 itail vshift sp 100u

@@ -15,7 +15,7 @@ from measure import (SteppedSweep, Spectrum, mean_value, p1db, read_wrdata, two_
 from measure.compression import CompressionError
 from measure.modelfit import adaptive_vcg, fit_knee, fit_surface, largest_gain_error
 
-# held vcg values; vcg low and vcg high lie between 1.8 and 2.05 V at every corner, because the shaper's
+# held vcg values; vcg low and vcg high lie between 1.78 and 2.07 V at every corner, because the shaper's
 # rsil load offsets the cg threshold's drift, so one list spans both with room to spare
 VCG_HELD = (1.60, 1.74, 1.88, 2.02, 2.16)
 
