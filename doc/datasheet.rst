@@ -246,6 +246,13 @@ RF performance, adaptive mode
 The two-tone figures are read by the trapezoidal rule at 10 ps, which puts IMD3 0.10 to 0.21 dB worse than
 Gear's method at 5 ps (record of the Sign-off cost).
 
+Outside CI the fixed mode was also run at the other corners (``make twotone-corners`` at commit 120a67a):
+-35.24 dBc at ss_2v3_m40c and -36.48 dBc at ff_2v7_105c, improvements of 5.00 and 0.66 dB. At
+tt_2v5_27c the improvement is 3.93 dB at 2 MHz tone spacing and 4.63 dB at 20 MHz, against 4.72 dB at
+10 MHz, and at 10 MHz it is 5.0 to 6.6 dB from 12 to 7 dB under P1dB but turns negative from 4 dB under
+P1dB up (``make spacing`` at commit 8f393f3, doc/generated/spacing-tt_2v5_27c.rst). The whole record took
+1 hour 33 minutes on two processes (184 CPU-minutes).
+
 Bias, trim and supply current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
