@@ -50,6 +50,13 @@ MACRO_STEP = 20e-12
 # two-tone runs of the model: Gear at 5 ps came within 0.03 dB of 2.5 ps at tt_2v5_27c
 TWO_TONE_STEP = 5e-12
 
+# each mode's two-tone figures are read between two runs whose total outputs bracket the target, 0.15 dB
+# of drive either side of the quasi-static estimate, and a third run is aimed 0.05 dB past the target
+# when they do not bracket it; the model's runs cost seconds, so two of them are cheaper than an aim
+BRACKET_DB = 0.15
+OVERSHOOT_DB = 0.05
+SEARCH_RUNS = 4
+
 PARALLEL = 5
 MODEL = "pa_cell_model"
 
@@ -228,7 +235,7 @@ def two_tone_at(corner, parameters, vcg, label, levels, sweep, target_dbm):
     first = two_tone_drive_dbm(levels, sweep["output_dbm"], target_dbm)
     result, *_, runs = two_tone_search(
         lambda drive, index: two_tone_run(corner, parameters, vcg, drive, f"twotone_{label}_{index}"),
-        first, target_dbm, twotone.BRACKET_DB, twotone.OVERSHOOT_DB, twotone.ATTEMPTS)
+        first, target_dbm, BRACKET_DB, OVERSHOOT_DB, SEARCH_RUNS)
     return result, runs
 
 

@@ -16,6 +16,7 @@ import numpy as np
 
 import rfbench
 import twotone
+from model import BRACKET_DB, OVERSHOOT_DB, SEARCH_RUNS
 from measure import MeasureError, Spectrum, p1db, two_tone, two_tone_at_total, two_tone_drive_dbm, two_tone_search
 
 # tones (Hz) and reading window (s) of each spacing; every window holds a whole number of periods of both
@@ -52,10 +53,10 @@ def run(corner, code, mode, spacing, drive_dbm, name):
 
 
 def search(corner, code, mode, spacing, first_drive_dbm, target_dbm):
-    """IMD3 at target_dbm of total output, read between two runs that bracket it as the two-tone bench does."""
+    """IMD3 at target_dbm of total output, read between two runs that bracket it."""
     result, low, high, weight, drive, runs = two_tone_search(
         lambda drive, index: run(corner, code, mode, spacing, drive, f"spacing_{spacing}mhz_{mode}_{index}"),
-        first_drive_dbm, target_dbm, twotone.BRACKET_DB, twotone.OVERSHOOT_DB, twotone.ATTEMPTS)
+        first_drive_dbm, target_dbm, BRACKET_DB, OVERSHOOT_DB, SEARCH_RUNS)
     return result, drive, runs
 
 
