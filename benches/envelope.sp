@@ -1,6 +1,7 @@
 shapacg envelope path: detector and shaper loaded by the cell, 10 MHz beat
 .include $ROOT/circuits/shapacg.spice
 .include $ROOT/benches/baluns.spice
+.include $ROOT/benches/package.spice
 .param ad=1 supply={vdd}
 
 * reltol 1e-3 in place of the project's 1e-4: at tt_2v5_27c the lags moved by at most 0.005 ns, the
@@ -32,7 +33,8 @@ vctin ctin 0 0
 xbout rfout_p rfout_n vddrf sec balun_out
 rload sec 0 50
 
-xdut rfin_p rfin_n rfout_p rfout_n vdd dvdd 0 adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk half cmp_out itrim shapacg
+xpkg vdd dvdd chip_vdd chip_dvdd chip_vss trap_cs trap_cg package
+xdut rfin_p rfin_n rfout_p rfout_n chip_vdd chip_dvdd chip_vss adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk half cmp_out itrim trap_cs trap_cg shapacg
 
 .control
 set wr_singlescale
@@ -98,8 +100,8 @@ echo "vcg_dropout_v = $dropout"
 * envelope response at the beat
 alterparam supply = {vdd}
 reset
-save v(rfin_p) v(rfin_n) v(xdut.vcg) v(xdut.env) v(xdut.xenv.srf) v(xdut.xshape.lvl)
+save v(rfin_p) v(rfin_n) v(xdut.vcg) v(xdut.env) v(xdut.xenv.srf) v(xdut.xshape.lvl) v(chip_vss)
 tran 10p 150n 0 10p
-wrdata envelope.txt v(rfin_p) v(rfin_n) v(xdut.vcg) v(xdut.env) v(xdut.xenv.srf) v(xdut.xshape.lvl)
+wrdata envelope.txt v(rfin_p) v(rfin_n) v(xdut.vcg) v(xdut.env) v(xdut.xenv.srf) v(xdut.xshape.lvl) v(chip_vss)
 .endc
 .end

@@ -1,6 +1,7 @@
 shapacg idle supply current
 .include $ROOT/circuits/shapacg.spice
 .include $ROOT/benches/baluns.spice
+.include $ROOT/benches/package.spice
 
 * supplies
 vdd vdd 0 {vdd}
@@ -38,7 +39,8 @@ vddrf vddrf 0 {vdd}
 xbout rfout_p rfout_n vddrf sec balun_out
 rload sec 0 50
 
-xdut rfin_p rfin_n rfout_p rfout_n vdd dvdd 0 adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk half cmp_out itrim shapacg
+xpkg vdd dvdd chip_vdd chip_dvdd chip_vss trap_cs trap_cg package
+xdut rfin_p rfin_n rfout_p rfout_n chip_vdd chip_dvdd chip_vss adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk half cmp_out itrim trap_cs trap_cg shapacg
 
 .control
 tran 10n 20u

@@ -96,6 +96,11 @@ def supplies_and_logic(code, half, adapt, trim, strobe, params="", options=OPTIO
     return lines
 
 
+# the macro's supplies and traps reach the board through the package; its pins are chip_vdd, chip_dvdd,
+# chip_vss, trap_cs and trap_cg
+PACKAGE = "xpkg vdd dvdd chip_vdd chip_dvdd chip_vss trap_cs trap_cg package"
+
+
 def board_ports(source):
     """The source through 50 ohm into the input balun, and the output balun into a 50 ohm load."""
     return "\n".join([
@@ -117,6 +122,7 @@ def harness(corner, source, code=NOMINAL_CODE, half=1, adapt=1, title="shapacg t
     source values of trim_en and cmp_clk, and itrim the tester's current
     sunk from the pin. The centre tap of the output balun has its own supply
     (vddrf), so the cell current can be read apart from the rest of the macro.
+    The supplies and the trap pins reach the macro through the package.
     """
     lines = [
         title,
@@ -124,6 +130,7 @@ def harness(corner, source, code=NOMINAL_CODE, half=1, adapt=1, title="shapacg t
         f".include {corner.netlist}",
         f".include {ROOT}/circuits/shapacg.spice",
         f".include {ROOT}/benches/baluns.spice",
+        f".include {ROOT}/benches/package.spice",
         *supplies_and_logic(code, half, adapt, trim, strobe, params, options),
         "ccmp cmp_out 0 25f",
         "ritrim itrim 0 100k",
@@ -136,7 +143,8 @@ def harness(corner, source, code=NOMINAL_CODE, half=1, adapt=1, title="shapacg t
     lines += [
         ports,
         "",
-        "xdut rfin_p rfin_n rfout_p rfout_n vdd dvdd 0 adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk half cmp_out itrim shapacg",
+        PACKAGE,
+        "xdut rfin_p rfin_n rfout_p rfout_n chip_vdd chip_dvdd chip_vss adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk half cmp_out itrim trap_cs trap_cg shapacg",
     ]
     return "\n".join(lines) + "\n"
 
@@ -161,7 +169,7 @@ def cell_harness(corner, source, vcg, code=NOMINAL_CODE, half=1, title="pa_cell 
         "",
         board_ports(source),
         "",
-        "xpa rfin_p rfin_n rfout_p rfout_n gate_p gate_n vcs vcg 0 pa_cell",
+        "xpa rfin_p rfin_n rfout_p rfout_n gate_p gate_n vcs vcg 0 0 0 pa_cell",
         "xenv gate_p gate_n vcs env envref vdd 0 env_det",
         "xbias vcs vcg sense_rep itrim vdd vdd vdd trim_en adapt_en half code4 code3 code2 code1 code0 vdd dvdd 0 cs_bias",
         "",

@@ -5,7 +5,8 @@ slow bias tail that never rings does not count as ringing.
 
 Each vcg level is reached through adapt_en: high gives vcg high, low holds vcg at its compression value.
 K is taken twice at each level: at the 50 ohm ports through the baluns, and at the cell's own
-differential ports, where no balun loss can hide a conditionally stable cell.
+differential ports, where no balun loss can hide a conditionally stable cell. Every port is referred to the
+board's ground, so the package's vss and trap wires are part of what is measured.
 """
 
 import numpy as np

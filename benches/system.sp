@@ -1,6 +1,7 @@
 shapacg with sar_trim acting: trim at test, then two rf levels
 .include $ROOT/circuits/shapacg.spice
 .include $ROOT/benches/baluns.spice
+.include $ROOT/benches/package.spice
 .include $ROOT/benches/sar_trim_cosim.spice
 
 * reltol 1e-3 in place of the project's 1e-4 and steps of at most 1 ns through the trim: at tt_2v5_27c
@@ -42,8 +43,9 @@ xbout rfout_p rfout_n vddrf sec balun_out
 rload sec 0 50
 
 xlogic clk rst_n trim_start cmp_out code_in4 code_in3 code_in2 code_in1 code_in0 code_load
-+ code4 code3 code2 code1 code0 half trim_en cmp_clk trim_done trim_sat dvdd 0 sar_trim_cosim
-xdut rfin_p rfin_n rfout_p rfout_n vdd dvdd 0 adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk half cmp_out itrim shapacg
++ code4 code3 code2 code1 code0 half trim_en cmp_clk trim_done trim_sat chip_dvdd chip_vss sar_trim_cosim
+xpkg vdd dvdd chip_vdd chip_dvdd chip_vss trap_cs trap_cg package
+xdut rfin_p rfin_n rfout_p rfout_n chip_vdd chip_dvdd chip_vss adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk half cmp_out itrim trap_cs trap_cg shapacg
 
 .control
 tran 1n 8.68u

@@ -1,27 +1,27 @@
-.subckt pa_cell rfin_p rfin_n rfout_p rfout_n gate_p gate_n vcs vcg vss
+.subckt pa_cell rfin_p rfin_n rfout_p rfout_n gate_p gate_n vcs vcg vss trap_cs trap_cg
 
 * common source, p side
 * twenty separate 20 um units make 400 um, so each unit draws its own mismatch like the replica's
-xcsp00 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 00 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsp01 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 01 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsp02 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 02 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsp03 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 03 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsp04 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 04 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsp05 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 05 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsp06 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 06 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsp07 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 07 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsp08 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 08 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsp09 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 09 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsp10 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 10 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsp11 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 11 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsp12 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 12 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsp13 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 13 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsp14 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 14 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsp15 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 15 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsp16 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 16 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsp17 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 17 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsp18 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 18 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsp19 mid_p gate_p vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 19 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp00 mid_p gate_p source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 00 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp01 mid_p gate_p source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 01 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp02 mid_p gate_p source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 02 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp03 mid_p gate_p source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 03 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp04 mid_p gate_p source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 04 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp05 mid_p gate_p source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 05 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp06 mid_p gate_p source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 06 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp07 mid_p gate_p source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 07 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp08 mid_p gate_p source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 08 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp09 mid_p gate_p source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 09 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp10 mid_p gate_p source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 10 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp11 mid_p gate_p source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 11 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp12 mid_p gate_p source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 12 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp13 mid_p gate_p source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 13 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp14 mid_p gate_p source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 14 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp15 mid_p gate_p source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 15 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp16 mid_p gate_p source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 16 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp17 mid_p gate_p source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 17 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp18 mid_p gate_p source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 18 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsp19 mid_p gate_p source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 19 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
 
 * common gate, p side
 xcgp rfout_p vcg mid_p vss sg13_hv_nmos w=500u l=0.45u ng=50 as=98p ad=95p ps=539.6u pd=519u ; 60 ua/um at the 30 ma crest keeps vgs near 1.3 v
@@ -35,26 +35,26 @@ cwp mid_p vss 30f ; cs to cg strap
 
 * common source, n side
 * twenty separate 20 um units make 400 um, so each unit draws its own mismatch like the replica's
-xcsn00 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 00 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsn01 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 01 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsn02 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 02 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsn03 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 03 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsn04 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 04 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsn05 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 05 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsn06 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 06 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsn07 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 07 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsn08 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 08 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsn09 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 09 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsn10 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 10 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsn11 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 11 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsn12 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 12 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsn13 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 13 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsn14 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 14 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsn15 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 15 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsn16 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 16 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsn17 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 17 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsn18 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 18 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
-xcsn19 mid_n gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 19 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn00 mid_n gate_n source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 00 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn01 mid_n gate_n source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 01 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn02 mid_n gate_n source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 02 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn03 mid_n gate_n source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 03 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn04 mid_n gate_n source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 04 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn05 mid_n gate_n source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 05 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn06 mid_n gate_n source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 06 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn07 mid_n gate_n source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 07 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn08 mid_n gate_n source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 08 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn09 mid_n gate_n source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 09 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn10 mid_n gate_n source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 10 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn11 mid_n gate_n source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 11 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn12 mid_n gate_n source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 12 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn13 mid_n gate_n source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 13 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn14 mid_n gate_n source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 14 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn15 mid_n gate_n source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 15 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn16 mid_n gate_n source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 16 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn17 mid_n gate_n source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 17 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn18 mid_n gate_n source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 18 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
+xcsn19 mid_n gate_n source vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; unit 19 of twenty; minimum l for gm at 2.4 ghz, 5 um fingers
 
 * common gate, n side
 xcgn rfout_n vcg mid_n vss sg13_hv_nmos w=500u l=0.45u ng=50 as=98p ad=95p ps=539.6u pd=519u ; 60 ua/um at the 30 ma crest keeps vgs near 1.3 v
@@ -66,8 +66,15 @@ xcinn rfin_n gate_n cap_cmim w=45u l=45u ; 3 pf input dc block, 22 ohm at 2.4 gh
 xrbn vcs gate_n vss rppd w=1u l=19u ; 5 k feed keeps the vcs node off the rf path
 cwn mid_n vss 30f ; cs to cg strap
 
-* vcg bypass
-* the differential currents of the cg gates cancel at vcg, so the plate only carries the even harmonics
-* and is kept small, because the vcg driver must move this node within 1.2 ns
-xcbyp vcg vss cap_cmim w=52u l=52u ; 4 pf, 8 ohm at 4.8 ghz
+* source strap
+rstrap source vss 0.05 ; estimate: two 20 um straps of metal3 to metal5, about two squares each, and their via arrays
+
+* second-harmonic traps
+* each plate resonates near 4.8 ghz with the three bond wires of its pin, 0.27 nh; the sizes put each node's
+* minimum midway between the slow corner with long wires and the fast corner with short ones
+* the vcg trap's plate is the old vcg bypass, so the vcg driver sees the same load at the envelope
+xtrapcs source tcs cap_cmim w=53u l=53u ; 4.2 pf, 8 ohm of sqrt(l/c) with the wires
+rtcs tcs trap_cs 0.25 ; estimate: plate feed, topvia1 arrays and 150 um of 20 um topmetal2 to the pad
+xtrapcg vcg tcg cap_cmim w=52u l=52u ; 4.1 pf, 8 ohm of sqrt(l/c) with the wires
+rtcg tcg trap_cg 0.25 ; estimate: plate feed, topvia1 arrays and 150 um of 20 um topmetal2 to the pad
 .ends pa_cell

@@ -1,0 +1,39 @@
+* Package of the test board, not part of the macro. Every supply and trap pin reaches the board through gold
+* bond wires of 1 nH and 0.1 ohm per mm. The package ground is the exposed paddle, soldered to the board's
+* ground (node 0), and the vss and trap wires are down-bonds onto it. The RF pins are not here: the baluns'
+* model stands for the board and for the RF pins' own wires. The logic pins and itrim are driven through
+* 100 ohm or more, against which a wire is negligible, so they are not here either.
+*
+* Wires per pin, the integration requirements of the datasheet:
+*
+*   pin      wires  length   to       L        R         current
+*   vdd      2      1.0 mm   lead     0.65 nH  0.05 ohm  3 mA, about 18 mA while trimming
+*   dvdd     1      1.0 mm   lead     1.0 nH   0.1 ohm   under 1 mA
+*   vss      4      0.8 mm   paddle   0.38 nH  0.02 ohm  every return, about 40 mA at P1dB and 2.7 V
+*   trap_cs  3      0.5 mm   paddle   0.27 nH  0.02 ohm  the CS pair's second harmonic, tens of mA
+*   trap_cg  3      0.5 mm   paddle   0.27 nH  0.02 ohm  the CG gates' second harmonic, a few mA
+*
+* The wires of one pin run side by side with a mean coupling of 0.3, so n of them make L (1 + 0.3 (n - 1)) / n.
+* The current of every pin is far below what one wire carries, so the counts are set by impedance. vss has
+* four wires because the cell's even harmonics return through them wherever a trap is detuned. Each trap
+* wire is the inductance of a series resonance near 4.8 GHz with its on-chip capacitor, and three short
+* wires give a low sqrt(L/C) of 8 ohm, so the trap stays within 2 ohm at 4.8 GHz at the kit's cap corners
+* with the wires 10% short or long. The trap wires run apart from the vss wires, and no coupling between
+* pins is modelled.
+*
+* wire scales the length of every wire, for the spread of the bonding.
+
+.subckt bondwire a b
+.param length=1 count=1 coupling=0.3
+l1 a t1 {1n*length*(1+coupling*(count-1))/count}
+r1 t1 b {0.1*length/count}
+.ends bondwire
+
+.subckt package vdd dvdd chip_vdd chip_dvdd chip_vss trap_cs trap_cg
+.param wire=1
+xvdd vdd chip_vdd bondwire length={1.0*wire} count=2
+xdvdd dvdd chip_dvdd bondwire length={1.0*wire} count=1
+xvss 0 chip_vss bondwire length={0.8*wire} count=4
+xtrapcs 0 trap_cs bondwire length={0.5*wire} count=3
+xtrapcg 0 trap_cg bondwire length={0.5*wire} count=3
+.ends package
