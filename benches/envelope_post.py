@@ -22,6 +22,10 @@ def main():
     time = wave["time"]
     drive = wave["v(rfin_p)"] - wave["v(rfin_n)"]
 
+    # the chip's ground bounces on its package wires at 4.8 GHz, so the nodes of the chip are read from it
+    for vector in ("v(xdut.vcg)", "v(xdut.env)", "v(xdut.xenv.srf)", "v(xdut.xshape.lvl)"):
+        wave[vector] = wave[vector] - wave["v(chip_vss)"]
+
     # the squared drive carries the beat with the envelope's own phase
     envelope = Spectrum(time, drive**2, START, WINDOW).phasor(BEAT)
     vcg = Spectrum(time, wave["v(xdut.vcg)"], START, WINDOW).phasor(BEAT)
