@@ -58,6 +58,9 @@ def main():
         rfbench.figure(f"z_{node}_ohm", worst)
         rfbench.figure(f"z_{node}_worst_wire", WIRES[wire])
 
+        # a negative real part anywhere would be a negative resistance that the board's terminations see
+        rfbench.figure(f"z_{node}_real_min_ohm", min(float(result[node][1].real.min()) for result in bonded.values()))
+
         frequency, z = open_pads[node]
         rfbench.figure(f"z_{node}_open_ohm", abs(impedance_at(frequency, z, SECOND_HARMONIC)))
 
