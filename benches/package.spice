@@ -17,8 +17,8 @@
 * The current of every pin is far below what one wire carries, so the counts are set by impedance. vss has
 * four wires because the cell's even harmonics return through them wherever a trap is detuned. Each trap
 * wire is the inductance of a series resonance near 4.8 GHz with its on-chip capacitor, and three short
-* wires give a low sqrt(L/C) of 8 ohm, so the trap stays within 2 ohm at 4.8 GHz at the kit's cap corners
-* with the wires 10% short or long. The trap wires run apart from the vss wires, and no coupling between
+* wires give a low sqrt(L/C) of 7 to 8 ohm, so each common node stays near 2 ohm or under at 4.8 GHz at the
+* kit's cap corners with the wires 10% short or long. The trap wires run apart from the vss wires, and no coupling between
 * pins is modelled.
 *
 * wire scales the length of every wire, for the spread of the bonding.

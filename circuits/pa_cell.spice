@@ -70,10 +70,11 @@ cwn mid_n vss 30f ; cs to cg strap
 rstrap source vss 0.05 ; estimate: two 20 um straps of metal3 to metal5, about two squares each, and their via arrays
 
 * second-harmonic traps
-* each plate resonates near 4.8 ghz with the three bond wires of its pin, 0.27 nh; the sizes put each node's
-* minimum midway between the slow corner with long wires and the fast corner with short ones
+* each plate resonates with the three bond wires of its pin, 0.27 nh
+* the cs plate is tuned about 9% under 4.8 ghz, so the sources see a little inductance at 4.8 ghz at every
+* corner; the two-tone imd3 is lowest there and several db higher where the trap turns capacitive
 * the vcg trap's plate is the old vcg bypass, so the vcg driver sees the same load at the envelope
-xtrapcs source tcs cap_cmim w=53u l=53u ; 4.2 pf, 8 ohm of sqrt(l/c) with the wires
+xtrapcs source tcs cap_cmim w=58u l=58u ; 5.1 pf, 7 ohm of sqrt(l/c) with the wires
 rtcs tcs trap_cs 0.25 ; estimate: plate feed, topvia1 arrays and 150 um of 20 um topmetal2 to the pad
 xtrapcg vcg tcg cap_cmim w=52u l=52u ; 4.1 pf, 8 ohm of sqrt(l/c) with the wires
 rtcg tcg trap_cg 0.25 ; estimate: plate feed, topvia1 arrays and 150 um of 20 um topmetal2 to the pad
