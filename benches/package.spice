@@ -21,6 +21,10 @@
 * kit's cap corners with the wires 10% short or long. The trap wires run apart from the vss wires, and no coupling between
 * pins is modelled.
 *
+* The supply pads of the chip, with their ESD diodes, add 0.2 pF each on the chip's side. Without them the
+* wires of vdd and dvdd see only the macro's own small capacitance, and the trim bench's transient stopped
+* on a time step too small in one mismatch sample at tt_2v5_27c.
+*
 * wire scales the length of every wire, for the spread of the bonding.
 
 .subckt bondwire a b
@@ -33,6 +37,8 @@ r1 t1 b {0.1*length/count}
 .param wire=1
 xvdd vdd chip_vdd bondwire length={1.0*wire} count=2
 xdvdd dvdd chip_dvdd bondwire length={1.0*wire} count=1
+cpadvdd chip_vdd chip_vss 0.2p
+cpaddvdd chip_dvdd chip_vss 0.2p
 xvss 0 chip_vss bondwire length={0.8*wire} count=4
 xtrapcs 0 trap_cs bondwire length={0.5*wire} count=3
 xtrapcg 0 trap_cg bondwire length={0.5*wire} count=3
