@@ -34,7 +34,9 @@ Block diagram
      - view
    * - pa_cell
      - CS pair of 2 x 20 units of 20 um (L 0.13 um), CG pair of 2 x 500 um (L 0.45 um), 1 kohm and 8 pF
-       feedback from each CG drain to its CS gate, input DC blocks, vcs feeds, 4 pF vcg bypass
+       feedback from each CG drain to its CS gate, input DC blocks, vcs feeds, second-harmonic trap
+       capacitors at the CS sources and at vcg, each resonating near 4.8 GHz with the bond wires of its own
+       pin
      - schematic
    * - env_det
      - hv source followers on both CS gates with a two-section RC load, and a matched reference follower
@@ -86,6 +88,11 @@ Ports
      - ground
      -
      - one ground
+   * - trap_cs, trap_cg
+     - passive
+     - package
+     - outer plates of the second-harmonic traps at the CS sources and at vcg, each down-bonded to the
+       package ground by three wires of 0.5 mm, whose 0.27 nH tunes the trap; they must not be left open
    * - adapt_en
      - input
      - dvdd

@@ -71,7 +71,7 @@ sign-off. doc/datasheet.rst is the reference manual, with the trim procedure and
 
 | block | file | view | function |
 |---|---|---|---|
-| pa_cell | circuits/pa_cell.spice | schematic | CS pair of 2 x 20 units of 20 um, CG pair of 2 x 500 um, 1 kohm / 8 pF feedback, input DC blocks, vcs feeds, 4 pF vcg bypass |
+| pa_cell | circuits/pa_cell.spice | schematic | CS pair of 2 x 20 units of 20 um, CG pair of 2 x 500 um, 1 kohm / 8 pF feedback, input DC blocks, vcs feeds, second-harmonic trap capacitors at the CS sources and vcg (5.1 and 4.1 pF, resonating near 4.8 GHz with the bond wires of trap_cs and trap_cg) |
 | env_det | circuits/env_det.spice, layout/env_det.py | drawn, extracted | hv source followers on both CS gates with 2.5 kohm loads, a matched reference follower on the gates' common mode, two-section RC filters |
 | cg_shaper | circuits/cg_shaper.spice, layout/cg_shaper.py | drawn, extracted | two-stage lv pmos preamplifier, pmos steering pair on a cascoded level node of rsil, replica CG follower, symmetric OTA driving a pmos pass device and an nmos sink on vcg |
 | cs_bias | circuits/cs_bias.spice | schematic | vgs/r reference with start-up, 5-bit DAC with half step and a fixed-mode share, vcs diode, switched replica of the CS pair, 4 : 1 sense loads, shaper tail |
