@@ -111,7 +111,7 @@ def model_harness(header, source, parameters, vcg=None, title="pa_cell model"):
         "npa rfin_p rfin_n rfout_p rfout_n vcg 0 cell",
     ]
     if vcg is None:
-        lines += ["xcbyp vcg 0 cap_cmim w=52u l=52u ; 4 pf, the cell's vcg bypass"]
+        lines += ["xcbyp vcg 0 cap_cmim w=52u l=52u ; 4 pf, the plate of the cell's vcg trap as the envelope sees it"]
     else:
         lines += [f"vvcg vcg_s 0 {vcg:.6g}", f"rvcg vcg_s vcg {rfbench.SHAPER_OHM:g} ; the shaper's output resistance"]
     return "\n".join(lines) + "\n"

@@ -19,12 +19,12 @@ VCS_OHM = 50.0  # the vcs diode, one tenth of the cell at 1.2 ma
 
 # port order of each block, as its subcircuit gives it; every instance line of the benches is built here
 BLOCK_PORTS = {
-    "pa_cell": "rfin_p rfin_n rfout_p rfout_n gate_p gate_n vcs vcg vss",
+    "pa_cell": "rfin_p rfin_n rfout_p rfout_n gate_p gate_n vcs vcg vss trap_cs trap_cg",
     "env_det": "gate_p gate_n env envref vdd vss",
     "cg_shaper": "env envref vcg ibsh tail vdd vss",
     "cs_bias": "vcs vcg sense_rep itrim ibsh itail trim_en adapt_en half code4 code3 code2 code1 code0 vdd dvdd vss",
     "shapacg": "rfin_p rfin_n rfout_p rfout_n vdd dvdd vss adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk "
-               "half cmp_out itrim",
+               "half cmp_out itrim trap_cs trap_cg",
 }
 
 
@@ -116,6 +116,11 @@ def supplies_and_logic(code, half, adapt, trim, strobe, params="", options=OPTIO
     return lines
 
 
+# the macro's supplies and traps reach the board through the package; its pins are chip_vdd, chip_dvdd,
+# chip_vss, trap_cs and trap_cg
+PACKAGE = "xpkg vdd dvdd chip_vdd chip_dvdd chip_vss trap_cs trap_cg package"
+
+
 def board_ports(source):
     """The source through 50 ohm into the input balun, and the output balun into a 50 ohm load."""
     return "\n".join([
@@ -137,6 +142,7 @@ def harness(corner, source, code=NOMINAL_CODE, half=1, adapt=1, title="shapacg t
     source values of trim_en and cmp_clk, and itrim the tester's current
     sunk from the pin. The centre tap of the output balun has its own supply
     (vddrf), so the cell current can be read apart from the rest of the macro.
+    The supplies and the trap pins reach the macro through the package.
     """
     lines = [
         title,
@@ -144,6 +150,7 @@ def harness(corner, source, code=NOMINAL_CODE, half=1, adapt=1, title="shapacg t
         f".include {corner.netlist}",
         f".include {ROOT}/circuits/shapacg.spice",
         f".include {ROOT}/benches/baluns.spice",
+        f".include {ROOT}/benches/package.spice",
         *supplies_and_logic(code, half, adapt, trim, strobe, params, options),
         "ccmp cmp_out 0 25f",
         "ritrim itrim 0 100k",
@@ -156,35 +163,40 @@ def harness(corner, source, code=NOMINAL_CODE, half=1, adapt=1, title="shapacg t
     lines += [
         ports,
         "",
-        instance("xdut", "shapacg", vss="0"),
+        PACKAGE,
+        instance("xdut", "shapacg", vdd="chip_vdd", dvdd="chip_dvdd", vss="chip_vss"),
     ]
     return "\n".join(lines) + "\n"
 
 
 def cell_harness(corner, source, vcg, vcs, title="pa_cell block run at a held vcg"):
-    """Deck text up to .control: pa_cell with its detector on the board, vcs and vcg held behind the output
-    resistances of their drivers, at values found at DC by dc_harness."""
+    """Deck text up to .control: pa_cell with its detector in the package on the board, vcs and vcg held
+    from the chip's ground behind the output resistances of their drivers, at values found at DC by
+    dc_harness."""
     lines = [
         title,
         f".include {corner.header}",
         f".include {corner.netlist}",
         f".include {ROOT}/benches/baluns.spice",
+        f".include {ROOT}/benches/package.spice",
         f".option {RF_OPTIONS}",
         "vdd vdd 0 {vdd}",
         "vddrf vddrf 0 {vdd}",
-        f"vvcg vcg_s 0 {vcg:.6g}",
+        "vdvdd dvdd 0 {dvdd}",
+        f"vvcg vcg_s chip_vss {vcg:.6g}",
         f"rvcg vcg_s vcg {SHAPER_OHM:g} ; the shaper's output resistance",
-        f"vvcs vcs_s 0 {vcs:.6g}",
+        f"vvcs vcs_s chip_vss {vcs:.6g}",
         f"rvcs vcs_s vcs {VCS_OHM:g} ; the vcs diode's output resistance",
         board_ports(source),
-        instance("xpa", "pa_cell", vss="0"),
-        instance("xenv", "env_det", vss="0"),
-        "cenv env 0 20f ; the shaper's input pair and its wire, as the detector's load",
-        "cref envref 0 20f ; the same on the reference side",
-        "cwvcs vcs 0 60f ; estimated wire, as in the macro",
-        "cwvcg vcg 0 80f ; estimated wire, as in the macro",
-        "cwgp gate_p 0 15f ; estimated wire, as in the macro",
-        "cwgn gate_n 0 15f ; estimated wire, as in the macro",
+        PACKAGE,
+        instance("xpa", "pa_cell", vss="chip_vss"),
+        instance("xenv", "env_det", vdd="chip_vdd", vss="chip_vss"),
+        "cenv env chip_vss 20f ; the shaper's input pair and its wire, as the detector's load",
+        "cref envref chip_vss 20f ; the same on the reference side",
+        "cwvcs vcs chip_vss 60f ; estimated wire, as in the macro",
+        "cwvcg vcg chip_vss 80f ; estimated wire, as in the macro",
+        "cwgp gate_p chip_vss 15f ; estimated wire, as in the macro",
+        "cwgn gate_n chip_vss 15f ; estimated wire, as in the macro",
     ]
     return "\n".join(lines) + "\n"
 
@@ -199,22 +211,24 @@ def dc_harness(corner, code, half, held=None, title="pa_cell with its bias, dc")
         f".include {corner.header}",
         f".include {corner.netlist}",
         f".include {ROOT}/benches/baluns.spice",
+        f".include {ROOT}/benches/package.spice",
         *supplies_and_logic(code, half, 1, "0", "0", f"vcgset={held or 0:.6g}"),
         "ritrim itrim 0 100k ; the pin left open, as in the field",
         board_ports("vsrc src 0 0"),
         "",
-        instance("xpa", "pa_cell", vss="0"),
-        instance("xenv", "env_det", vss="0"),
+        PACKAGE,
+        instance("xpa", "pa_cell", vss="chip_vss"),
+        instance("xenv", "env_det", vdd="chip_vdd", vss="chip_vss"),
         "venvoffset envsh env 0",
-        instance("xshape", "cg_shaper", env="envsh", vcg=shaper_out, tail="itail", vss="0"),
-        instance("xbias", "cs_bias", vss="0"),
-        "cwvcs vcs 0 60f ; estimated wire, as in the macro",
-        "cwvcg vcg 0 80f ; estimated wire, as in the macro",
+        instance("xshape", "cg_shaper", env="envsh", vcg=shaper_out, tail="itail", vdd="chip_vdd", vss="chip_vss"),
+        instance("xbias", "cs_bias", vdd="chip_vdd", dvdd="chip_dvdd", vss="chip_vss"),
+        "cwvcs vcs chip_vss 60f ; estimated wire, as in the macro",
+        "cwvcg vcg chip_vss 80f ; estimated wire, as in the macro",
     ]
     if held is not None:
-        lines += ["vvcg vcg_s 0 {vcgset}", f"rvcg vcg_s vcg {SHAPER_OHM:g} ; the shaper's output resistance",
-                  "xcsh vcgsh 0 cap_cmim w=52u l=52u ; 4 pf, as the cell's vcg bypass",
-                  "xcgates vcgsh 0 cap_cmim w=30u l=30u ; 1.4 pf, about the two cg gates"]
+        lines += ["vvcg vcg_s chip_vss {vcgset}", f"rvcg vcg_s vcg {SHAPER_OHM:g} ; the shaper's output resistance",
+                  "xcsh vcgsh chip_vss cap_cmim w=52u l=52u ; 4 pf, as the plate of the cell's vcg trap",
+                  "xcgates vcgsh chip_vss cap_cmim w=30u l=30u ; 1.4 pf, about the two cg gates"]
     return "\n".join(lines) + "\n"
 
 
