@@ -116,6 +116,16 @@ def supplies_and_logic(code, half, adapt, trim, strobe, params="", options=OPTIO
     return lines
 
 
+LOGIC_PINS = ("adapt_en", "trim_en", "half", "cmp_clk", *(f"code{bit}" for bit in range(CODE_BITS)))
+
+
+def logic_pads(ground):
+    """Pad and ESD capacitance of every logic input, as on the supply pads of the package. Without it a pin
+    is a 100 ohm source on a gate alone, a node of a few femtoseconds that stalls the solver once the
+    chip's ground moves on its wires."""
+    return [f"cpad{pin} {pin} {ground} 0.2p" for pin in LOGIC_PINS]
+
+
 # the macro's supplies and traps reach the board through the package; its pins are chip_vdd, chip_dvdd,
 # chip_vss, trap_cs and trap_cg
 PACKAGE = "xpkg vdd dvdd chip_vdd chip_dvdd chip_vss trap_cs trap_cg package"
@@ -164,6 +174,7 @@ def harness(corner, source, code=NOMINAL_CODE, half=1, adapt=1, title="shapacg t
         ports,
         "",
         PACKAGE,
+        *logic_pads("chip_vss"),
         instance("xdut", "shapacg", vdd="chip_vdd", dvdd="chip_dvdd", vss="chip_vss"),
     ]
     return "\n".join(lines) + "\n"
@@ -217,6 +228,7 @@ def dc_harness(corner, code, half, held=None, title="pa_cell with its bias, dc")
         board_ports("vsrc src 0 0"),
         "",
         PACKAGE,
+        *logic_pads("chip_vss"),
         instance("xpa", "pa_cell", vss="chip_vss"),
         instance("xenv", "env_det", vdd="chip_vdd", vss="chip_vss"),
         "venvoffset envsh env 0",

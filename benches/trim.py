@@ -29,10 +29,24 @@ def strobe_source():
     return f"pwl(0 0 {rise:.4g} 0 {rise + EDGE:.4g} {{dvdd}} {fall:.4g} {{dvdd}} {fall + EDGE:.4g} 0)"
 
 
+# with the package's wires on the chip's supplies, about one step in a hundred at ss_2v3_m40c stops with
+# 'timestep too small' in a settled stretch of the strobe (40 mismatch samples: 4 of them, at 32 ns of a 62 ns
+# step, on a logic input). The same step with at most 0.2 ns per point, or with trap integration, or trtol 30,
+# runs through; a step that stops early is therefore run again once with at most RETRY_STEP per point, and the
+# bench prints how many were.
+RETRY_STEP = 0.2e-9
+
+
 def search_control(label, threshold):
     """Control lines of one search; cmp_out high means the replica draws more than four times itrim."""
-    step = lambda weight: [f"tran 1n {SETTLE + STROBE:.4g}",
-                           f"meas tran decision_{label}_{weight} find v(cmp_out) at={SETTLE + STROBE - EDGE:.4g}"]
+    stop = SETTLE + STROBE
+    step = lambda weight: [f"tran 1n {stop:.4g}",
+                           f"let reached = time[length(time) - 1]",
+                           f"if reached lt {stop - EDGE:.4g}",
+                           f"tran 1n {stop:.4g} 0 {RETRY_STEP:.3g}",
+                           "let retries = retries + 1",
+                           "end",
+                           f"meas tran decision_{label}_{weight} find v(cmp_out) at={stop - EDGE:.4g}"]
     keep = lambda weight: f"decision_{label}_{weight} lt {threshold:.4g}"
     return ["alterparam te = 1", *rfbench.search_lines(step, keep), f"set code_{label} = $code"]
 
@@ -45,7 +59,7 @@ def main():
                            options=rfbench.RF_OPTIONS + " noopiter")
 
     threshold = 0.5 * corner.dvdd
-    control = [".control", "op", "let iq = -i(vddrf)", "set iq_untrimmed = \"$&iq\""]
+    control = [".control", "let retries = 0", "op", "let iq = -i(vddrf)", "set iq_untrimmed = \"$&iq\""]
     if with_absent:
         control += ["alterparam it = 0", *search_control("absent", threshold)]
     control += [f"alterparam it = {ITRIM}", *search_control("trim", threshold),
@@ -53,7 +67,7 @@ def main():
                 "reset", "op", "let iq = -i(vddrf)", "set iq_trimmed = \"$&iq\"",
                 "alterparam ad = 0", "reset", "op", "let iq = -i(vddrf)",
                 "echo \"result_code = $code_trim\"", "echo \"result_untrimmed = $iq_untrimmed\"",
-                "echo \"result_trimmed = $iq_trimmed\"", "echo \"result_fixed = $&iq\""]
+                "echo \"result_trimmed = $iq_trimmed\"", "echo \"result_fixed = $&iq\"", "echo \"result_retries = $&retries\""]
     if with_absent:
         control += ["echo \"result_absent = $code_absent\""]
     control += [".endc", ".end"]
@@ -68,6 +82,7 @@ def main():
     untrimmed_error = 100.0 * (untrimmed - rfbench.TARGET_IQ) / rfbench.TARGET_IQ
 
     rfbench.figure("code", code)
+    rfbench.figure("retried_steps", int(round(rfbench.logged_value(text, "result_retries"))))
     rfbench.figure("iq_trimmed_ma", trimmed * 1e3)
     rfbench.figure("iq_error_pct", abs(error))
     rfbench.figure("iq_error_signed_pct", error)
