@@ -16,6 +16,8 @@ radapt adapt_s adapt_en 100
 rtrim 0 trim_en 100
 rclk 0 cmp_clk 100
 rhalf dvdd half 100
+* code 11, the trim's code at tt_2v5_27c, at every corner; the slow corner trims near 19, where the
+* steering tail and the span are smaller and vcg high sits 0.07 v lower, so the dropout read here is the harder case
 rc4 0 code4 100
 rc3 dvdd code3 100
 rc2 0 code2 100

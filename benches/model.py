@@ -64,6 +64,10 @@ MODEL = "pa_cell_model"
 OFFSET_STOP = 0.3
 OFFSET_STEP = 0.005
 
+# the vcg driver's output resistance is read at 1 MHz: the cell's gates, the trap's plate and the wire
+# (about 7 pf) are 23 kohm there, against the driver's 160 to 210 ohm
+DRIVER_HZ = 1e6
+
 # the model's ports: the cell's input is near 600 ohm, and its output resistance is set equal; the
 # embedding is calibrated by an ac run of the model, so these values move no figure
 PORTS = {"rin": 600.0, "rout": 600.0, "cin": 0.0, "cout": 0.0, "freq": rfbench.CARRIER}
@@ -81,9 +85,16 @@ def bias_points(corner, values):
     fixed mode, and vcs at each held vcg."""
     code, iq = rfbench.cell_code(corner, "model_search")
 
+    # a unit ac current into vcg reads the driver's output resistance at vcg high and at vcg low, at
+    # DRIVER_HZ, where the node's capacitance is still a far higher impedance
     curve_deck = rfbench.dc_harness(corner, code, 1, title="shaper static curve") + "\n".join([
+        "iprobe 0 vcg dc 0 ac 1 ; the driver's output resistance",
         ".control", "set wr_singlescale", "set wr_vecnames",
         "op", "print v(env)-v(envref)",
+        f"ac lin 1 {DRIVER_HZ:g} {DRIVER_HZ:g}", "let ohm = mag(v(vcg))", "echo \"driver_high = $&ohm\"",
+        "alter venvoffset dc=" + f"{OFFSET_STOP:g}", "op",
+        f"ac lin 1 {DRIVER_HZ:g} {DRIVER_HZ:g}", "let ohm = mag(v(vcg))", "echo \"driver_low = $&ohm\"",
+        "alter venvoffset dc=0",
         f"dc venvoffset 0 {OFFSET_STOP:g} {OFFSET_STEP:g}",
         "wrdata shaper_curve.txt v(vcg) v(vcs)",
         "alterparam ad = 0", "reset", "op", "let fixed = v(vcg)", "echo \"vcg_fixed = $&fixed\"",
@@ -91,9 +102,10 @@ def bias_points(corner, values):
     text = rfbench.run(corner, "shaper_curve", curve_deck)
     rest = rfbench.logged_value(text, "v(env)-v(envref)")
     fixed = rfbench.logged_value(text, "vcg_fixed")
+    driver = (rfbench.logged_value(text, "driver_high"), rfbench.logged_value(text, "driver_low"))
     curve = read_wrdata(corner.folder / "shaper_curve.txt", ("v(vcg)", "v(vcs)"), scale="v-sweep")
     vcs = rfbench.held_vcs(corner, code, values, "held_vcs")
-    return code, iq, rest, curve, vcs, fixed
+    return code, iq, rest, curve, vcs, fixed, driver
 
 
 def model_harness(header, source, parameters, vcg=None, title="pa_cell model"):
@@ -247,7 +259,7 @@ def main():
     source = onetone.stepped_source(LEVELS_DBM, timing)
 
     # transistors
-    code, iq, rest, curve, vcs, fixed = bias_points(corner, values)
+    code, iq, rest, curve, vcs, fixed, driver = bias_points(corner, values)
     with concurrent.futures.ThreadPoolExecutor(max_workers=rfbench.workers(PARALLEL)) as pool:
         waves = list(pool.map(
             lambda item: stepped_run(corner, f"cell_{item[0] * 1000:.0f}mv",
@@ -279,7 +291,7 @@ def main():
 
     parameters = {**PORTS, "gm": 1e-3, "amax": amax, "vref": vref, **gain.parameters("g"),
                   **phase.parameters("p", skip_constant=True), "vhigh": high, "vlow": low, "aknee": knee.knee,
-                  "nknee": knee.steepness, "tvcg": VCG_LAG, "rvcg": rfbench.SHAPER_OHM}
+                  "nknee": knee.steepness, "tvcg": VCG_LAG, "rvcg": float(np.mean(driver))}
     card = " ".join(f"{key}={value:.9g}" for key, value in parameters.items())
     (corner.folder / "pa_cell_model.param").write_text(f".model cell {MODEL} {card}\n")
 
@@ -328,6 +340,8 @@ def main():
     rfbench.figure("vcg_high_v", high)
     rfbench.figure("vcg_low_v", low)
     rfbench.figure("vcg_fixed_v", fixed)
+    rfbench.figure("driver_high_ohm", driver[0])
+    rfbench.figure("driver_low_ohm", driver[1])
     rfbench.figure("vcg_p1db_v", float(np.interp(adaptive_point.input_dbm, own_levels, adaptive_model["v(vcg)"])))
     rfbench.figure("knee_input_dbm", 10 * math.log10((knee.knee / unit_drive / 2) ** 2 / (2 * 50) / 1e-3))
 

@@ -14,7 +14,11 @@ TARGET_IQ = 12e-3
 NOMINAL_CODE = 11
 CARRIER = 2.4e9
 CODE_BITS = 5
-SHAPER_OHM = 120.0  # output resistance of the shaper's vcg follower
+# output resistance of the shaper's vcg driver, a loop and not a follower: a current into vcg moves the
+# replica follower's source with it, and the OTA returns five copies of its input pair's current, so the
+# node sees 1/(5 gm) of that pair. An ac run of the model bench reads 172 ohm at vcg high and 187 ohm at vcg
+# low at tt_2v5_27c (161 to 207 ohm over the corners); held vcg runs use this value, the model the corner's own
+SHAPER_OHM = 180.0
 VCS_OHM = 50.0  # the vcs diode, one tenth of the cell at 1.2 ma
 
 # port order of each block, as its subcircuit gives it; every instance line of the benches is built here

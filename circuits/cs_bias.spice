@@ -122,6 +122,31 @@ xg2 rcg ten_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * shaper currents
 xa1 ad_b adapt_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter on dvdd
 xa2 ad_b adapt_en dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos for equal edges
-xbt itail nb bt vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 40 ua steering tail of the shaper, adaptive mode only
-xst bt adapt_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch, a few mv of drop at 40 ua
+* steering tail of the shaper, adaptive mode only: iu/4 (32 - code), the complement of the trim code
+* the code is the cell's own corner: it is high where the cs devices are slow and cold (17 at ss_2v3_m40c,
+* 10 at tt_2v5_27c, 5 at ff_2v7_105c), which is where the cell expands least, so the vcg span shrinks there
+* (about 0.13, 0.21 and 0.25 v) instead of following rsil, whose process spread cancels its temperature drift
+xn0 cb0 code0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; code inverters, minimum size on dvdd
+xp0 cb0 code0 dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos
+xn1 cb1 code1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp1 cb1 code1 dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn2 cb2 code2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp2 cb2 code2 dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn3 cb3 code3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp3 cb3 code3 dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn4 cb4 code4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp4 cb4 code4 dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xt0 itail nb t0 vss sg13_hv_nmos w=0.625u l=2u ng=1 as=0.2125p ad=0.2125p ps=1.93u pd=1.93u ; one tail unit, iu/4 = 1.6 ua, always on
+xt1 itail nb t1 vss sg13_hv_nmos w=0.625u l=2u ng=1 as=0.2125p ad=0.2125p ps=1.93u pd=1.93u ; one unit, on for code bit 0 low
+xu1 t1 cb0 bt vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch of the unit
+xt2 itail nb t2 vss sg13_hv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u ; two units, code bit 1 low
+xu2 t2 cb1 bt vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch
+xt3 itail nb t3 vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; four units, code bit 2 low
+xu3 t3 cb2 bt vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch
+xt4 itail nb t4 vss sg13_hv_nmos w=5u l=2u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u ; eight units, code bit 3 low
+xu4 t4 cb3 bt vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch
+xt5 itail nb t5 vss sg13_hv_nmos w=10u l=2u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u ; sixteen units, code bit 4 low
+xu5 t5 cb4 bt vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.68u ; switch
+xt0s t0 dvdd bt vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; always on, the same drop as the switches
+xst bt adapt_en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.68u ; off in fixed mode, a few mv of drop at 50 ua
 .ends cs_bias

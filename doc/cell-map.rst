@@ -13,11 +13,13 @@ Testbench
 The ``cellmap`` bench (benches/cellmap.py, run from the configuration signoff/records/cellmap.toml, which
 is not part of CI) simulates pa_cell between the board baluns of benches/baluns.spice, in the harness of
 the model bench's block runs (``rfbench.cell_harness``). env_det loads the CS gates and is loaded in turn
-by the shaper's input. vcs and vcg are held by sources behind the output resistances of their drivers,
-50 ohm for the vcs diode and 120 ohm for the shaper's follower, into the cell's own vcg bypass. The DAC
-code is searched at DC for 12 mA of cell current with cs_bias and cg_shaper in place and the shaper
-driving vcg as in the undriven macro, and is then held for every vcg. vcs at each held vcg comes from an
-operating point of the same DC deck. The nodes carry the estimated wire loads of the top level.
+by the shaper's input. vcs and vcg are held by sources behind the output resistances of their drivers, 50
+ohm for the vcs diode and 120 ohm for the shaper's driver, into the cell's own vcg bypass. 120 ohm was
+the value when these records were made. The model bench now reads the driver at 160 to 210 ohm over the
+corners, and the block runs take 180 ohm. The DAC code is searched at DC for 12 mA of cell current with
+cs_bias and cg_shaper in place and the shaper driving vcg as in the undriven macro, and is then held for
+every vcg. vcs at each held vcg comes from an operating point of the same DC deck. The nodes carry the
+estimated wire loads of the top level.
 
 .. list-table::
    :header-rows: 1

@@ -276,3 +276,135 @@ ss and ff. xpa keeps 0.57 V at ss with 2.3 V and xpk 0.39 V at ff (saturation vo
 
 This design is kept. The rows that the change touches are listed in the note on the adaptive span at
 the corners.
+
+With the package and the traps
+------------------------------
+
+The package of the test board and the second-harmonic traps (note on the second-harmonic traps) changed
+the cell's expansion at the slow corner. The same two-tone runs at commit 2766994, with the package and
+traps in every bench (``TWOTONE_COMPARE=1 signoff sim signoff/shapacg.toml twotone --corner CORNER``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - IMD3 adaptive
+     - IMD3 fixed
+     - improvement
+     - asymmetry
+   * - tt_2v5_27c
+     - -44.20 dBc
+     - -36.51 dBc
+     - 7.69 dB
+     - 5.79 dB
+   * - ss_2v3_m40c
+     - -39.24 dBc
+     - -41.11 dBc
+     - -1.87 dB
+     - 1.96 dB
+   * - ff_2v7_105c
+     - -42.25 dBc
+     - -34.90 dBc
+     - 7.35 dB
+     - 0.50 dB
+
+At ss_2v3_m40c the fixed mode gained 6 dB and the adaptive mode lost 2 dB. The model's block runs at that
+corner show why: at vcg 1.88 V and -5 dBm of drive the cell now expands by 0.3 dB over its small-signal
+gain, against 0.9 dB without the package, and the shaper still moved vcg by its whole 0.22 V span. The
+adaptive mode therefore compressed the gain by about 0.35 dB where the fixed mode's own expansion was
+already small. Two-tone runs of the model fitted at each corner, with vcg high, the knee and its
+steepness changed one at a time, put the span that suits each corner at 0.09 to 0.14 V at ss_2v3_m40c and
+at 0.2 V or more at ff_2v7_105c. A span that follows rsil cannot do this, because the res corners pair
+high sheet resistance with cold (ss) and low with hot (ff): the shaper's probe at this commit reads the
+level node's swing at 0.171 V at ss and 0.184 V at ff, a ratio of 0.93 where rsil's temperature
+coefficient alone would give 0.64.
+
+Attempt 6: steering tail from the trim code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim code measures the CS device at the corner. It is highest where the device is slow and cold
+(17 at ss, 10 at tt, 5 at ff), which is where the cell expands least. The shaper's steering tail in
+cs_bias became iu/4 (32 - code), a binary set of sinks switched by the complement of the code, in place
+of a fixed 40 uA. The span became 0.126, 0.214 and 0.259 V at ss, tt and ff. Because the trim runs in
+adaptive mode at vcg high, the lower vcg high at ss moved its code from 17 to 19, which also raised the
+fixed mode's current there. The same runs (uncommitted tree on ca768bf):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - IMD3 adaptive
+     - IMD3 fixed
+     - improvement
+     - asymmetry
+     - model's improvement
+   * - tt_2v5_27c
+     - 11
+     - -43.38 dBc
+     - -37.00 dBc
+     - 6.39 dB
+     - 4.29 dB
+     - 9.96 dB
+   * - ss_2v3_m40c
+     - 19
+     - -43.30 dBc
+     - -41.92 dBc
+     - 1.38 dB
+     - 0.83 dB
+     - 2.02 dB
+   * - ff_2v7_105c
+     - 5
+     - -42.46 dBc
+     - -35.01 dBc
+     - 7.44 dB
+     - 0.53 dB
+     - 5.42 dB
+
+Attempt 7: earlier knee
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The model fitted at ss_2v3_m40c after attempt 6 predicted -50 dBc in adaptive mode with the knee 15% lower
+in drive, and at least 4.6 dB at the other corners. The threshold resistor was shortened from 22.5 um to
+16 um (235 ohm at 27 C). The model then gave 5.85, 5.96 and 4.65 dB at ss, tt and ff, but the
+transistors gave 0.38 dB at ss (-42.33 against -41.95 dBc), 1.94 dB at tt (-38.79 against -36.85 dBc)
+and 4.87 dB at ff. The specification's row at tt was lost, so the threshold went back to 22.5 um.
+
+Attempt 8: span and threshold at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three variants of attempt 6 were run at ss_2v3_m40c only:
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - code
+     - IMD3 adaptive
+     - IMD3 fixed
+     - improvement
+   * - 8.6 uA fed back into the steering tail, span iu/4 (26.5 - code), 0.09 V at ss
+     - 21
+     - -42.66 dBc
+     - -42.88 dBc
+     - -0.22 dB
+   * - threshold resistor 19 um (280 ohm)
+     - 19
+     - -42.91 dBc
+     - -41.98 dBc
+     - 0.93 dB
+   * - threshold resistor 26 um (385 ohm)
+     - 19
+     - -42.33 dBc
+     - -41.90 dBc
+     - 0.43 dB
+
+Whatever the span and the knee, the adaptive mode at ss_2v3_m40c stays between -42.3 and -43.3 dBc, while
+the model of the same corner, which has no memory, moves by 8 dB over the same changes. The fixed mode
+there is already at -42 dBc. What bounds the adaptive mode is therefore not the shape of vcg but a memory
+of the cell at the envelope frequency, the CS gates' bias network (5 kohm feed against about 11.6 pF, so
+1.4 kohm at 10 MHz) that R23 names and that stage 5b rebuilds with the gate network of the injection.
+
+Attempt 6 is kept. It lifts the slow corner from -1.87 to 1.38 dB and brings its sideband asymmetry
+under 1.5 dB, and tt and ff keep 6.39 and 7.44 dB. The improvement at ss_2v3_m40c stays listed in
+signoff/pending with this figure.
