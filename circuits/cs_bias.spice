@@ -38,12 +38,22 @@ xm1 dsum dsum vdd vdd sg13_hv_pmos w=31.5u l=1u ng=2 as=10.71p ad=5.985p ps=64.3
 xm2 vcs dsum vdd vdd sg13_hv_pmos w=100u l=1u ng=8 as=22.75p ad=19p ps=128.6u pd=103u ; 1 ma at code 11 with half
 
 * fixed-mode share
-* vcg low puts the cell's cs drains 0.17 v lower, which costs about 8% of iq at every corner, so in fixed mode
-* a copy of the dac sum is added back into it, which raises the vcs current by the same share at every code
-xm3 n3 dsum vdd vdd sg13_hv_pmos w=2.65u l=1u ng=1 as=0.901p ad=0.901p ps=5.98u pd=5.98u ; 8.5% of xm1
-xn3 n3 n3 vss vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; diode of the added share
-xn4 dsum n3 s4 vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; sinks the share from the dac sum
-xsw s4 ad_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; on in fixed mode
+* vcg low puts the cell's cs drains one span lower, which costs iq in proportion to the span, so in fixed mode
+* a copy of the steering tail, iu/5 (32 - code), is added to the dac sum: 9% of it at tt_2v5_27c, 5% at
+* ss_2v3_m40c and 13% at ff_2v7_105c
+xf0 dsum nb f0 vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one unit, iu/5 = 1.25 ua, always on
+xf1 dsum nb f1 vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one unit, code bit 0 low
+xfs1 f1 cb0 fs vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch of the unit
+xf2 dsum nb f2 vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two units, code bit 1 low
+xfs2 f2 cb1 fs vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch
+xf3 dsum nb f3 vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; four units, code bit 2 low
+xfs3 f3 cb2 fs vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch
+xf4 dsum nb f4 vss sg13_hv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; eight units, code bit 3 low
+xfs4 f4 cb3 fs vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch
+xf5 dsum nb f5 vss sg13_hv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; sixteen units, code bit 4 low
+xfs5 f5 cb4 fs vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.68u ; switch
+xf0s f0 dvdd fs vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; always on, the same drop as the switches
+xsw fs ad_b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.68u ; on in fixed mode
 cds dsum vss 50f ; estimated wire of the dac sum
 
 * vcs diode, one tenth of the cell
