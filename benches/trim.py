@@ -19,7 +19,9 @@ STROBE = 60e-9
 EDGE = 0.2e-9
 
 # the RF benches' reltol 1e-3 in place of the project's 1e-4: four mismatch samples at tt_2v5_27c gave the
-# same codes and currents to four digits, in four fifths of the time
+# same codes and currents to four digits, in four fifths of the time. trtol 30 in place of 7, because the
+# comparator compares currents that are settled at DC and the package's wires ring at every clock edge:
+# six samples at each corner gave the same codes and currents in half the time (commit 10f9f37)
 
 
 def strobe_source():
@@ -56,7 +58,7 @@ def main():
     with_absent = os.environ.get("SIGNOFF_SEED", "") in ("", "1")
     deck = rfbench.harness(corner, "vsrc src 0 0", title="shapacg quiescent-current trim",
                            trim="{te*dvdd}", strobe=strobe_source(), itrim="{it}", params="te=0 it=0",
-                           options=rfbench.RF_OPTIONS + " noopiter")
+                           options=rfbench.RF_OPTIONS + " noopiter trtol=30")
 
     threshold = 0.5 * corner.dvdd
     control = [".control", "let retries = 0", "op", "let iq = -i(vddrf)", "set iq_untrimmed = \"$&iq\""]

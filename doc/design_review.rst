@@ -167,9 +167,48 @@ finding. The other corners come with the corner runs of the whole configuration.
    * - R21
      - The fixed mode idled 10% low after a trim in adaptive mode.
      - medium
-     - In fixed mode an 8.5% copy of the DAC sum is added back into it, so the vcs diode carries the same
-       share more at every code.
+     - In fixed mode a copy of the shaper's steering tail, iu/5 (32 - code), is added to the DAC sum, so
+       the share follows the span that vcg low gives up at every corner.
      - ``trim`` (``iq_fixed`` with 40 samples at every corner)
+   * - R22
+     - The adaptive bias bought 0.6 dB over the fixed mode at ff_2v7_105c, where the vcg span was 0.13 V.
+     - high
+     - A third preamplifier stage and a steering pair on vdd, so that the pair steers at rest at every
+       corner. With the package in, the slow corner lost its improvement, and the steering tail became
+       iu/4 (32 - code), the complement of the trim code, so the span is 0.13, 0.21 and 0.26 V at ss, tt
+       and ff. The slow corner still misses (note on adaptive against fixed bias, attempts 6 to 8).
+     - ``model`` (``model_imd3_gain`` at every corner); ``make twotone-corners`` (records of both modes on
+       transistors at ss_2v3_m40c and ff_2v7_105c); the slow corner is listed in signoff/pending
+   * - R23
+     - The improvement fell to 3.6 dB at 2 MHz tone spacing.
+     - medium
+     - Not built yet: the CS gates' bias network is rebuilt with the envelope injection (stage 5b).
+     - ``make spacing`` (records at 2, 10 and 20 MHz and against output, doc/generated)
+   * - R24
+     - Both modes passed -30 dBc at P1dB - 3 dB.
+     - medium
+     - Not built yet: envelope injection at the CS gate (stage 5b).
+     - Not built yet
+   * - R25
+     - The sideband asymmetry at ss_2v3_m40c was 4.8 dB after full settling.
+     - medium
+     - Second-harmonic traps at the CS sources and at vcg, with the package of the test board in every
+       bench of the macro.
+     - ``twotone`` (``imd3_asymmetry`` at every corner, stretch); misses are listed in signoff/pending
+   * - R26
+     - The cell was only conditionally stable below 95 MHz at its own ports.
+     - medium
+     - The sweep at the cell's own ports starts at 10 MHz and prints its least K in both modes. K above 1
+       there, or the terminations that the datasheet states, is not built yet (stage 5b).
+     - ``stability`` (``k_min_low``, printed as the stretch row ``stability_low``)
+   * - R27
+     - CI would not have finished on a 2-core machine.
+     - high
+     - Benches run at most as many simulations at once as there are cores. The two-tone bench aims each
+       mode with one beat period and runs one full window, the one-tone and vdspeak transients are
+       shorter, and the trim and model searches skip the first Newton attempt of their operating points.
+     - The table of Sign-off cost (clean-clone run under ``/usr/bin/time`` and the longest job on two
+       cores)
    * - R28
      - ``make cellmap`` and ``make cellcheck`` stopped with "Too many parameters for subcircuit type
        env_det": their harness still gave env_det the vcs port that it had lost.
@@ -179,6 +218,14 @@ finding. The other corners come with the corner runs of the whole configuration.
        instance of the benches built in one place from the blocks' port lists.
      - tests/test_harness.py (each harness's deck, every instance against its subcircuit's ports);
        ``make cellmap`` and ``make cellcheck`` at tt_2v5_27c
+   * - R29
+     - The extracted env_det had 8 floating nets and cg_shaper 11.
+     - low
+     - Every dummy resistor has both heads joined and tied to vss, and every dummy transistor has its
+       terminals on its rail. Each remaining Rfloat net is a resistor's own body, which the extraction
+       gives a node that the kit's three-terminal models do not have.
+     - The extracted netlists (8 in env_det and 14 in cg_shaper, one per resistor); listed in
+       signoff/pending
    * - R30
      - The model's gain row compared the model with the same block runs that it was fitted on.
      - low
@@ -186,3 +233,33 @@ finding. The other corners come with the corner runs of the whole configuration.
        one-tone sweep in adaptive mode, and runs the model's two-tone in both modes at its own
        P1dB - 6 dB, whose improvement at tt_2v5_27c is read beside the ``twotone`` bench's.
      - ``model`` (``model_gain_macro``, printed; ``model_imd3_gain`` at every corner)
+   * - R31
+     - A gate feed fast enough for the injection costs about 4 dB of gain.
+     - high
+     - Not built yet (stage 5b).
+     - Not built yet
+   * - R32
+     - The injection is read back by the detector.
+     - medium
+     - Not built yet (stage 5b).
+     - Not built yet
+   * - R33
+     - High-Q bond-wire traps detune over the capacitor's corners.
+     - medium
+     - Traps of low sqrt(L/C) (three 0.5 mm wires with 5.1 and 4.1 pF), the CS trap tuned 9% low so that
+       it stays inductive, and the on-chip path as a lumped 0.25 ohm in pa_cell. Transients that see the
+       traps run at 5 ps or hold a recorded comparison.
+     - ``traps`` (each node from 1 to 6 GHz with and without its trap, wires 10% short and long, at every
+       corner)
+   * - R34
+     - A vcg trap would eat the envelope lag margin.
+     - medium
+     - The vcg trap's plate is the old bypass plate, which is removed, so vcg carries the same
+       capacitance at the envelope.
+     - ``envelope`` (``envelope_delay`` at every corner)
+   * - R35
+     - The added two-tone modes would break the CPU budget.
+     - high
+     - The corners' improvement comes from two-tone runs of the model in the model bench; transistors run
+       both modes at tt_2v5_27c only, and at ss and ff in a make target outside CI.
+     - The table of Sign-off cost (clean-clone run under ``/usr/bin/time``)

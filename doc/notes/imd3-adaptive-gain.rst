@@ -327,7 +327,7 @@ The trim code measures the CS device at the corner. It is highest where the devi
 cs_bias became iu/4 (32 - code), a binary set of sinks switched by the complement of the code, in place
 of a fixed 40 uA. The span became 0.126, 0.214 and 0.259 V at ss, tt and ff. Because the trim runs in
 adaptive mode at vcg high, the lower vcg high at ss moved its code from 17 to 19, which also raised the
-fixed mode's current there. The same runs (uncommitted tree on ca768bf):
+fixed mode's current there. The same runs at commit 74d61ce, and the model bench at each corner:
 
 .. list-table::
    :header-rows: 1
@@ -360,6 +360,14 @@ fixed mode's current there. The same runs (uncommitted tree on ca768bf):
      - 7.44 dB
      - 0.53 dB
      - 5.42 dB
+
+With the span now set by the code, the fixed-mode share of cs_bias no longer fitted. It was 8.5% of the
+DAC sum, sized for the 0.17 V that vcg low used to give up at every corner, and six trim samples at
+ff_2v7_105c left the fixed mode 1.4 to 5.0% low against the 5% row. The share became a copy of the
+steering tail, iu/5 (32 - code), switched on in fixed mode, so that it follows the span. Six samples at
+each corner at commit 10f9f37 then gave -2.5 to -0.3% at tt, -1.6 to 1.4% at ss and -2.1 to -0.7% at ff.
+The share also sets the fixed mode's current in the two-tone runs above, which are therefore repeated at
+the final commit in the record of the corners (below).
 
 Attempt 7: earlier knee
 ~~~~~~~~~~~~~~~~~~~~~~~

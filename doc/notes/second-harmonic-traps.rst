@@ -66,6 +66,14 @@ time step too small in one of two mismatch samples at tt_2v5_27c (commit 8cbbcc3
 saw only the macro's own small capacitance; with them four samples at each corner and all 40 at
 tt_2v5_27c passed.
 
+The CI run of commit ca768bf still stopped the same way in the model bench's DC runs at ss_2v3_m40c, and
+4 of 40 trim samples at that corner stopped at 32 ns of a 62 ns strobe step, on a logic input. The logic
+inputs now carry 0.2 pF of pad capacitance each, as the supply pads do, which cured the DC runs. The trim
+failures stayed (4 of 40 at ss, then 2 of 40 with KLU), and each stopped step ran through with at most
+0.2 ns per point, with trap integration or with trtol 30 alike, so the trim bench now runs a strobe step
+that stops early once more with at most 0.2 ns per point and prints how many steps it ran again
+(``retried_steps``). All 40 samples at ss_2v3_m40c then passed, one of them with one step run again.
+
 Design
 ------
 
