@@ -41,8 +41,11 @@ cpadcode3 code3 chip_vss 0.2p
 cpadcode4 code4 chip_vss 0.2p
 xdut rfin_p rfin_n rfout_p rfout_n chip_vdd chip_dvdd chip_vss adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk half cmp_out itrim trap_cs trap_cg shapacg
 
+* steps of at most 10 ns: with the package's wires a free step stopped on 'timestep too small' at a smooth
+* point of the ramp (a stuck start-up at ss_2v3_m40c, 6.8 us), where reltol 1e-3, trtol 15 or 5 ns steps
+* each ran through
 .control
-tran 20n 50u uic
+tran 20n 50u 0 10n uic
 meas tran icell avg i(vddrf) from=45u to=50u
 let ratio = -icell / 12m
 echo "iq_ratio = $&ratio"

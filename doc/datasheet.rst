@@ -47,7 +47,8 @@ Block diagram
      - drawn, extracted
    * - cs_bias
      - VGS/R reference with start-up, 5-bit DAC with a switched half step, vcs diode, switched replica of the
-       CS pair, 4 : 1 sense loads
+       CS pair, 4 : 1 sense loads, the shaper's steering tail and the fixed-mode share, both set by the
+       complement of the code
      - schematic
    * - trim_cmp
      - StrongARM comparator with an SR output on dvdd
@@ -92,7 +93,8 @@ Ports
      - passive
      - package
      - outer plates of the second-harmonic traps at the CS sources and at vcg, each down-bonded to the
-       package ground by three wires of 0.5 mm, whose 0.27 nH tunes the trap; they must not be left open
+       package's paddle by three wires of 0.5 mm, whose 0.27 nH tunes the trap (see Package and
+       integration). Neither may be left open
    * - adapt_en
      - input
      - dvdd
@@ -149,9 +151,76 @@ the class-AB cell then stays flatter up to compression, and the IMD3 at back-off
 vcg. In fixed mode (adapt_en low) vcg is held at vcg low, its compression-level value, at every drive.
 Both modes idle at the trimmed quiescent current within the same 5% after one trim in adaptive mode.
 
+The span from vcg high to vcg low follows the trim code. The code is high where the CS devices are slow
+and cold, where the cell expands least, and the shaper's steering tail is iu/4 (32 - code), so the span
+is about 0.13 V at ss_2v3_m40c (code 19), 0.21 V at tt_2v5_27c (code 11) and 0.26 V at ff_2v7_105c
+(code 5). The fixed mode adds a copy of the same tail to the DAC sum, so that both modes idle alike at
+every code.
+
 The trim mode is entered by a search of sar_trim. It raises trim_en, which switches on the replica of the
 CS pair, its cascode and the sense loads, and draws itrim from the tester. At every other time the
 replica is off, and the macro needs no reference current.
+
+Package and integration
+-----------------------
+
+Every bench of the macro places it in the package model of benches/package.spice. These bond wires are
+requirements of the integration, because the traps and the supply decoupling are tuned to them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 12 16 14 12
+
+   * - pin
+     - wires
+     - length
+     - bonded to
+     - inductance
+     - resistance
+   * - vdd
+     - 2
+     - 1.0 mm
+     - lead
+     - 0.65 nH
+     - 0.05 ohm
+   * - dvdd
+     - 1
+     - 1.0 mm
+     - lead
+     - 1.0 nH
+     - 0.1 ohm
+   * - vss
+     - 4
+     - 0.8 mm
+     - paddle
+     - 0.38 nH
+     - 0.02 ohm
+   * - trap_cs
+     - 3
+     - 0.5 mm
+     - paddle
+     - 0.27 nH
+     - 0.02 ohm
+   * - trap_cg
+     - 3
+     - 0.5 mm
+     - paddle
+     - 0.27 nH
+     - 0.02 ohm
+
+The inductances take a mutual coupling of 0.3 between the wires of one pin. The traps hold the CS sources
+under 2.1 ohm and vcg under 1.8 ohm at 4.8 GHz with the wires 10% short or long at every corner. An
+unbonded trap_cs leaves the CS sources on the vss wires (about 5 ohm at 4.8 GHz), and an unbonded trap_cg
+leaves vcg without any capacitor (about 52 ohm), so neither pin may be left open. The supply pads carry
+0.2 pF of pad and ESD capacitance on the chip's side of their wires, and the benches give each logic input
+the same.
+
+The RF pins reach the baluns directly, and the baluns' model stands for the board and the RF pins' own
+wires. The cell is stable with the test board's baluns (least K 1.66 and more), but at its own ports the
+common mode has a least K of 0.66 near 3 GHz, and below 0.1 GHz both the differential and the common mode
+reach K of 0.46 at 10 MHz, because the DC blocks and the open CG drains leave the ports nearly reactive.
+The board must therefore terminate the RF pins in common mode from 2 to 5 GHz (the baluns' centre taps do,
+to vdd and ground) and keep the baluns' low impedance at the RF pins below 0.1 GHz.
 
 Electrical characteristics
 --------------------------

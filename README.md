@@ -80,7 +80,7 @@ transistors, so the row is missed at tt_2v5_27c and ff_2v7_105c and listed in `s
 | pa_cell | circuits/pa_cell.spice | schematic | CS pair of 2 x 20 units of 20 um, CG pair of 2 x 500 um, 1 kohm / 8 pF feedback, input DC blocks, vcs feeds, second-harmonic trap capacitors at the CS sources and vcg (5.1 and 4.1 pF, resonating near 4.8 GHz with the bond wires of trap_cs and trap_cg) |
 | env_det | circuits/env_det.spice, layout/env_det.py | drawn, extracted | hv source followers on both CS gates with 2.5 kohm loads, a matched reference follower on the gates' common mode, two-section RC filters |
 | cg_shaper | circuits/cg_shaper.spice, layout/cg_shaper.py | drawn, extracted | two-stage lv pmos preamplifier, pmos steering pair on a cascoded level node of rsil, replica CG follower, symmetric OTA driving a pmos pass device and an nmos sink on vcg |
-| cs_bias | circuits/cs_bias.spice | schematic | vgs/r reference with start-up, 5-bit DAC with half step and a fixed-mode share, vcs diode, switched replica of the CS pair, 4 : 1 sense loads, shaper tail |
+| cs_bias | circuits/cs_bias.spice | schematic | vgs/r reference with start-up, 5-bit DAC with half step, vcs diode, switched replica of the CS pair, 4 : 1 sense loads, the shaper's steering tail and the fixed-mode share, both iu/4 or iu/5 times (32 - code) |
 | trim_cmp | circuits/trim_cmp.spice | schematic | clocked preamplifier, delayed StrongARM latch, SR output on dvdd |
 | sar_trim | rtl/sar_trim.sv, flow/ | RTL, routed | successive-approximation trim controller with a reloadable code, placed and routed on sg13g2 cells by the stock OpenROAD flow |
 | pa_cell model | model/pa_cell_model.va | Verilog-A | gain, compression and AM-PM against drive and vcg, and a first-order envelope path to vcg, fitted at each corner by the model bench |
@@ -91,6 +91,16 @@ capacitance-only extraction, a row on the block alone and a planted layout fault
 simulate their extracted netlists. The baluns and chokes of the test board are lumped models in
 benches/baluns.spice, outside the macro.
 
+## Package
+
+The macro is bonded as every bench of the driver models it (benches/package.spice): vdd by two wires of
+1.0 mm, dvdd by one wire of 1.0 mm, vss by four wires of 0.8 mm to the paddle, and trap_cs and trap_cg
+by three wires of 0.5 mm each to the paddle, about 1 nH and 0.1 ohm per mm. The two trap wires are the
+inductance of the second-harmonic traps, tuned near 4.8 GHz with the on-chip capacitors. The RF pins go
+straight to the baluns, which must terminate them in common mode from 2 to 5 GHz and keep a low impedance
+below 0.1 GHz, where the cell at its own ports is only conditionally stable (doc/datasheet.rst, Package
+and integration).
+
 ## Ports
 
 | port | direction | domain | function |
@@ -100,6 +110,7 @@ benches/baluns.spice, outside the macro.
 | vdd | supply | 2.3 to 2.7 V | bias, detector, shaper and output stage |
 | dvdd | supply | 1.08 to 1.32 V | comparator output stage and logic |
 | vss | ground | | |
+| trap_cs, trap_cg | passive | package | outer plates of the second-harmonic traps at the CS sources and at vcg, each bonded to the package's paddle by three wires of 0.5 mm; neither may be left open |
 | adapt_en | input | dvdd | high: adaptive vcg; low: vcg held at its compression-level value |
 | trim_en | input | dvdd | enables the replica for the trim |
 | code[4:0] | input | dvdd | DAC code |
@@ -124,7 +135,9 @@ From a fresh clone:
     make typical    # the driver at the typical corner: idle current, trim with the logic, one-tone sweep
     make test       # unit tests of the measurement code, the layouts, then signoff run on every configuration
 
-`make typical` runs its three benches side by side and prints each as it ends, in about 6 minutes.
+`make typical` runs its three benches side by side and prints each as it ends, in about 6 minutes. It
+leaves out the stretch row gain_slow, which is held at ss_2v3_m40c alone and which `signoff sim` would
+otherwise print as missed at tt_2v5_27c.
 `.ci/run` installs the Python packages and runs `make test`. Longer records are make targets whose results
 are kept in doc/ with the command that made them:
 
