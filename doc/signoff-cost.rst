@@ -254,3 +254,95 @@ commit 1e5c826, whose benches differ only in the model bench's DC point for the 
 minutes 35 seconds (spec check 19.5 minutes) with the same figures; its trim jobs took 44 job-minutes
 against 33. The next
 savings would be the trim bench (about 33 job-minutes for its 120 samples) and the two-tone jobs.
+
+Core-minutes with the package and the traps
+-------------------------------------------
+
+The budget is now 150 core-minutes (user plus system time of ``/usr/bin/time -v`` around the whole
+``.ci/run``) and 30 minutes on 8 cores, and every job's time-out must hold on a machine of 2 cores. Every
+bench that runs several simulations at once takes at most as many as the machine gives it
+(``rfbench.workers``: the cores of the process's affinity, and ``SHAPACG_JOBS`` if it is set lower).
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - wall time
+     - core-minutes
+     - verdict
+   * - ``.ci/run`` of commit 805d831 in a fresh clone on this machine
+     - 22 min 53 s
+     - 159.3
+     - SIGNOFF PASS
+   * - ``make signoff`` of commit bdc2144, beside a record on two cores
+     - 22 min 28 s
+     - 119.3
+     - SIGNOFF FAIL (the planted start-up fault, see below)
+
+The per-bench figures below sum the CPU time of every process of each bench's jobs, sampled once a
+second from /proc (the sampler misses processes that live under a second, so the sums are slightly low).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - 805d831 (core-minutes)
+     - bdc2144 (core-minutes)
+     - what changed
+   * - trim
+     - 42.3
+     - 26.6
+     - the strobe steps at trtol 30, same codes and currents in 18 samples; the package's wires and the
+       logic inputs' pad capacitance added time first
+   * - twotone
+     - about 24
+     - 23.0
+     - one aiming run of a beat period, then one full run per mode; the fixed mode starts from the
+       adaptive sweep; the package adds about a third to every transient of the macro
+   * - system
+     - 11.5
+     - 16.2
+     - the package alone
+   * - onetone
+     - 18.0
+     - 14.2
+     - levels of 15 ns read over 5 ns
+   * - vdspeak
+     - 14.6
+     - 7.1
+     - three levels, the first drive from a parabola
+   * - model
+     - 7.7
+     - 7.3
+     - two-tone runs of the model in both modes and the macro's own sweep added, the operating points
+       without their first Newton attempt
+   * - planted faults (the model and start-up reruns)
+     - 8.9
+     - 7.4
+     -
+   * - envelope
+     - 7.7
+     - 6.4
+     -
+   * - stability
+     - 3.5
+     - 2.5
+     - the cell's ports also from 10 MHz
+   * - traps
+     -
+     - 0.9
+     - new
+   * - startup, idle and the drawn blocks' own runs
+     - 1.7
+     - 3.4
+     - the start-up ramp in steps of at most 10 ns from commit cff6ed9 adds about 1.5 more
+
+The run of bdc2144 failed one planted fault: the faulty start-up at ss_2v3_m40c stopped on 'timestep too
+small' at 6.8 us, which signoff counts as no figure, so the fault was not caught. The start-up bench now
+takes steps of at most 10 ns, and the faulty and the sound start-up then run through with the same figures
+(0.898 to 1.092 of 12 mA sound, 2.57 faulty at ss_2v3_m40c), at about 25 CPU-seconds a corner in place of
+12.
+
+The longest job, the two-tone bench at tt_2v5_27c with both modes, took 4 minutes 57 seconds and
+9.6 CPU-minutes when run alone on two cores (``taskset -c 0,1 signoff sim signoff/shapacg.toml twotone
+--corner tt_2v5_27c`` at commit bdc2144), against its time-out of 15 minutes.

@@ -415,4 +415,40 @@ of the cell at the envelope frequency, the CS gates' bias network (5 kohm feed a
 
 Attempt 6 is kept. It lifts the slow corner from -1.87 to 1.38 dB and brings its sideband asymmetry
 under 1.5 dB, and tt and ff keep 6.39 and 7.44 dB. The improvement at ss_2v3_m40c stays listed in
-signoff/pending with this figure.
+signoff/pending with its best figure, 2.75 dB in the record below, where the fixed-mode share that
+follows the code is in.
+
+The record of the corners at commit bdc2144 (``make twotone-corners``, and the ``twotone`` bench at
+tt_2v5_27c), with the fixed-mode share that follows the code and the model bench of the same commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - IMD3 adaptive
+     - IMD3 fixed
+     - improvement
+     - asymmetry
+     - model's improvement
+   * - tt_2v5_27c
+     - -43.29 dBc
+     - -36.85 dBc
+     - 6.44 dB
+     - 4.29 dB
+     - 9.97 dB
+   * - ss_2v3_m40c
+     - -43.34 dBc
+     - -40.59 dBc
+     - 2.75 dB
+     - 0.96 dB
+     - 2.02 dB
+   * - ff_2v7_105c
+     - -42.31 dBc
+     - -35.56 dBc
+     - 6.76 dB
+     - 0.73 dB
+     - 5.43 dB
+
+At tt_2v5_27c the improvement is 5.47 dB at 2 MHz tone spacing and 7.71 dB at 20 MHz (``make spacing``,
+doc/generated/spacing-tt_2v5_27c.rst).
+

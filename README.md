@@ -22,56 +22,60 @@ is found at test by a successive-approximation search against a reference curren
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit 1e5c826 on 2026-12-21, 22 minutes 35
-seconds on 8 cores. The verdict of that run was SIGNOFF PASS for the driver, env_det and cg_shaper; the
-stretch rows that it missed are printed and listed in `signoff/pending`. env_det and cg_shaper are simulated from their
-extracted layouts in every bench of the driver; the other blocks are schematics. The worst value over the
-corners is given, with the corner where it occurred.
+The figures below come from `make signoff` at commit bdc2144, 22 minutes 28 seconds on 8 cores. That run
+met every locked row at every corner; the project's model row at ss_2v3_m40c was missed and is listed in
+`signoff/pending`, and the planted start-up fault was missed because the faulty start-up stopped on a
+time step, which the start-up bench of commit cff6ed9 cures (10 ns steps, the same figures). env_det and
+cg_shaper are simulated from their extracted layouts in every bench of the driver, with the package of
+the test board; the other blocks are schematics. The worst value over the corners is given, with the
+corner where it occurred.
 
-| row | limit | worst | where | view | status |
-|---|---|---|---|---|---|
-| P1dB at 2.3 V | at least 12 dBm | 13.03 dBm | ff_2v7_105c | schematic cell, extracted shaper and detector | met |
-| IMD3 at P1dB - 6 dB, adaptive | at most -30 dBc | -37.14 dBc | ff_2v7_105c | extracted shaper and detector | met |
-| IMD3 improvement, adaptive over fixed | at least 4 dB | 4.72 dB | tt_2v5_27c | extracted shaper and detector | met |
-| PAE at P1dB | at least 20% | 21.08% | ff_2v7_105c | extracted shaper and detector | met |
-| Iq error after trim, 40 samples per corner | at most 5% | 2.92% | ss_2v3_m40c sample 25 | extracted shaper and detector | met |
-| Iq error in fixed mode after the same trim, 40 samples per corner | at most 5% | 4.10% | ff_2v7_105c sample 20 | extracted shaper and detector | met |
-| Iq error before trim (printed) | | 13.89% | | extracted shaper and detector | measured |
-| peak VDS of the sg13_hv CG at 12 dBm, 2.7 V | at most 3.63 V | 2.88 V | ss_2v3_m40c | extracted shaper and detector | met |
-| peak VDS of the sg13_lv CS at 12 dBm, 2.7 V | at most 1.32 V | 1.13 V | ff_2v7_105c | extracted shaper and detector | met |
-| supply current undriven, 2.5 V | at most 28 mA | 15.16 mA | tt_2v5_27c | extracted shaper and detector | met |
-| Rollett K, 0.1 to 10 GHz, with baluns and at the cell's own ports | at least 1 | 1.024 | ss_2v3_m40c | extracted shaper and detector | met |
-| abs(Delta), 0.1 to 10 GHz | at most 1 | 0.974 | ss_2v3_m40c | extracted shaper and detector | met |
-| Iq after a supply ramp, share of 12 mA | 0.5 to 1.5 | 0.914 | ss_2v3_m40c | extracted shaper and detector | met |
-| whole macro with sar_trim, Iq error after its own trim | at most 5% | 1.53% | tt_2v5_27c | extracted shaper and detector | met |
-| whole macro with sar_trim, small-signal gain | at least 10 dB | 12.29 dB | ff_2v7_105c | extracted shaper and detector | met |
-| envelope lag from rfin to vcg at the 10 MHz beat | at most 4 ns | 3.72 ns | ss_2v3_m40c | extracted shaper and detector | met |
-| vcg movement with vdd, both modes | within 100 mV/V | -17.2 mV/V | ff_2v7_105c | extracted shaper and detector | met |
-| headroom at which the vcg driver still regulates | at most 0.15 V | 0.136 V | ss_2v3_m40c | extracted shaper and detector | met |
-| damping of vcg after a supply step, both modes | at least 0.5 | 0.68 | tt_2v5_27c | extracted shaper and detector | met |
-| small-signal gain at the slow corner (stretch) | at least 14 dB | 14.77 dB | ss_2v3_m40c | extracted shaper and detector | met |
-| IMD3 sideband asymmetry (stretch) | at most 1.5 dB | 4.28 dB | ss_2v3_m40c | extracted shaper and detector | missed, printed |
-| gain of the Verilog-A model against the transistors, every drive up to P1dB | at most 0.5 dB | 0.145 dB | ss_2v3_m40c | model against schematic cell, extracted detector | met |
-| P1dB of the model with its envelope path, corner supply | at least 12 dBm | 13.35 dBm | ss_2v3_m40c | model | met |
-| failed checks of the SAR logic bench | 0 | 0 | | RTL in Icarus | met |
-| unknown outputs after reset | 0 | 0 | | RTL in Icarus | met |
-| violations left by the OpenROAD flow | 0 | 0 | | routed sar_trim | met |
-| setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 19.10 ns and 0.125 ns | | routed sar_trim | met |
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| P1dB at 2.3 V | at least 12 dBm | 13.04 dBm | ff_2v7_105c | met |
+| IMD3 at P1dB - 6 dB, adaptive | at most -30 dBc | -42.31 dBc | ff_2v7_105c | met |
+| IMD3 improvement, adaptive over fixed | at least 4 dB | 6.44 dB | tt_2v5_27c | met |
+| PAE at P1dB | at least 20% | 21.09% | ff_2v7_105c | met |
+| Iq error after trim, 40 samples per corner | at most 5% | 2.66% | ff_2v7_105c sample 17 | met |
+| Iq error in fixed mode after the same trim, 40 samples per corner | at most 5% | 2.86% | tt_2v5_27c sample 39 | met |
+| Iq error before trim (printed) | | 15.68% | ss_2v3_m40c | measured |
+| peak VDS of the sg13_hv CG at 12 dBm, 2.7 V | at most 3.63 V | 2.85 V | ss_2v3_m40c | met |
+| peak VDS of the sg13_lv CS at 12 dBm, 2.7 V | at most 1.32 V | 1.12 V | ff_2v7_105c | met |
+| supply current undriven, 2.5 V | at most 28 mA | 15.18 mA | tt_2v5_27c | met |
+| Rollett K, 0.1 to 10 GHz, with baluns and at the cell's own ports | at least 1 | 1.024 | ss_2v3_m40c | met |
+| abs(Delta), 0.1 to 10 GHz | at most 1 | 0.974 | ss_2v3_m40c | met |
+| Iq after a supply ramp, share of 12 mA | 0.5 to 1.5 | 0.898 | ss_2v3_m40c | met |
+| whole macro with sar_trim, Iq error after its own trim | at most 5% | 0.42% | tt_2v5_27c | met |
+| whole macro with sar_trim, small-signal gain | at least 10 dB | 12.22 dB | ff_2v7_105c | met |
+| envelope lag from rfin to vcg at the 10 MHz beat | at most 4 ns | 3.81 ns | ss_2v3_m40c | met |
+| vcg movement with vdd, both modes | within 100 mV/V | -15.6 mV/V | ff_2v7_105c | met |
+| headroom at which the vcg driver still regulates | at most 0.15 V | 0.143 V | ss_2v3_m40c | met |
+| damping of vcg after a supply step, both modes | at least 0.5 | 0.59 | tt_2v5_27c | met |
+| small-signal gain at the slow corner (stretch) | at least 14 dB | 14.63 dB | ss_2v3_m40c | met |
+| IMD3 sideband asymmetry (stretch) | at most 1.5 dB | 4.29 dB | tt_2v5_27c | missed, printed |
+| gain of the Verilog-A model against the transistors, every drive up to P1dB | at most 0.5 dB | 0.157 dB | ss_2v3_m40c | met |
+| P1dB of the model with its envelope path, corner supply | at least 12 dBm | 13.52 dBm | ss_2v3_m40c | met |
+| improvement of the model's adaptive over its fixed mode (project row) | at least 4 dB | 2.02 dB | ss_2v3_m40c | missed, listed |
+| gain of the model against the macro's own sweep (stretch) | at most 0.5 dB | 0.296 dB | tt_2v5_27c | met |
+| failed checks of the SAR logic bench | 0 | 0 | | met |
+| unknown outputs after reset | 0 | 0 | | met |
+| violations left by the OpenROAD flow | 0 | 0 | | met |
+| setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 19.10 ns and 0.125 ns | | met |
 
-The envelope path's allocations per node are printed as stretch rows: the detector's source (0.61 ns
-against 0.5 ns), env (1.71 ns against 1.7 ns) and the shaper's level node (2.87 ns against 2.5 ns) are
-over their shares at ss_2v3_m40c, and the whole path is within its 4 ns. The two-tone figures are read
-by the trapezoidal rule at 10 ps, which put IMD3 0.10 to 0.21 dB worse than Gear's method at 5 ps (record
-of the sign-off cost). Runs outside CI are recorded in doc/: the
-linearity map of pa_cell, the crossings of the ranges (where the CS device peaks at 1.36 V when driven
-6 dB past P1dB at ff_2v7_105c and 2.7 V, listed as open), the model's long records and the cost of
-sign-off. doc/datasheet.rst is the reference manual, with the trim procedure and the main curves.
+The envelope path's allocations per node are printed as stretch rows: the detector's source (0.67 ns
+against 0.5 ns), env (1.78 ns against 1.7 ns) and the shaper's level node (2.97 ns against 2.5 ns) are
+over their shares at ss_2v3_m40c, and the whole path is within its 4 ns. The cell at its own ports is
+only conditionally stable below 0.1 GHz (K 0.40 at 10 MHz, stretch row stability_low), which the gate
+network of the next stage must address. The two-tone figures are read by the trapezoidal rule at 10 ps,
+which put IMD3 0.10 to 0.21 dB worse than Gear's method at 5 ps (record of the sign-off cost).
 
-Rows added after that run: the model bench now also gives the improvement of adaptive over fixed bias at
-every corner from two-tone runs of the fitted model (model_imd3_gain, at least 4 dB), and its gain against
-the whole macro's one-tone sweep (model_gain_macro, printed). At commit 120a67a the model's improvement is
-3.86, 4.52 and 0.65 dB at tt_2v5_27c, ss_2v3_m40c and ff_2v7_105c against 4.72, 5.00 and 0.66 dB on
-transistors, so the row is missed at tt_2v5_27c and ff_2v7_105c and listed in `signoff/pending`.
+On transistors the improvement is 2.75 dB at ss_2v3_m40c and 6.76 dB at ff_2v7_105c (`make
+twotone-corners` at commit bdc2144), against the model's 2.02 and 5.43 dB. The slow corner misses the
+4 dB that the corners are held to after the attempts recorded in doc/notes/imd3-adaptive-gain.rst. Runs
+outside CI are recorded in doc/: the linearity map of pa_cell, the crossings of the ranges (where the CS
+device peaks at 1.36 V when driven 6 dB past P1dB at ff_2v7_105c and 2.7 V, listed as open), the model's
+long records, the tone spacing and the cost of sign-off. doc/datasheet.rst is the reference manual, with
+the package, the trim procedure and the main curves.
 
 ## Blocks
 
@@ -144,6 +148,7 @@ are kept in doc/ with the command that made them:
     make cellmap       # gain and phase of pa_cell against drive at six held vcg values
     make model-records # the fitted model's IMD3 against output in both modes, and AM-AM and AM-PM against vcg
     make spacing       # the driver's two-tone in both modes at 2, 10 and 20 MHz tone spacing, and against output
+    make twotone-corners # the driver's two-tone in both modes at ss_2v3_m40c and ff_2v7_105c
     make flow          # sar_trim through the stock OpenROAD flow, in build/flow
     make curves        # the datasheet's curves, from a sign-off run and the model records
     make crossings     # shortest bench of each block at the crossings of the ranges, and the overdrive case
