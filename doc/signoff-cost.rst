@@ -278,6 +278,10 @@ bench that runs several simulations at once takes at most as many as the machine
      - 22 min 28 s
      - 119.3
      - SIGNOFF FAIL (the planted start-up fault, see below)
+   * - ``.ci/run`` of commit 0bca333 in a fresh clone with an empty HOME, alone on this machine
+     - 20 min 15 s
+     - 120.8
+     - SIGNOFF OPEN (the model's improvement at ss_2v3_m40c, listed)
 
 The per-bench figures below sum the CPU time of every process of each bench's jobs, sampled once a
 second from /proc (the sampler misses processes that live under a second, so the sums are slightly low).
