@@ -40,17 +40,7 @@ xbout rfout_p rfout_n vddrf sec balun_out
 rload sec 0 50
 
 xpkg vdd dvdd chip_vdd chip_dvdd chip_vss trap_cs trap_cg package
-* 0.2 pf of pad capacitance on each logic input, as the command benches' harness has; without it a pin is
-* 100 ohm on a few gates, a node so fast that the solver stalls once chip_vss moves on its wires
-cpadadapt_en adapt_en chip_vss 0.2p
-cpadtrim_en trim_en chip_vss 0.2p
-cpadhalf half chip_vss 0.2p
-cpadcmp_clk cmp_clk chip_vss 0.2p
-cpadcode0 code0 chip_vss 0.2p
-cpadcode1 code1 chip_vss 0.2p
-cpadcode2 code2 chip_vss 0.2p
-cpadcode3 code3 chip_vss 0.2p
-cpadcode4 code4 chip_vss 0.2p
+xpads adapt_en trim_en half cmp_clk code0 code1 code2 code3 code4 chip_vss logic_pads
 xdut rfin_p rfin_n rfout_p rfout_n chip_vdd chip_dvdd chip_vss adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk half cmp_out itrim trap_cs trap_cg shapacg
 
 .control

@@ -23,7 +23,9 @@
 *
 * The supply pads of the chip, with their ESD diodes, add 0.2 pF each on the chip's side. Without them the
 * wires of vdd and dvdd see only the macro's own small capacitance, and the trim bench's transient stopped
-* on a time step too small in one mismatch sample at tt_2v5_27c.
+* on a time step too small in one mismatch sample at tt_2v5_27c. Each logic input gets the same 0.2 pF
+* (logic_pads): without it a pin is 100 ohm on a few gates, a node so fast that the solver stalls once
+* chip_vss moves on its wires.
 *
 * wire scales the length of every wire, for the spread of the bonding.
 
@@ -43,3 +45,15 @@ xvss 0 chip_vss bondwire length={0.8*wire} count=4
 xtrapcs 0 trap_cs bondwire length={0.5*wire} count=3
 xtrapcg 0 trap_cg bondwire length={0.5*wire} count=3
 .ends package
+
+.subckt logic_pads adapt_en trim_en half cmp_clk code0 code1 code2 code3 code4 chip_vss
+cadapt_en adapt_en chip_vss 0.2p
+ctrim_en trim_en chip_vss 0.2p
+chalf half chip_vss 0.2p
+ccmp_clk cmp_clk chip_vss 0.2p
+ccode0 code0 chip_vss 0.2p
+ccode1 code1 chip_vss 0.2p
+ccode2 code2 chip_vss 0.2p
+ccode3 code3 chip_vss 0.2p
+ccode4 code4 chip_vss 0.2p
+.ends logic_pads

@@ -120,19 +120,21 @@ def supplies_and_logic(code, half, adapt, trim, strobe, params="", options=OPTIO
     return lines
 
 
-LOGIC_PINS = ("adapt_en", "trim_en", "half", "cmp_clk", *(f"code{bit}" for bit in range(CODE_BITS)))
-
-
-def logic_pads(ground):
-    """Pad and ESD capacitance of every logic input, as on the supply pads of the package. Without it a pin
-    is a 100 ohm source on a gate alone, a node of a few femtoseconds that stalls the solver once the
-    chip's ground moves on its wires."""
-    return [f"cpad{pin} {pin} {ground} 0.2p" for pin in LOGIC_PINS]
+# pad capacitance of every logic input, from benches/package.spice
+LOGIC_PADS = "xpads adapt_en trim_en half cmp_clk code0 code1 code2 code3 code4 chip_vss logic_pads"
 
 
 # the macro's supplies and traps reach the board through the package; its pins are chip_vdd, chip_dvdd,
 # chip_vss, trap_cs and trap_cg
 PACKAGE = "xpkg vdd dvdd chip_vdd chip_dvdd chip_vss trap_cs trap_cg package"
+
+
+def deck_head(corner, title, *includes):
+    """Title and includes of a deck: the corner's header and netlist, the named circuits, and the board's
+    baluns and package."""
+    return [title, f".include {corner.header}", f".include {corner.netlist}",
+            *(f".include {ROOT}/{path}" for path in includes),
+            f".include {ROOT}/benches/baluns.spice", f".include {ROOT}/benches/package.spice"]
 
 
 def board_ports(source):
@@ -159,12 +161,7 @@ def harness(corner, source, code=NOMINAL_CODE, half=1, adapt=1, title="shapacg t
     The supplies and the trap pins reach the macro through the package.
     """
     lines = [
-        title,
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {ROOT}/circuits/shapacg.spice",
-        f".include {ROOT}/benches/baluns.spice",
-        f".include {ROOT}/benches/package.spice",
+        *deck_head(corner, title, "circuits/shapacg.spice"),
         *supplies_and_logic(code, half, adapt, trim, strobe, params, options),
         "ccmp cmp_out 0 25f",
         "ritrim itrim 0 100k",
@@ -178,7 +175,7 @@ def harness(corner, source, code=NOMINAL_CODE, half=1, adapt=1, title="shapacg t
         ports,
         "",
         PACKAGE,
-        *logic_pads("chip_vss"),
+        LOGIC_PADS,
         instance("xdut", "shapacg", vdd="chip_vdd", dvdd="chip_dvdd", vss="chip_vss"),
     ]
     return "\n".join(lines) + "\n"
@@ -189,11 +186,7 @@ def cell_harness(corner, source, vcg, vcs, title="pa_cell block run at a held vc
     from the chip's ground behind the output resistances of their drivers, at values found at DC by
     dc_harness."""
     lines = [
-        title,
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {ROOT}/benches/baluns.spice",
-        f".include {ROOT}/benches/package.spice",
+        *deck_head(corner, title),
         f".option {RF_OPTIONS}",
         "vdd vdd 0 {vdd}",
         "vddrf vddrf 0 {vdd}",
@@ -222,17 +215,13 @@ def dc_harness(corner, code, half, held=None, title="pa_cell with its bias, dc")
     output resistance and the shaper drives a copy of the vcg node's load."""
     shaper_out = "vcg" if held is None else "vcgsh"
     lines = [
-        title,
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {ROOT}/benches/baluns.spice",
-        f".include {ROOT}/benches/package.spice",
+        *deck_head(corner, title),
         *supplies_and_logic(code, half, 1, "0", "0", f"vcgset={held or 0:.6g}"),
         "ritrim itrim 0 100k ; the pin left open, as in the field",
         board_ports("vsrc src 0 0"),
         "",
         PACKAGE,
-        *logic_pads("chip_vss"),
+        LOGIC_PADS,
         instance("xpa", "pa_cell", vss="chip_vss"),
         instance("xenv", "env_det", vdd="chip_vdd", vss="chip_vss"),
         "venvoffset envsh env 0",

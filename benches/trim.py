@@ -31,11 +31,10 @@ def strobe_source():
     return f"pwl(0 0 {rise:.4g} 0 {rise + EDGE:.4g} {{dvdd}} {fall:.4g} {{dvdd}} {fall + EDGE:.4g} 0)"
 
 
-# with the package's wires on the chip's supplies, about one step in a hundred at ss_2v3_m40c stops with
-# 'timestep too small' in a settled stretch of the strobe (40 mismatch samples: 4 of them, at 32 ns of a 62 ns
-# step, on a logic input). The same step with at most 0.2 ns per point, or with trap integration, or trtol 30,
-# runs through; a step that stops early is therefore run again once with at most RETRY_STEP per point, and the
-# bench prints how many were.
+# with the package's wires on the chip's supplies a strobe step now and then stops with 'timestep too small'
+# in a settled stretch (at trtol 7, 4 of 40 mismatch samples at ss_2v3_m40c; at trtol 30, one step of the 120
+# samples of the CI run of 6c939e3). The stopped step ran through with at most 0.2 ns per point, so a step
+# that stops early is run again once with at most RETRY_STEP per point, and the bench prints how many were.
 RETRY_STEP = 0.2e-9
 
 

@@ -133,19 +133,19 @@ xg2 rcg ten_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u 
 xa1 ad_b adapt_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter on dvdd
 xa2 ad_b adapt_en dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos for equal edges
 * steering tail of the shaper, adaptive mode only: iu/4 (32 - code), the complement of the trim code
-* the code is the cell's own corner: it is high where the cs devices are slow and cold (17 at ss_2v3_m40c,
-* 10 at tt_2v5_27c, 5 at ff_2v7_105c), which is where the cell expands least, so the vcg span shrinks there
-* (about 0.13, 0.21 and 0.25 v) instead of following rsil, whose process spread cancels its temperature drift
+* the code is the cell's own corner: it is high where the cs devices are slow and cold (19 at ss_2v3_m40c,
+* 11 at tt_2v5_27c, 5 at ff_2v7_105c), which is where the cell expands least, so the vcg span shrinks there
+* (0.13, 0.21 and 0.26 v) instead of following rsil, whose process spread cancels its temperature drift
 xn0 cb0 code0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; code inverters, minimum size on dvdd
 xp0 cb0 code0 dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos
-xn1 cb1 code1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp1 cb1 code1 dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xn2 cb2 code2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp2 cb2 code2 dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xn3 cb3 code3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp3 cb3 code3 dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xn4 cb4 code4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp4 cb4 code4 dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1 cb1 code1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as xn0
+xp1 cb1 code1 dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as xp0
+xn2 cb2 code2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as xn0
+xp2 cb2 code2 dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as xp0
+xn3 cb3 code3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as xn0
+xp3 cb3 code3 dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as xp0
+xn4 cb4 code4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as xn0
+xp4 cb4 code4 dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as xp0
 xt0 itail nb t0 vss sg13_hv_nmos w=0.625u l=2u ng=1 as=0.2125p ad=0.2125p ps=1.93u pd=1.93u ; one tail unit, iu/4 = 1.6 ua, always on
 xt1 itail nb t1 vss sg13_hv_nmos w=0.625u l=2u ng=1 as=0.2125p ad=0.2125p ps=1.93u pd=1.93u ; one unit, on for code bit 0 low
 xu1 t1 cb0 bt vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch of the unit

@@ -75,8 +75,9 @@ class Spectrum:
         return float(peak_to_dbm(self.amplitude(frequency), load))
 
 
-def mean_value(time, values, start, duration):
-    """Mean of the linearly interpolated waveform over [start, start + duration]."""
+def window_levels(time, values, start, duration):
+    """Knots and values of the linearly interpolated waveform over [start, start + duration], the window's
+    ends included."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.ndim != 1 or time.shape != values.shape or np.any(np.diff(time) <= 0):
@@ -90,7 +91,12 @@ def mean_value(time, values, start, duration):
         )
     inside = (time > start) & (time < stop)
     knots = np.concatenate(([start], time[inside], [stop]))
-    levels = np.interp(knots, time, values)
+    return knots, np.interp(knots, time, values)
+
+
+def mean_value(time, values, start, duration):
+    """Mean of the linearly interpolated waveform over [start, start + duration]."""
+    knots, levels = window_levels(time, values, start, duration)
     area = np.sum(0.5 * (levels[1:] + levels[:-1]) * np.diff(knots))
     return float(area / duration)
 
@@ -98,24 +104,11 @@ def mean_value(time, values, start, duration):
 def mean_power_dbm(time, values, load, start, duration):
     """Mean power in dBm into load (ohm) of the voltage across it over [start, start + duration], every
     frequency together: the square of the linearly interpolated waveform, integrated exactly."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
     if load <= 0:
         raise WaveformError(f"a load of {load} ohm is not positive")
-    if time.ndim != 1 or time.shape != values.shape or np.any(np.diff(time) <= 0):
-        raise WaveformError("time must increase strictly and match values in length")
-    stop = start + duration
-    slack = 1e-9 * duration
-    if duration <= 0 or start < time[0] - slack or stop > time[-1] + slack:
-        raise WaveformError(
-            f"window [{start:.6g}, {stop:.6g}] s is not inside the waveform "
-            f"[{time[0]:.6g}, {time[-1]:.6g}] s"
-        )
-    if not np.all(np.isfinite(values)):
+    if not np.all(np.isfinite(np.asarray(values, dtype=float))):
         raise WaveformError("the waveform holds a value that is not finite")
-    inside = (time > start) & (time < stop)
-    knots = np.concatenate(([start], time[inside], [stop]))
-    levels = np.interp(knots, time, values)
+    knots, levels = window_levels(time, values, start, duration)
     first, second = levels[:-1], levels[1:]
     energy = np.sum((first * first + first * second + second * second) / 3.0 * np.diff(knots))
     if energy <= 0:
