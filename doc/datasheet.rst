@@ -667,11 +667,13 @@ Limits of use
 * Supplies: vdd 2.3 to 2.7 V, dvdd 1.08 to 1.32 V. Temperature: -40 to 105 C. The macro was run at the
   three corners of the table in every sign-off run, and once at each crossing of the ranges (slow and
   cold at 2.3 V with best-case passives, fast and hot at 2.3 V with worst-case passives) at commit
-  571f368, before the layouts (note on the crossings of the ranges).
+  571f368, before the layouts, and again on the circuits of commit 456a7df (note on the crossings of the
+  ranges). At the fast hot crossing the trim now ends at code 31 with trim_sat raised, so a part there is
+  rejected by the trim procedure (listed as open).
 * Load: 50 ohm through an output balun that presents 150 to 170 ohm differential at the drains, with its
   centre tap on vdd. Other loads, and the load's mismatch, are not characterised.
 * Drive: the peak drain-source voltages hold their limits of 3.63 V (sg13_hv) and 1.32 V (sg13_lv) at
-  12 dBm output and 2.7 V. Driven 6 dB past its P1dB at 2.7 V, the CS drain reaches 1.36 V at
+  12 dBm output and 2.7 V. Driven 6 dB past its P1dB at 2.7 V, the CS drain reaches 1.34 V at
   ff_2v7_105c, so the input should not be driven past compression at the high supply.
 * Stability: the cell is unconditionally stable from 0.1 to 10 GHz with the baluns of the test board
   (Q = 10) and at its own differential ports at both vcg levels. At its own ports its common mode near

@@ -86,3 +86,53 @@ listed as open. At 12 dBm output, the condition of the specification's row, the 
 
 The cell current no longer drifts through the top level of a sweep: that drift came from the stepped
 source, not from the circuit (see the note on the stepped source).
+
+With the package and the code-dependent steering tail
+-----------------------------------------------------
+
+The same ``make crossings`` was run again on the circuits and benches of commit 456a7df, with the package
+of the test board in every bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - ss, 2.3 V, -40 C, bcs
+     - ff, 2.3 V, 105 C, wcs
+   * - idle: supply current
+     - 16.9 mA
+     - 12.4 mA
+   * - startup: Iq after the ramp, share of 12 mA
+     - 1.10
+     - 0.83
+   * - stability: least K, vcg damping
+     - 1.016, 0.71
+     - 1.029, 0.71
+   * - trim: code, error after trim, error in fixed mode, untrimmed error
+     - 5, 0.13%, 1.24%, +10.1%
+     - 31, 0.35%, 0.65%, -17.1%
+   * - env_det block: lag of env, ripple rejection
+     - 0.98 ns, 34.0 dB
+     - 1.40 ns, 40.5 dB
+   * - cg_shaper block: vcg high, vcg low, supply movement
+     - 1.77 V, 1.58 V, -11 mV/V
+     - 2.17 V, 2.11 V, +360 mV/V
+   * - onetone: P1dB, PAE at P1dB, gain
+     - 13.14 dBm, 24.1%, 13.8 dB
+     - 12.57 dBm, 22.2%, 13.0 dB
+
+The fast hot crossing now trims to code 31, the end of the DAC's range, where sar_trim raises trim_sat
+and the trim procedure rejects the part, although the current itself came within 0.35% of 12 mA. The
+reference runs about 20% low there, as before, and the steering tail, iu/4 (32 - code), lowers vcg high as
+the code rises, which lowers the cell's current at vcg high during the search and moves the code up by
+one or two steps (17 to 19 at ss_2v3_m40c). Code 30 had been one step from the end. This is listed in
+signoff/pending; a wider DAC, or a search that holds vcg at a level that does not follow the code, would
+restore the margin.
+
+The shaper's block bench at the fast hot crossing shows vcg within 0.13 V of the 2.3 V supply and a
+supply movement of 360 mV/V. That bench feeds the shaper from an ideal reference, which does not fall with
+the wcs resistors as cs_bias's does; in the whole driver vcg sits at 1.92 V undriven there (``idle``), and
+the driver's own supply row is held by the envelope bench at the three corners.
+
+At 2.7 V and P1dB + 6 dB (``overdrive``) the peak VDS of the sg13_hv CG is 3.32, 3.33 and 3.18 V at tt, ss
+and ff, and that of the sg13_lv CS 1.28, 1.16 and 1.34 V, the last still over 1.32 V.

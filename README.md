@@ -73,7 +73,8 @@ On transistors the improvement is 2.75 dB at ss_2v3_m40c and 6.76 dB at ff_2v7_1
 twotone-corners` at commit bdc2144), against the model's 2.02 and 5.43 dB. The slow corner misses the
 4 dB that the corners are held to after the attempts recorded in doc/notes/imd3-adaptive-gain.rst. Runs
 outside CI are recorded in doc/: the linearity map of pa_cell, the crossings of the ranges (where the CS
-device peaks at 1.36 V when driven 6 dB past P1dB at ff_2v7_105c and 2.7 V, listed as open), the model's
+device peaks at 1.34 V when driven 6 dB past P1dB at ff_2v7_105c and 2.7 V, and where the trim ends at
+code 31 at the fast hot crossing, both listed as open), the model's
 long records, the tone spacing and the cost of sign-off. doc/datasheet.rst is the reference manual, with
 the package, the trim procedure and the main curves.
 
