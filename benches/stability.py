@@ -5,9 +5,10 @@ The damping is that of the ringing mode fitted to the settling after the step (m
 slow bias tail that never rings does not count as ringing.
 
 Each vcg level is reached through adapt_en: high gives vcg high, low holds vcg at its compression value.
-K is taken twice at each level: at the 50 ohm ports through the baluns, and at the cell's own
-differential ports, where no balun loss can hide a conditionally stable cell. Every port is referred to the
-board's ground, so the package's vss and trap wires are part of what is measured.
+K is taken three times at each level: at the 50 ohm ports through the baluns, and in differential and in
+common mode at the cell's own ports, where no balun loss and no centre tap can hide a conditionally stable
+cell. Every port is referred to the board's ground, so the package's vss, supply and trap wires are part of
+what is measured.
 """
 
 import numpy as np
@@ -17,8 +18,10 @@ from measure import mixed_mode, read_sparameters, read_wrdata, settling, stabili
 
 SWEEP = "dec 40 0.1g 10g"
 
-# the cell's own ports are also swept down to the envelope band, where K is printed and judges nothing
-CELL_SWEEP = "dec 40 10meg 10g"
+# the cell's own ports are also swept down to the envelope band, where K is printed and judges nothing.
+# 200 points a decade: the supply pads resonate with their wires near 8.5 GHz, a dip in the common mode's
+# K about 4% wide that 40 points a decade stepped over
+CELL_SWEEP = "dec 200 10meg 10g"
 BAND_EDGE = 0.1e9
 CM_STEP = 50e-3
 CM_STEP_TIME = 10e-9
@@ -87,20 +90,24 @@ def main():
     rfbench.figure("trim_iq_ma", iq * 1e3)
 
     worst_k, worst_delta, worst_damping, worst_vcg, worst_low = np.inf, 0.0, np.inf, np.inf, np.inf
+    worst_cm_k, worst_cm_delta = np.inf, 0.0
     for adapt in (1, 0):
         frequency, cell = cell_ports(corner, code, adapt)
         band = frequency >= BAND_EDGE * (1 - 1e-9)
         low = ~band
 
-        # the common mode of the cell is printed beside the differential figures, and judges nothing
-        for label, (frequency_band, s), judged in (("balun", balun_ports(corner, code, adapt), True),
-                                                   ("cell", (frequency[band], cell.sdd[band]), True),
-                                                   ("cell_cm", (frequency[band], cell.scc[band]), False)):
+        # the common mode at the cell's own ports has rows of its own beside the differential ones
+        for label, (frequency_band, s) in (("balun", balun_ports(corner, code, adapt)),
+                                           ("cell", (frequency[band], cell.sdd[band])),
+                                           ("cell_cm", (frequency[band], cell.scc[band]))):
             k, delta = stability_factors(s)
             rfbench.figure(f"k_min_{label}_adapt{adapt}", float(np.min(k)))
             rfbench.figure(f"k_min_{label}_adapt{adapt}_ghz", float(frequency_band[np.argmin(k)] / 1e9))
             rfbench.figure(f"delta_max_{label}_adapt{adapt}", float(np.max(delta)))
-            if judged:
+            if label == "cell_cm":
+                worst_cm_k = min(worst_cm_k, float(np.min(k)))
+                worst_cm_delta = max(worst_cm_delta, float(np.max(delta)))
+            else:
                 worst_k = min(worst_k, float(np.min(k)))
                 worst_delta = max(worst_delta, float(np.max(delta)))
 
@@ -121,6 +128,8 @@ def main():
     rfbench.figure("k_min", worst_k)
     rfbench.figure("k_min_low", worst_low)
     rfbench.figure("delta_max", worst_delta)
+    rfbench.figure("k_min_cm", worst_cm_k)
+    rfbench.figure("delta_max_cm", worst_cm_delta)
     rfbench.figure("cm_damping_min", worst_damping)
     rfbench.figure("vcg_damping", worst_vcg)
 
