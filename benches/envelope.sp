@@ -35,9 +35,9 @@ vctin ctin 0 0
 xbout rfout_p rfout_n vddrf sec balun_out
 rload sec 0 50
 
-xpkg vdd dvdd chip_vdd chip_dvdd chip_vss trap_cs trap_cg package
+xpkg vdd dvdd chip_vdd chip_dvdd chip_vss trap_cs trap_cg damp_cs package
 xpads adapt_en trim_en half cmp_clk code0 code1 code2 code3 code4 chip_vss logic_pads
-xdut rfin_p rfin_n rfout_p rfout_n chip_vdd chip_dvdd chip_vss adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk half cmp_out itrim trap_cs trap_cg shapacg
+xdut rfin_p rfin_n rfout_p rfout_n chip_vdd chip_dvdd chip_vss adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk half cmp_out itrim trap_cs trap_cg damp_cs shapacg
 
 .control
 set wr_singlescale

@@ -12,14 +12,16 @@
 *   vss      4      0.8 mm   paddle   0.38 nH  0.02 ohm  every return, about 40 mA at P1dB and 2.7 V
 *   trap_cs  3      0.5 mm   paddle   0.27 nH  0.02 ohm  the CS pair's second harmonic, tens of mA
 *   trap_cg  3      0.5 mm   paddle   0.27 nH  0.02 ohm  the CG gates' second harmonic, a few mA
+*   damp_cs  4      0.5 mm   paddle   0.24 nH  0.01 ohm  the CS sources' common-mode damping, a few mA
 *
 * The wires of one pin run side by side with a mean coupling of 0.3, so n of them make L (1 + 0.3 (n - 1)) / n.
 * The current of every pin is far below what one wire carries, so the counts are set by impedance. vss has
 * four wires because the cell's even harmonics return through them wherever a trap is detuned. Each trap
 * wire is the inductance of a series resonance near 4.8 GHz with its on-chip capacitor, and three short
 * wires give a low sqrt(L/C) of 7 to 8 ohm, so each common node stays near 2 ohm or under at 4.8 GHz at the
-* kit's cap corners with the wires 10% short or long. The trap wires run apart from the vss wires, and no coupling between
-* pins is modelled.
+* kit's cap corners with the wires 10% short or long. damp_cs takes four wires, so that its branch of
+* 2.7 ohm and 20 pF on chip stays broad around 2.3 GHz. The trap and damping wires run apart from the vss
+* wires, and no coupling between pins is modelled.
 *
 * The supply pads of the chip, with their ESD diodes, add 0.2 pF each on the chip's side. Without them the
 * wires of vdd and dvdd see only the macro's own small capacitance, and the trim bench's transient stopped
@@ -35,7 +37,7 @@ l1 a t1 {1n*length*(1+coupling*(count-1))/count}
 r1 t1 b {0.1*length/count}
 .ends bondwire
 
-.subckt package vdd dvdd chip_vdd chip_dvdd chip_vss trap_cs trap_cg
+.subckt package vdd dvdd chip_vdd chip_dvdd chip_vss trap_cs trap_cg damp_cs
 .param wire=1
 xvdd vdd chip_vdd bondwire length={1.0*wire} count=2
 xdvdd dvdd chip_dvdd bondwire length={1.0*wire} count=1
@@ -44,6 +46,7 @@ cpaddvdd chip_dvdd chip_vss 0.2p
 xvss 0 chip_vss bondwire length={0.8*wire} count=4
 xtrapcs 0 trap_cs bondwire length={0.5*wire} count=3
 xtrapcg 0 trap_cg bondwire length={0.5*wire} count=3
+xdampcs 0 damp_cs bondwire length={0.5*wire} count=4
 .ends package
 
 .subckt logic_pads adapt_en trim_en half cmp_clk code0 code1 code2 code3 code4 chip_vss

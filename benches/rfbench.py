@@ -23,12 +23,12 @@ VCS_OHM = 50.0  # the vcs diode, one tenth of the cell at 1.2 ma
 
 # port order of each block, as its subcircuit gives it; every instance line of the benches is built here
 BLOCK_PORTS = {
-    "pa_cell": "rfin_p rfin_n rfout_p rfout_n gate_p gate_n vcs vcg vss trap_cs trap_cg",
+    "pa_cell": "rfin_p rfin_n rfout_p rfout_n gate_p gate_n vcs vcg vss trap_cs trap_cg damp_cs",
     "env_det": "gate_p gate_n env envref vdd vss",
     "cg_shaper": "env envref vcg ibsh tail vdd vss",
     "cs_bias": "vcs vcg sense_rep itrim ibsh itail trim_en adapt_en half code4 code3 code2 code1 code0 vdd dvdd vss",
     "shapacg": "rfin_p rfin_n rfout_p rfout_n vdd dvdd vss adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk "
-               "half cmp_out itrim trap_cs trap_cg",
+               "half cmp_out itrim trap_cs trap_cg damp_cs",
 }
 
 
@@ -124,9 +124,9 @@ def supplies_and_logic(code, half, adapt, trim, strobe, params="", options=OPTIO
 LOGIC_PADS = "xpads adapt_en trim_en half cmp_clk code0 code1 code2 code3 code4 chip_vss logic_pads"
 
 
-# the macro's supplies and traps reach the board through the package; its pins are chip_vdd, chip_dvdd,
-# chip_vss, trap_cs and trap_cg
-PACKAGE = "xpkg vdd dvdd chip_vdd chip_dvdd chip_vss trap_cs trap_cg package"
+# the macro's supplies, traps and damping branch reach the board through the package; its pins are chip_vdd,
+# chip_dvdd, chip_vss, trap_cs, trap_cg and damp_cs
+PACKAGE = "xpkg vdd dvdd chip_vdd chip_dvdd chip_vss trap_cs trap_cg damp_cs package"
 
 
 def deck_head(corner, title, *includes):
@@ -158,7 +158,7 @@ def harness(corner, source, code=NOMINAL_CODE, half=1, adapt=1, title="shapacg t
     source values of trim_en and cmp_clk, and itrim the tester's current
     sunk from the pin. The centre tap of the output balun has its own supply
     (vddrf), so the cell current can be read apart from the rest of the macro.
-    The supplies and the trap pins reach the macro through the package.
+    The supplies, the trap pins and damp_cs reach the macro through the package.
     """
     lines = [
         *deck_head(corner, title, "circuits/shapacg.spice"),

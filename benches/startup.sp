@@ -27,9 +27,9 @@ vctin ctin 0 0
 xbout rfout_p rfout_n vddrf sec balun_out
 rload sec 0 50
 
-xpkg vdd dvdd chip_vdd chip_dvdd chip_vss trap_cs trap_cg package
+xpkg vdd dvdd chip_vdd chip_dvdd chip_vss trap_cs trap_cg damp_cs package
 xpads adapt_en trim_en half cmp_clk code0 code1 code2 code3 code4 chip_vss logic_pads
-xdut rfin_p rfin_n rfout_p rfout_n chip_vdd chip_dvdd chip_vss adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk half cmp_out itrim trap_cs trap_cg shapacg
+xdut rfin_p rfin_n rfout_p rfout_n chip_vdd chip_dvdd chip_vss adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk half cmp_out itrim trap_cs trap_cg damp_cs shapacg
 
 * steps of at most 10 ns: with the package's wires a free step stopped on 'timestep too small' at a smooth
 * point of the ramp (a stuck start-up at ss_2v3_m40c, 6.8 us), where reltol 1e-3, trtol 15 or 5 ns steps

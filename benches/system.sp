@@ -44,10 +44,10 @@ rload sec 0 50
 
 xlogic clk rst_n trim_start cmp_out code_in4 code_in3 code_in2 code_in1 code_in0 code_load
 + code4 code3 code2 code1 code0 half trim_en cmp_clk trim_done trim_sat chip_dvdd chip_vss sar_trim_cosim
-xpkg vdd dvdd chip_vdd chip_dvdd chip_vss trap_cs trap_cg package
+xpkg vdd dvdd chip_vdd chip_dvdd chip_vss trap_cs trap_cg damp_cs package
 * pad capacitance on adapt_en, the one logic input that comes from the board here; sar_trim drives the rest
 cpadadapt_en adapt_en chip_vss 0.2p
-xdut rfin_p rfin_n rfout_p rfout_n chip_vdd chip_dvdd chip_vss adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk half cmp_out itrim trap_cs trap_cg shapacg
+xdut rfin_p rfin_n rfout_p rfout_n chip_vdd chip_dvdd chip_vss adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk half cmp_out itrim trap_cs trap_cg damp_cs shapacg
 
 .control
 tran 1n 8.68u

@@ -1,4 +1,4 @@
-.subckt pa_cell rfin_p rfin_n rfout_p rfout_n gate_p gate_n vcs vcg vss trap_cs trap_cg
+.subckt pa_cell rfin_p rfin_n rfout_p rfout_n gate_p gate_n vcs vcg vss trap_cs trap_cg damp_cs
 
 * common source, p side
 * twenty separate 20 um units make 400 um, so each unit draws its own mismatch like the replica's
@@ -78,4 +78,16 @@ xtrapcs source tcs cap_cmim w=58u l=58u ; 5.1 pf, 7 ohm of sqrt(l/c) with the wi
 rtcs tcs trap_cs 0.25 ; estimate: plate feed, topvia1 arrays and 150 um of 20 um topmetal2 to the pad
 xtrapcg vcg tcg cap_cmim w=52u l=52u ; 4.1 pf, 8 ohm of sqrt(l/c) with the wires
 rtcg tcg trap_cg 0.25 ; estimate: plate feed, topvia1 arrays and 150 um of 20 um topmetal2 to the pad
+
+* common-mode damping
+* between the cs trap's resonance with the vss wires and its own, the sources are capacitive and the pair's
+* common-mode input resistance is negative. the parts below give that mode loss where the trap cannot, and
+* leave the differential mode and the trap's short at 4.8 ghz nearly as they were
+xrdcs source tcs vss rppd w=4u l=1u ; 80 ohm across the cs plate damps its resonance with the vss wires, 0.5 ohm more at 4.8 ghz
+xrdmp source dmp vss rsil w=20u l=6.5u ; 2.7 ohm, with the route, the 20 pf and the four wires of damp_cs a series branch of q near 1.2 at 2.3 ghz
+xcdmp dmp dmq cap_cmim w=115u l=115u ; 20 pf dc block of the damping branch
+rdmq dmq damp_cs 0.25 ; estimate: plate feed, topvia1 arrays and 150 um of 20 um topmetal2 to the pad
+xccmp rfout_p cmd cap_cmim w=14u l=14u ; 0.3 pf, the drains' common mode into vcg, which damps the supply pads' resonance near 8.5 ghz
+xccmn rfout_n cmd cap_cmim w=14u l=14u ; 0.3 pf, the other half; cmd is a virtual ground in differential mode
+xrcm cmd vcg vss rppd w=2u l=2u ; 300 ohm, the loss of that path; 60 ohm took the damping of vcg's own loop to 0.5 at ss
 .ends pa_cell

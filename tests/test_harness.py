@@ -146,7 +146,7 @@ def test_each_harness_places_its_blocks(corner, subcircuits):
 
 def test_a_stale_instance_is_caught(subcircuits):
     deck = "stale\nxenv gate_p gate_n vcs env envref vdd 0 env_det\nxpa a b c pa_cell\nxq a b c d nowhere\n"
-    assert mismatches(deck, subcircuits) == [("xenv", 7, "env_det", 6), ("xpa", 3, "pa_cell", 11),
+    assert mismatches(deck, subcircuits) == [("xenv", 7, "env_det", 6), ("xpa", 3, "pa_cell", 12),
                                              ("xq", 4, "nowhere", None)]
 
 
