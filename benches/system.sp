@@ -4,8 +4,10 @@ shapacg with sar_trim acting: trim at test, then two rf levels
 .include $ROOT/benches/package.spice
 .include $ROOT/benches/sar_trim_cosim.spice
 
-* reltol 1e-3 in place of the project's 1e-4 and steps of at most 1 ns through the trim: at tt_2v5_27c
-* the code and the trimmed current came out the same and the gain 0.012 dB higher, in 58% of the time
+* reltol 1e-3 in place of the project's 1e-4: at tt_2v5_27c the code and the trimmed current came out the
+* same and the gain 0.012 dB higher, in 58% of the time. steps of at most 0.5 ns: with 1 ns a step
+* rejected just after a clock edge stopped the run at ss_2v3_m40c (time reversal in the cosimulation) and
+* at ff_2v7_105c (time step too small) once the cell had its common-mode damping; 0.5 ns costs about 3% more
 .option method=gear reltol=1e-3
 
 * supplies
@@ -50,7 +52,7 @@ cpadadapt_en adapt_en chip_vss 0.2p
 xdut rfin_p rfin_n rfout_p rfout_n chip_vdd chip_dvdd chip_vss adapt_en trim_en code4 code3 code2 code1 code0 cmp_clk half cmp_out itrim trap_cs trap_cg damp_cs shapacg
 
 .control
-tran 1n 8.68u
+tran 1n 8.68u 0 0.5n
 let high = 0.5*v(dvdd)
 let code_value = 16*(v(code4) gt high) + 8*(v(code3) gt high) + 4*(v(code2) gt high) + 2*(v(code1) gt high) + (v(code0) gt high)
 meas tran code_final find code_value at=8.4u
