@@ -36,7 +36,8 @@ Block diagram
      - CS pair of 2 x 20 units of 20 um (L 0.13 um), CG pair of 2 x 500 um (L 0.45 um), 1 kohm and 8 pF
        feedback from each CG drain to its CS gate, input DC blocks, vcs feeds, second-harmonic trap
        capacitors at the CS sources and at vcg, each resonating near 4.8 GHz with the bond wires of its own
-       pin
+       pin, and the common-mode damping (80 ohm across the CS trap's plate, a 2.7 ohm and 20 pF branch to
+       the pad damp_cs, and 0.3 pF from each drain to a 300 ohm return to vcg)
      - schematic
    * - env_det
      - hv source followers on both CS gates with a two-section RC load, and a matched reference follower
@@ -95,6 +96,11 @@ Ports
      - outer plates of the second-harmonic traps at the CS sources and at vcg, each down-bonded to the
        package's paddle by three wires of 0.5 mm, whose 0.27 nH tunes the trap (see Package and
        integration). Neither may be left open
+   * - damp_cs
+     - passive
+     - package
+     - outer plate of the common-mode damping branch at the CS sources, down-bonded to the paddle by four
+       wires of 0.5 mm (see Package and integration). It must not be left open
    * - adapt_en
      - input
      - dvdd
@@ -207,34 +213,45 @@ requirements of the integration, because the traps and the supply decoupling are
      - paddle
      - 0.27 nH
      - 0.02 ohm
+   * - damp_cs
+     - 4
+     - 0.5 mm
+     - paddle
+     - 0.24 nH
+     - 0.01 ohm
 
 The inductances take a mutual coupling of 0.3 between the wires of one pin. The figures of this section
-come from the traps and stability benches of the sign-off run of commit bdc2144. The traps hold the CS sources
-under 2.2 ohm and vcg under 1.8 ohm at 4.8 GHz with the wires 10% short or long at every corner. An
-unbonded trap_cs leaves the CS sources on the vss wires (about 5 ohm at 4.8 GHz), and an unbonded trap_cg
-leaves vcg without any capacitor (about 52 ohm), so neither pin may be left open. The supply pads carry
+come from the traps and stability benches of the sign-off run of commit 5da66dc, and at ss_2v3_m40c from
+``signoff sim`` of the stability bench on the same commit. The traps hold the CS sources under 1.7 ohm
+and vcg under 1.8 ohm at 4.8 GHz with the wires 10% short or long at every corner. An unbonded trap_cs
+leaves the CS sources on the vss wires and the damping branch (2.6 to 3.1 ohm at 4.8 GHz), and an unbonded
+trap_cg leaves vcg without any capacitor (45 to 48 ohm), so neither pin may be left open. damp_cs carries
+the common-mode damping of the CS sources, and an unbonded damp_cs pad was not run. The supply pads carry
 0.2 pF of pad and ESD capacitance on the chip's side of their wires, and the benches give each logic input
 the same.
 
 The RF pins reach the baluns directly, and the baluns' model stands for the board and the RF pins' own
-wires. The cell is stable with the test board's baluns (least K 1.61 and more), but at its own ports the
-common mode has a least K of 0.61 to 0.72 near 3 GHz, and below 0.1 GHz both the differential and the
-common mode fall to K of 0.40 to 0.53 at 10 MHz, because the DC blocks and the open CG drains leave the ports nearly reactive.
-The board must therefore terminate the RF pins in common mode from 2 to 5 GHz (the baluns' centre taps do,
-to vdd and ground) and keep the baluns' low impedance at the RF pins below 0.1 GHz.
+wires. From 0.1 to 10 GHz the cell is unconditionally stable with the test board's baluns (least K 1.58),
+and at its own RF pins in differential mode (least K 1.024) and in common mode (least K 1.031, with the
+drains fed through ideal chokes), so it needs no common-mode termination in that band. Below 0.1 GHz both
+the differential and the common mode at its own pins fall to K of 0.40 to 0.53 at 10 MHz, because the DC
+blocks and the open CG drains leave the pins nearly reactive. The board must therefore keep the baluns' low
+impedance at the RF pins below 0.1 GHz.
 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the sign-off run of commit bdc2144 (``make signoff``), at the three corners tt_2v5_27c (typical, 2.5 V, 27 C), ss_2v3_m40c (slow, 2.3 V, -40 C, worst-case
-passives) and ff_2v7_105c (fast, 2.7 V, 105 C, best-case passives). RF figures are read at the 50 ohm load
+Every figure below comes from ``signoff run signoff/shapacg.toml`` at commit 5da66dc, at the three corners
+tt_2v5_27c (typical, 2.5 V, 27 C), ss_2v3_m40c (slow, 2.3 V, -40 C, worst-case passives) and ff_2v7_105c
+(fast, 2.7 V, 105 C, best-case passives). That run was made on a machine about twice as slow as the one
+of the sign-off cost, where the jobs of the twotone bench, of the system bench and of the stability bench
+at ss_2v3_m40c ran past their time-outs; their figures come from ``signoff sim`` of the same bench and
+corner on the same circuits, the system bench with the steps of at most 0.5 ns of commit 038daaf. RF figures are read at the 50 ohm load
 of the test board, whose baluns have a Q of 10 (1.19 dB of loss in the output balun). Unless a row says
 otherwise, pa_cell, cs_bias and trim_cmp are schematics with estimated wire loads, and env_det and
 cg_shaper are their extracted layouts. The limits are the specification's, and a row without a limit
-is given for information. That run met every row but the model's improvement at ss_2v3_m40c, which is
-listed as open, and it missed the planted start-up fault because the faulty start-up stopped on a time
-step at ss_2v3_m40c; the start-up bench of commit cff6ed9 takes steps of at most 10 ns, catches the fault
-and gives the same three figures.
+is given for information. Every row was met but the model's improvement at ss_2v3_m40c, which is listed
+as open, and the run caught its three planted faults.
 
 RF performance, adaptive mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -252,83 +269,103 @@ RF performance, adaptive mode
    * - output P1dB (dBm)
      - vdd 2.3 V
      - at least 12
-     - 13.69
-     - 13.28
-     - 13.04
+     - 13.60
+     - 13.23
+     - 12.94
    * - output P1dB (dBm)
      - corner supply
      -
-     - 13.96
-     - 13.28
-     - 13.53
+     - 13.91
+     - 13.23
+     - 13.51
    * - small-signal gain (dB)
      - corner supply
      -
-     - 13.49
-     - 14.63
-     - 12.24
+     - 13.81
+     - 14.97
+     - 12.53
    * - PAE at P1dB, whole macro's supply (%)
      - corner supply
      - at least 20
-     - 24.73
-     - 24.92
-     - 21.09
+     - 25.55
+     - 25.86
+     - 21.75
    * - IMD3, worse sideband (dBc)
      - 2.395 and 2.405 GHz, total output 6 dB under P1dB
      - at most -30
-     - -43.29
-     - -43.34
-     - -42.31
+     - -41.78
+     - -41.53
+     - -39.71
    * - IMD3 sideband asymmetry (dB)
      - as above
      - at most 1.5 (stretch)
-     - 4.29
-     - 0.96
-     - 0.73
+     - 1.69
+     - 1.06
+     - 0.79
    * - IMD3 in fixed mode (dBc)
      - as above, tt only
      -
-     - -36.85
+     - -36.05
      -
      -
    * - IMD3 improvement over fixed mode (dB)
      - same output, tt only
      - at least 4
-     - 6.44
+     - 5.73
      -
      -
    * - peak VDS of the sg13_hv CG (V)
      - 12 dBm output, 2.7 V, worse mode
      - at most 3.63
-     - 2.77
-     - 2.85
-     - 2.72
+     - 2.82
+     - 2.90
+     - 2.76
    * - peak VDS of the sg13_lv CS (V)
      - 12 dBm output, 2.7 V, worse mode
      - at most 1.32
-     - 1.06
-     - 0.97
-     - 1.12
-   * - least Rollett K
-     - 0.1 to 10 GHz, with baluns and at the cell's ports
+     - 1.07
+     - 0.99
+     - 1.14
+   * - least Rollett K, differential, through the test board's baluns
+     - 0.1 to 10 GHz, both modes
+     - above 1
+     - 1.64
+     - 1.58
+     - 1.69
+   * - least Rollett K, differential, at the cell's own RF pins
+     - 0.1 to 10 GHz, both modes
      - above 1
      - 1.026
      - 1.024
      - 1.026
-   * - largest abs(Delta)
-     - 0.1 to 10 GHz
+   * - largest abs(Delta), differential, through the baluns and at the cell's own pins
+     - 0.1 to 10 GHz, both modes
      - below 1
      - 0.974
      - 0.974
      - 0.974
+   * - least Rollett K, common mode, at the cell's own RF pins
+     - 0.1 to 10 GHz, both modes, drains fed through ideal chokes
+     - above 1
+     - 1.034
+     - 1.031
+     - 1.035
+   * - largest abs(Delta), common mode, at the cell's own RF pins
+     - as above
+     - below 1
+     - 0.789
+     - 0.802
+     - 0.780
 
 The two-tone figures are read by the trapezoidal rule at 10 ps, which puts IMD3 0.10 to 0.21 dB worse than
 Gear's method at 5 ps (record of the Sign-off cost).
 
-Outside CI the fixed mode was also run at the other corners (``make twotone-corners`` at commit bdc2144):
--40.59 dBc at ss_2v3_m40c and -35.56 dBc at ff_2v7_105c, improvements of 2.75 and 6.76 dB, so the
-slow corner stays under the 4 dB that the corners are held to (note on adaptive against fixed bias). At
-tt_2v5_27c the improvement is 5.47 dB at 2 MHz tone spacing and 7.71 dB at 20 MHz, against 6.33 dB at
+The records in the rest of this paragraph were made on the cell before its common-mode damping (note on
+the common-mode stability of the cell), which took the improvement at tt_2v5_27c from 6.44 to 5.73 dB,
+and have not been made again. Outside CI the fixed mode was also run at the other corners (``make
+twotone-corners`` at commit bdc2144): -40.59 dBc at ss_2v3_m40c and -35.56 dBc at ff_2v7_105c,
+improvements of 2.75 and 6.76 dB, so the slow corner stays under the 4 dB that the corners are held to
+(note on adaptive against fixed bias). At tt_2v5_27c the improvement is 5.47 dB at 2 MHz tone spacing and 7.71 dB at 20 MHz, against 6.33 dB at
 10 MHz. At 10 MHz it lies between 2.4 and 12.5 dB from 12 to 5 dB under P1dB and turns negative from 4 dB
 under P1dB up (``make spacing`` on the circuits and benches of commit cff6ed9,
 doc/generated/spacing-tt_2v5_27c.rst). The record took 1 hour 18 minutes on two processes beside other
@@ -350,27 +387,27 @@ Bias, trim and supply current
    * - supply current, undriven (mA)
      - 2.5 V, after trim
      - at most 28
-     - 15.18
+     - 15.16
      -
      -
    * - quiescent current error after trim (%)
      - worst of 40 mismatch samples
      - at most 5
-     - 2.60
-     - 2.32
-     - 2.66
+     - 3.06
+     - 2.58
+     - 2.98
    * - the same in fixed mode, one trim in adaptive mode (%)
      - worst of 40 mismatch samples
      - at most 5
-     - 2.86
-     - 2.13
-     - 2.43
+     - 3.16
+     - 2.63
+     - 2.66
    * - quiescent current error at code 11, before trim (%)
      - worst of 40 mismatch samples
      -
-     - 5.64
-     - 15.68
-     - 15.08
+     - 5.99
+     - 16.21
+     - 14.90
    * - cell current after a supply ramp from zero, share of 12 mA
      - code 11
      - 0.5 to 1.5
@@ -386,9 +423,9 @@ Bias, trim and supply current
    * - small-signal gain, macro with sar_trim acting (dB)
      - after its own trim
      - at least 10
-     - 13.48
-     - 14.65
-     - 12.22
+     - 13.79
+     - 14.98
+     - 12.52
 
 Envelope path and vcg
 ~~~~~~~~~~~~~~~~~~~~~
@@ -406,15 +443,15 @@ Envelope path and vcg
    * - lag of vcg behind the squared drive (ns)
      - 10 MHz beat
      - at most 4
-     - 3.58
-     - 3.81
-     - 3.40
+     - 3.69
+     - 3.92
+     - 3.51
    * - rejection of the 4.8 GHz ripple at env (dB)
      -
      -
-     - 16.2
-     - 14.3
-     - 19.2
+     - 17.6
+     - 16.5
+     - 19.1
    * - vcg high (V)
      - undriven, adaptive mode
      -
@@ -436,7 +473,7 @@ Envelope path and vcg
    * - vcg movement with vdd (mV/V)
      - fixed mode
      - within 100
-     - -13.5
+     - -13.6
      - -4.1
      - -15.6
    * - headroom at which the vcg driver still regulates (V)
@@ -448,9 +485,9 @@ Envelope path and vcg
    * - damping of vcg after a 50 mV supply step
      - worse of the two modes
      - at least 0.5
-     - 0.59
-     - 0.65
+     - 0.62
      - 0.68
+     - 0.59
 
 Model and logic
 ~~~~~~~~~~~~~~~
@@ -468,33 +505,33 @@ Model and logic
    * - model gain against the transistors (dB)
      - largest difference, every drive up to P1dB, five held vcg
      - at most 0.5
-     - 0.119
-     - 0.157
+     - 0.126
+     - 0.148
      - 0.097
    * - model AM-PM against the transistors (deg)
      - largest difference over the whole sweep
      -
-     - 0.22
+     - 0.29
      - 0.30
-     - 0.18
+     - 0.21
    * - model P1dB with its envelope path (dBm)
      - corner supply
      - at least 12 (project row)
-     - 14.15
-     - 13.52
-     - 13.75
+     - 14.10
+     - 13.42
+     - 13.72
    * - model IMD3 improvement, adaptive over fixed (dB)
      - model's own P1dB - 6 dB, 10 MHz spacing
      - at least 4 (project row)
-     - 9.97
-     - 2.02
-     - 5.43
+     - 6.47
+     - 1.10
+     - 4.22
    * - model gain against the macro's one-tone sweep (dB)
      - largest difference, every drive up to the macro's P1dB, adaptive mode
      - at most 0.5 (stretch)
-     - 0.296
-     - 0.218
-     - 0.236
+     - 0.249
+     - 0.157
+     - 0.217
    * - failed checks of the SAR logic bench
      - RTL in Icarus
      - 0
@@ -526,12 +563,13 @@ Model and logic
      -
      -
 
-The model's P1dB lies within 0.24 dB of the transistors' at the corner supply (13.96, 13.28 and 13.53 dBm
-in the one-tone bench). On transistors the two-tone bench gives an improvement of 6.44, 2.75 and 6.76 dB
-at the same commit (its own run at tt_2v5_27c and ``make twotone-corners``), against the model's 9.97,
-2.02 and 5.43 dB. The model leaves out the memory of the CS gates' bias network and reads 3.5 dB high at
-tt_2v5_27c. Its row is missed at ss_2v3_m40c, where the transistors miss too (note on adaptive against
-fixed bias, attempts 6 to 8). The logic and flow figures have no process corner and are entered under tt. The
+The model's P1dB lies within 0.21 dB of the transistors' at the corner supply (13.91, 13.23 and 13.51 dBm
+in the one-tone bench). On transistors the two-tone bench gives an improvement of 5.73 dB at tt_2v5_27c,
+against the model's 6.47 dB. The model's improvement is 1.10 dB at ss_2v3_m40c and 4.22 dB at
+ff_2v7_105c, each about 1 dB under its figure before the common-mode damping; the transistors' fixed mode
+at those corners was not run on the damped cell (2.75 and 6.76 dB before it, ``make twotone-corners`` at
+commit bdc2144). The model leaves out the memory of the CS gates' bias network. Its row is missed at
+ss_2v3_m40c, where the transistors miss too (note on adaptive against fixed bias, attempts 6 to 8). The logic and flow figures have no process corner and are entered under tt. The
 flow's worst setup slack is that of the 20 ns bound on the release of rst_n at the reset pins. The worst
 clocked path, from a tester input, has 158.8 ns of slack and the worst path between registers 197.7 ns
 (OpenSTA on the routed database of that run, slow corner).
@@ -676,9 +714,11 @@ Limits of use
   12 dBm output and 2.7 V. Driven 6 dB past its P1dB at 2.7 V, the CS drain reaches 1.34 V at
   ff_2v7_105c, so the input should not be driven past compression at the high supply.
 * Stability: the cell is unconditionally stable from 0.1 to 10 GHz with the baluns of the test board
-  (Q = 10) and at its own differential ports at both vcg levels. At its own ports its common mode near
-  3 GHz and both modes below 0.1 GHz are only conditionally stable (Package and integration). Baluns of
-  much higher Q, or a source or load far from 50 ohm, are outside what was checked.
+  (Q = 10), and at its own RF pins in differential and in common mode, at both vcg levels, with damp_cs
+  bonded. Below 0.1 GHz both modes at its own pins are only conditionally stable (Package and
+  integration). The margin at the cell's own pins is 0.024 in differential and 0.031 in common mode, on
+  the schematic. Baluns of much higher Q, or a source or load far from 50 ohm, are outside what was
+  checked.
 * Not characterised: noise (ngspice has no periodic noise analysis), harmonics at the output, load
   mismatch, ESD, ageing, and the layout of pa_cell, cs_bias, trim_cmp and the top level, which are
   simulated as schematics with estimated wire loads. Only env_det and cg_shaper are drawn and extracted.

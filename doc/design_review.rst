@@ -263,3 +263,8 @@ finding. The other corners come with the corner runs of the whole configuration.
      - The corners' improvement comes from two-tone runs of the model in the model bench; transistors run
        both modes at tt_2v5_27c only, and at ss and ff in a make target outside CI.
      - The table of Sign-off cost (clean-clone run under ``/usr/bin/time``)
+   * - R39
+     - The cell's common mode at its own pins had K 0.61 near 3 GHz (ss).
+     - high
+     - Common-mode damping at the CS sources (damp_cs) and drains.
+     - ``stability`` (``stability_cm_k``, ``stability_cm_delta``)

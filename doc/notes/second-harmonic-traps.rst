@@ -110,7 +110,10 @@ inductive at every corner with nominal wires, and is exactly tuned at the fast c
 
 Neither trap has a designed series resistance. The resonance of the CS trap with the vss wires is damped
 by the CS pair itself, whose sources are a low impedance, so it peaks at 6.5 to 8 ohm near 2.4 GHz, not at
-hundreds of ohms as a trap with ideal parts would. The carrier is differential and cancels at that node. Resistance at the CS sources costs IMD3 (attempt 3).
+hundreds of ohms as a trap with ideal parts would. The carrier is differential and cancels at that node.
+Resistance at the CS sources costs IMD3 (attempt 3). The common-mode damping that the cell later gained
+(80 ohm across the CS plate and a damping branch to its own pad) is described in the note on the
+common-mode stability of the cell; the tables of this note are of the circuit before it.
 
 Impedance of the common nodes
 -----------------------------
@@ -342,19 +345,10 @@ will change.
 Common mode at the cell's own ports
 -----------------------------------
 
-The CS trap makes the CS sources capacitive between its resonance with the vss wires (near 2.4 GHz) and
-its own resonance, and a capacitive source gives the CS pair a negative input resistance in common mode.
-The ``stability`` bench prints K of the cell's common mode at its own ports, which judges nothing: 0.58
-near 3 GHz with |Delta| 1.07 at tt_2v5_27c (commit df9226e), against 1.025 and 0.82 at commit 805d831. The
-judged figures do not move (K 1.026 and |Delta| 0.974 through the baluns, K 1.026 of the differential mode
-at the cell's ports). On the test board the baluns terminate the common mode, and the ``traps`` bench finds
-a positive real part of both nodes' impedance from 1 to 6 GHz at every corner (least 0.27 ohm).
-
-The stability bench's cell-port deck of commit 8cbbcc3 at ss_2v3_m40c, rerun outside signoff, gave K of the
-common mode 0.53 near 3 GHz, and 1.02 with a resistor of 24 ohm across the CS plate. That resistor costs the
-IMD3 of attempt 3, so it is not fitted. The datasheet should instead state the common-mode termination
-that rfin_p and rfin_n need from 2 to 5 GHz (the test board's grounded centre tap), as the low-frequency
-terminations are to be stated.
+The CS trap makes the CS sources capacitive between its resonance with the vss wires and its own, and the
+cell's common mode at its own ports was then only conditionally stable (K 0.58 near 3 GHz at tt_2v5_27c,
+commit df9226e). The fault, its attempts and the damping that mends it are in the note on the common-mode
+stability of the cell.
 
 Device voltages
 ---------------

@@ -22,67 +22,74 @@ is found at test by a successive-approximation search against a reference curren
 
 ## Results
 
-The figures below come from `make signoff` at commit bdc2144, 22 minutes 28 seconds on 8 cores. That run
-met every locked row at every corner; the project's model row at ss_2v3_m40c was missed and is listed in
-`signoff/pending`, and the planted start-up fault was missed because the faulty start-up stopped on a
-time step, which the start-up bench of commit cff6ed9 cures (10 ns steps, the same figures). env_det and
+The figures below come from `signoff run signoff/shapacg.toml` at commit 5da66dc, on a machine about
+twice as slow as the one of the sign-off cost. There the jobs of the twotone bench, of the system bench
+and of the stability bench at ss_2v3_m40c ran past their time-outs, and their figures come from `signoff
+sim` of the same bench and corner on the same circuits (the system bench with the 0.5 ns steps of commit
+038daaf). Every row that was measured was met at every corner, but the project's model row at
+ss_2v3_m40c, which is listed in `signoff/pending`, and the three planted faults were caught. env_det and
 cg_shaper are simulated from their extracted layouts in every bench of the driver, with the package of
 the test board; the other blocks are schematics. The worst value over the corners is given, with the
 corner where it occurred.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| P1dB at 2.3 V | at least 12 dBm | 13.04 dBm | ff_2v7_105c | met |
-| IMD3 at P1dB - 6 dB, adaptive | at most -30 dBc | -42.31 dBc | ff_2v7_105c | met |
-| IMD3 improvement, adaptive over fixed | at least 4 dB | 6.44 dB | tt_2v5_27c | met |
-| PAE at P1dB | at least 20% | 21.09% | ff_2v7_105c | met |
-| Iq error after trim, 40 samples per corner | at most 5% | 2.66% | ff_2v7_105c sample 17 | met |
-| Iq error in fixed mode after the same trim, 40 samples per corner | at most 5% | 2.86% | tt_2v5_27c sample 39 | met |
-| Iq error before trim (printed) | | 15.68% | ss_2v3_m40c | measured |
-| peak VDS of the sg13_hv CG at 12 dBm, 2.7 V | at most 3.63 V | 2.85 V | ss_2v3_m40c | met |
-| peak VDS of the sg13_lv CS at 12 dBm, 2.7 V | at most 1.32 V | 1.12 V | ff_2v7_105c | met |
-| supply current undriven, 2.5 V | at most 28 mA | 15.18 mA | tt_2v5_27c | met |
-| Rollett K, 0.1 to 10 GHz, with baluns and at the cell's own ports | at least 1 | 1.024 | ss_2v3_m40c | met |
-| abs(Delta), 0.1 to 10 GHz | at most 1 | 0.974 | ss_2v3_m40c | met |
+| P1dB at 2.3 V | at least 12 dBm | 12.94 dBm | ff_2v7_105c | met |
+| IMD3 at P1dB - 6 dB, adaptive | at most -30 dBc | -39.71 dBc | ff_2v7_105c | met |
+| IMD3 improvement, adaptive over fixed | at least 4 dB | 5.73 dB | tt_2v5_27c | met |
+| PAE at P1dB | at least 20% | 21.75% | ff_2v7_105c | met |
+| Iq error after trim, 40 samples per corner | at most 5% | 3.06% | tt_2v5_27c sample 25 | met |
+| Iq error in fixed mode after the same trim, 40 samples per corner | at most 5% | 3.16% | tt_2v5_27c sample 1 | met |
+| Iq error before trim (printed) | | 16.21% | ss_2v3_m40c | measured |
+| peak VDS of the sg13_hv CG at 12 dBm, 2.7 V | at most 3.63 V | 2.90 V | ss_2v3_m40c | met |
+| peak VDS of the sg13_lv CS at 12 dBm, 2.7 V | at most 1.32 V | 1.14 V | ff_2v7_105c | met |
+| supply current undriven, 2.5 V | at most 28 mA | 15.16 mA | tt_2v5_27c | met |
+| Rollett K, 0.1 to 10 GHz, differential, through the baluns and at the cell's own RF pins | at least 1 | 1.024 | ss_2v3_m40c | met |
+| abs(Delta), 0.1 to 10 GHz, differential, through the baluns and at the cell's own RF pins | at most 1 | 0.974 | ss_2v3_m40c | met |
+| Rollett K, 0.1 to 10 GHz, common mode at the cell's own RF pins (project row) | at least 1 | 1.031 | ss_2v3_m40c | met |
+| abs(Delta), 0.1 to 10 GHz, common mode at the cell's own RF pins (project row) | at most 1 | 0.802 | ss_2v3_m40c | met |
 | Iq after a supply ramp, share of 12 mA | 0.5 to 1.5 | 0.898 | ss_2v3_m40c | met |
 | whole macro with sar_trim, Iq error after its own trim | at most 5% | 0.42% | tt_2v5_27c | met |
-| whole macro with sar_trim, small-signal gain | at least 10 dB | 12.22 dB | ff_2v7_105c | met |
-| envelope lag from rfin to vcg at the 10 MHz beat | at most 4 ns | 3.81 ns | ss_2v3_m40c | met |
+| whole macro with sar_trim, small-signal gain | at least 10 dB | 12.52 dB | ff_2v7_105c | met |
+| envelope lag from rfin to vcg at the 10 MHz beat | at most 4 ns | 3.92 ns | ss_2v3_m40c | met |
 | vcg movement with vdd, both modes | within 100 mV/V | -15.6 mV/V | ff_2v7_105c | met |
 | headroom at which the vcg driver still regulates | at most 0.15 V | 0.143 V | ss_2v3_m40c | met |
-| damping of vcg after a supply step, both modes | at least 0.5 | 0.59 | tt_2v5_27c | met |
-| small-signal gain at the slow corner (stretch) | at least 14 dB | 14.63 dB | ss_2v3_m40c | met |
-| IMD3 sideband asymmetry (stretch) | at most 1.5 dB | 4.29 dB | tt_2v5_27c | missed, printed |
-| gain of the Verilog-A model against the transistors, every drive up to P1dB | at most 0.5 dB | 0.157 dB | ss_2v3_m40c | met |
-| P1dB of the model with its envelope path, corner supply | at least 12 dBm | 13.52 dBm | ss_2v3_m40c | met |
-| improvement of the model's adaptive over its fixed mode (project row) | at least 4 dB | 2.02 dB | ss_2v3_m40c | missed, listed |
-| gain of the model against the macro's own sweep (stretch) | at most 0.5 dB | 0.296 dB | tt_2v5_27c | met |
+| damping of vcg after a supply step, both modes | at least 0.5 | 0.59 | ff_2v7_105c | met |
+| small-signal gain at the slow corner (stretch) | at least 14 dB | 14.97 dB | ss_2v3_m40c | met |
+| IMD3 sideband asymmetry (stretch) | at most 1.5 dB | 1.69 dB | tt_2v5_27c | missed, printed |
+| gain of the Verilog-A model against the transistors, every drive up to P1dB | at most 0.5 dB | 0.148 dB | ss_2v3_m40c | met |
+| P1dB of the model with its envelope path, corner supply | at least 12 dBm | 13.42 dBm | ss_2v3_m40c | met |
+| improvement of the model's adaptive over its fixed mode (project row) | at least 4 dB | 1.10 dB | ss_2v3_m40c | missed, listed |
+| gain of the model against the macro's own sweep (stretch) | at most 0.5 dB | 0.249 dB | tt_2v5_27c | met |
 | failed checks of the SAR logic bench | 0 | 0 | | met |
 | unknown outputs after reset | 0 | 0 | | met |
 | violations left by the OpenROAD flow | 0 | 0 | | met |
 | setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 19.10 ns and 0.125 ns | | met |
 
-The envelope path's allocations per node are printed as stretch rows: the detector's source (0.67 ns
-against 0.5 ns), env (1.78 ns against 1.7 ns) and the shaper's level node (2.97 ns against 2.5 ns) are
-over their shares at ss_2v3_m40c, and the whole path is within its 4 ns. The cell at its own ports is
-only conditionally stable below 0.1 GHz (K 0.40 at 10 MHz, stretch row stability_low), which the gate
+The envelope path's allocations per node are printed as stretch rows: the detector's source (0.66 ns
+against 0.5 ns), env (1.78 ns against 1.7 ns) and the shaper's level node (2.96 ns against 2.5 ns) are
+over their shares at ss_2v3_m40c, and the whole path is within its 4 ns. At its own RF pins the cell is
+stable in common mode as well as in differential mode from 0.1 to 10 GHz, through the common-mode damping
+at its CS sources and drains (note on the common-mode stability of the cell). Below 0.1 GHz it is only
+conditionally stable at its own pins (K 0.40 at 10 MHz, stretch row stability_low), which the gate
 network of the next stage must address. The two-tone figures are read by the trapezoidal rule at 10 ps,
 which put IMD3 0.10 to 0.21 dB worse than Gear's method at 5 ps (record of the sign-off cost).
 
-On transistors the improvement is 2.75 dB at ss_2v3_m40c and 6.76 dB at ff_2v7_105c (`make
-twotone-corners` at commit bdc2144), against the model's 2.02 and 5.43 dB. The slow corner misses the
-4 dB that the corners are held to after the attempts recorded in doc/notes/imd3-adaptive-gain.rst. Runs
-outside CI are recorded in doc/: the linearity map of pa_cell, the crossings of the ranges (where the CS
-device peaks at 1.34 V when driven 6 dB past P1dB at ff_2v7_105c and 2.7 V, and where the trim ends at
-code 31 at the fast hot crossing, both listed as open), the model's
-long records, the tone spacing and the cost of sign-off. doc/datasheet.rst is the reference manual, with
-the package, the trim procedure and the main curves.
+The transistors' fixed mode at ss_2v3_m40c and ff_2v7_105c (`make twotone-corners`) was last run at
+commit bdc2144, before the common-mode damping: 2.75 and 6.76 dB of improvement, against the model's
+2.02 and 5.43 dB then (1.10 and 4.22 dB now). The slow corner misses the 4 dB that the corners are held
+to after the attempts recorded in doc/notes/imd3-adaptive-gain.rst. Runs outside CI are recorded in doc/:
+the linearity map of pa_cell, the crossings of the ranges (where the CS device peaks at 1.34 V when driven
+6 dB past P1dB at ff_2v7_105c and 2.7 V, and where the trim ends at code 31 at the fast hot crossing, both
+listed as open), the model's long records, the tone spacing and the cost of sign-off, each made on the
+circuits that it names. doc/datasheet.rst is the reference manual, with the package, the trim procedure
+and the main curves.
 
 ## Blocks
 
 | block | file | view | function |
 |---|---|---|---|
-| pa_cell | circuits/pa_cell.spice | schematic | CS pair of 2 x 20 units of 20 um, CG pair of 2 x 500 um, 1 kohm / 8 pF feedback, input DC blocks, vcs feeds, second-harmonic trap capacitors at the CS sources and vcg (5.1 and 4.1 pF, resonating near 4.8 GHz with the bond wires of trap_cs and trap_cg) |
+| pa_cell | circuits/pa_cell.spice | schematic | CS pair of 2 x 20 units of 20 um, CG pair of 2 x 500 um, 1 kohm / 8 pF feedback, input DC blocks, vcs feeds, second-harmonic trap capacitors at the CS sources and vcg (5.1 and 4.1 pF, resonating near 4.8 GHz with the bond wires of trap_cs and trap_cg), common-mode damping (80 ohm across the CS trap's plate, 2.7 ohm and 20 pF to damp_cs, 0.3 pF from each drain to a 300 ohm return to vcg) |
 | env_det | circuits/env_det.spice, layout/env_det.py | drawn, extracted | hv source followers on both CS gates with 2.5 kohm loads, a matched reference follower on the gates' common mode, two-section RC filters |
 | cg_shaper | circuits/cg_shaper.spice, layout/cg_shaper.py | drawn, extracted | two-stage lv pmos preamplifier, pmos steering pair on a cascoded level node of rsil, replica CG follower, symmetric OTA driving a pmos pass device and an nmos sink on vcg |
 | cs_bias | circuits/cs_bias.spice | schematic | vgs/r reference with start-up, 5-bit DAC with half step, vcs diode, switched replica of the CS pair, 4 : 1 sense loads, the shaper's steering tail and the fixed-mode share, both iu/4 or iu/5 times (32 - code) |
@@ -99,12 +106,12 @@ benches/baluns.spice, outside the macro.
 ## Package
 
 The macro is bonded as every bench of the driver models it (benches/package.spice): vdd by two wires of
-1.0 mm, dvdd by one wire of 1.0 mm, vss by four wires of 0.8 mm to the paddle, and trap_cs and trap_cg
-by three wires of 0.5 mm each to the paddle, about 1 nH and 0.1 ohm per mm. The two trap wires are the
-inductance of the second-harmonic traps, tuned near 4.8 GHz with the on-chip capacitors. The RF pins go
-straight to the baluns, which must terminate them in common mode from 2 to 5 GHz and keep a low impedance
-below 0.1 GHz, where the cell at its own ports is only conditionally stable (doc/datasheet.rst, Package
-and integration).
+1.0 mm, dvdd by one wire of 1.0 mm, vss by four wires of 0.8 mm to the paddle, trap_cs and trap_cg by
+three wires of 0.5 mm each to the paddle, and damp_cs by four wires of 0.5 mm to the paddle, about 1 nH
+and 0.1 ohm per mm. The two trap wires are the inductance of the second-harmonic traps, tuned near 4.8 GHz
+with the on-chip capacitors, and the damp_cs wires close the common-mode damping branch of the CS sources.
+The RF pins go straight to the baluns, which must keep a low impedance below 0.1 GHz, where the cell at
+its own pins is only conditionally stable (datasheet, Package and integration).
 
 ## Ports
 
@@ -116,6 +123,7 @@ and integration).
 | dvdd | supply | 1.08 to 1.32 V | comparator output stage and logic |
 | vss | ground | | |
 | trap_cs, trap_cg | passive | package | outer plates of the second-harmonic traps at the CS sources and at vcg, each bonded to the package's paddle by three wires of 0.5 mm; neither may be left open |
+| damp_cs | passive | package | outer plate of the common-mode damping branch at the CS sources, bonded to the paddle by four wires of 0.5 mm; it may not be left open |
 | adapt_en | input | dvdd | high: adaptive vcg; low: vcg held at its compression-level value |
 | trim_en | input | dvdd | enables the replica for the trim |
 | code[4:0] | input | dvdd | DAC code |
