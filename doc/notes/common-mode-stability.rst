@@ -217,3 +217,32 @@ let the same run through, as did reltol 1e-4 or steps of at most 0.5 ns, so the 
 that instant. The bench now takes steps of at most 0.5 ns (commit 038daaf), which costs about 3% of its
 time, and passes at every corner: 0.42% and 13.79 dB at tt_2v5_27c (the same as with 1 ns), 0.09% and
 14.98 dB at ss_2v3_m40c, 0.63% and 12.52 dB at ff_2v7_105c.
+
+Crossings
+---------
+
+``signoff sim signoff/records/crossings.toml stability`` at the two crossings of the ranges, on the
+circuits of commit 5da66dc, worse of both modes (the record of commit 456a7df in the note on the
+crossings of the ranges in brackets):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, 2.3 V, -40 C, bcs
+     - ff, 2.3 V, 105 C, wcs
+   * - common mode, least K
+     - 1.023
+     - 1.047
+   * - common mode, largest abs(Delta)
+     - 0.790
+     - 0.792
+   * - differential, least K
+     - 1.016 (1.016)
+     - 1.029 (1.029)
+   * - damping of vcg after a supply step
+     - 0.71 (0.71)
+     - 0.53 (0.71)
+
+The drain path loads vcg, so the damping of vcg falls where the devices are fast and hot, to 0.53 in
+adaptive mode at the fast crossing against the 0.5 that the vcg_damping row holds at the corners.
