@@ -578,8 +578,9 @@ Typical curves
 --------------
 
 The curves are drawn by doc/curves.py (``make curves``) from the run folder of the sign-off run of commit
-bdc2144 and from ``make model-records`` at the same commit (doc/generated/model-records.rst), whose fitted
-model parameters equal those of the sign-off run at every corner. Transistor curves are those of the
+5da66dc and from ``make model-records`` at commit 630c527, on the same circuits
+(doc/generated/model-records.rst), whose fitted model parameters equal those of the sign-off run at every
+corner. Transistor curves are those of the
 sign-off benches; curves labelled model are runs of the Verilog-A model fitted at that corner.
 
 .. figure:: curves_onetone.png
@@ -590,9 +591,9 @@ sign-off benches; curves labelled model are runs of the Verilog-A model fitted a
 .. figure:: curves_imd3.png
 
    IMD3 of the worse sideband against total two-tone output, adaptive and fixed mode, from 20 dB under
-   P1dB to P1dB (model). At the specification's test point the model gives -46.5 dBc adaptive and
-   -36.4 dBc fixed at tt_2v5_27c, an improvement of 10.1 dB, where the transistors give -43.29 and
-   -36.85 dBc, 6.44 dB.
+   P1dB to P1dB (model). At the specification's test point the model gives -42.3 dBc adaptive and
+   -35.8 dBc fixed at tt_2v5_27c, an improvement of 6.5 dB, where the transistors give -41.78 and
+   -36.05 dBc, 5.73 dB.
 
 .. figure:: curves_amam.png
 
