@@ -6,7 +6,7 @@ import math
 import cellmap
 import rfbench
 import twotone
-from measure import Spectrum, read_wrdata, two_tone
+from measure import read_wrdata
 
 # held vcg at tt (V) and total available input power (dBm): 1.60 and 2.10 V at their own P1dB - 6 dB by the
 # calculation, 1.79 and 1.99 V at the first cut's test level of 8.71 dBm
@@ -27,8 +27,7 @@ def two_tone_run(corner, vcg, vcs, total_input_dbm):
         f"wrdata {name}.txt v(sec)", ".endc", ".end"]) + "\n"
     rfbench.run(corner, name, deck)
     wave = read_wrdata(corner.folder / f"{name}.txt", ["v(sec)"])
-    spectrum = Spectrum(wave["time"], wave["v(sec)"], twotone.SETTLE, twotone.WINDOW)
-    return two_tone(spectrum, twotone.LOWER, twotone.UPPER, load=50.0)
+    return twotone.read_two_tone(wave)
 
 
 def main():

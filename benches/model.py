@@ -10,7 +10,7 @@ import numpy as np
 import onetone
 import rfbench
 import twotone
-from measure import (SteppedSweep, Spectrum, mean_value, p1db, read_wrdata, two_tone, two_tone_drive_dbm,
+from measure import (SteppedSweep, Spectrum, mean_value, p1db, read_wrdata, two_tone_drive_dbm,
                      two_tone_search)
 from measure.compression import CompressionError
 from measure.modelfit import adaptive_vcg, fit_knee, fit_surface, largest_gain_error
@@ -57,7 +57,9 @@ BRACKET_DB = 0.15
 OVERSHOOT_DB = 0.05
 SEARCH_RUNS = 4
 
-PARALLEL = 5
+# three simulations at once: the model bench runs beside the system, envelope and vdspeak jobs near the end
+# of a sign-off run, where five at once had left the machine's cores shared by about 20 simulations
+PARALLEL = 3
 MODEL = "pa_cell_model"
 
 # offsets added to env at the shaper's input, for its static curve
@@ -238,8 +240,7 @@ def two_tone_run(runner, parameters, vcg, drive_dbm, name):
                         f"vhigh mid 0 0 sin(0 {per_tone:.6g} {twotone.UPPER:.6g})"])
     head = model_harness(runner.header, source, parameters, vcg=vcg, title="pa_cell model two-tone run")
     wave = transient(runner, name, head, ("v(sec)",), twotone.SETTLE + twotone.WINDOW, TWO_TONE_STEP)
-    spectrum = Spectrum(wave["time"], wave["v(sec)"], twotone.SETTLE, twotone.WINDOW)
-    return two_tone(spectrum, twotone.LOWER, twotone.UPPER, load=50.0)
+    return twotone.read_two_tone(wave)
 
 
 def two_tone_at(corner, parameters, vcg, label, levels, sweep, target_dbm):

@@ -42,6 +42,19 @@ def sweep(corner, code, adapt, name, levels=LEVELS_DBM, level_time=LEVEL_TIME, w
     return read_levels(read_wrdata(corner.folder / f"{name}.txt"), timing, corner.vdd, corner.dvdd)
 
 
+def sweep_in_halves(pool, corner, code, adapt, name, levels, split):
+    """A stepped sweep run as two halves side by side; returns a call that gives what sweep gives.
+
+    The second half starts with the last level of the first as a settling level and drops its reading, so
+    the levels after it follow the same step as in one run (a level settles within its 9 ns, see the note
+    on the drift of the top level).
+    """
+    first = pool.submit(sweep, corner, code, adapt, f"{name}_a", levels[:split])
+    second = pool.submit(sweep, corner, code, adapt, f"{name}_b", levels[split - 1:])
+    return lambda: {key: np.concatenate([value, second.result()[key][1:]])
+                    for key, value in first.result().items()}
+
+
 def read_levels(wave, timing, vdd, dvdd):
     """Output power, DC power and node statistics of every level of a sweep's waveforms."""
     time = wave["time"]

@@ -14,16 +14,19 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+import onetone
 import rfbench
 import twotone
 from model import BRACKET_DB, OVERSHOOT_DB, SEARCH_RUNS
 from measure import MeasureError, Spectrum, p1db, two_tone, two_tone_at_total, two_tone_drive_dbm, two_tone_search
 
 # tones (Hz) and reading window (s) of each spacing; every window holds a whole number of periods of both
-# tones and of both third-order products
+# tones and of both third-order products. The records keep the reading they were made with, 30 ns of
+# settling and a whole period, where the two-tone bench now reads one beat period after 100 ns
+SETTLE = 30e-9
 TONES = {
     2: (2.399e9, 2.401e9, 1e-6),
-    10: (twotone.LOWER, twotone.UPPER, twotone.WINDOW),
+    10: (twotone.LOWER, twotone.UPPER, 200e-9),
     20: (2.39e9, 2.41e9, 100e-9),
 }
 MODES = {"adaptive": 1, "fixed": 0}
@@ -48,8 +51,8 @@ class RecordError(RuntimeError):
 def run(corner, code, mode, spacing, drive_dbm, name):
     lower, upper, window = TONES[spacing]
     wave = twotone.simulate(corner, code, MODES[mode], drive_dbm, name, tones=(lower, upper),
-                            stop=twotone.SETTLE + window)
-    return two_tone(Spectrum(wave["time"], wave["v(sec)"], twotone.SETTLE, window), lower, upper, load=50.0)
+                            stop=SETTLE + window)
+    return two_tone(Spectrum(wave["time"], wave["v(sec)"], SETTLE, window), lower, upper, load=50.0)
 
 
 def search(corner, code, mode, spacing, first_drive_dbm, target_dbm):
@@ -85,9 +88,9 @@ def main():
 
     with ThreadPoolExecutor(max_workers=rfbench.workers(PARALLEL)) as pool:
         # one-tone sweeps, for P1dB and the first drive of each mode
-        sweeps = {mode: twotone.sweep_in_halves(pool, corner, code, adapt, f"spacing_sweep_{mode}", twotone.SWEEP_DBM,
+        sweeps = {mode: onetone.sweep_in_halves(pool, corner, code, adapt, f"spacing_sweep_{mode}", twotone.SWEEP_DBM,
                                                 twotone.SWEEP_SPLIT) for mode, adapt in MODES.items()}
-        pout = {mode: sweep() for mode, sweep in sweeps.items()}
+        pout = {mode: sweep()["pout"] for mode, sweep in sweeps.items()}
         point = p1db(twotone.SWEEP_DBM, pout["adaptive"])
         target = point.output_dbm - twotone.BACK_OFF
         rfbench.figure("p1db_dbm", point.output_dbm)

@@ -7,32 +7,39 @@ import numpy as np
 
 import onetone
 import rfbench
-from measure import Spectrum, mean_power_dbm, p1db, read_wrdata, two_tone, two_tone_drive_dbm, two_tone_total_dbm
+from measure import Spectrum, p1db, read_wrdata, two_tone, two_tone_drive_dbm, two_tone_search
 
 LOWER = 2.395e9
 UPPER = 2.405e9
-SETTLE = 30e-9
-WINDOW = 200e-9
 BACK_OFF = 6.0
 COMPARED_CORNERS = ("tt_2v5_27c",)
 
+# one beat period is read, after 100 ns of settling. The tones and all their odd-order products are odd
+# multiples of 5 MHz, so each changes sign over 100 ns and the window is read as half of their 200 ns period
+# (measure.Spectrum, antiperiodic); the cell's even-order output leaks in at about -57 dB of its own level.
+# A run of 230 ns at tt_2v5_27c read over windows of 100 ns from 30 to 130 ns shows the settling: the
+# adaptive mode's IMD3 moved from -40.98 to -42.5 dBc and held within 0.05 dB of that from 90 ns on
+# (record of the Sign-off cost)
+SETTLE = 100e-9
+WINDOW = 100e-9
+
 # TWOTONE_COMPARE=1 runs the fixed mode at any corner, for the records of the make target twotone-corners
 COMPARE_ALL = os.environ.get("TWOTONE_COMPARE", "") == "1"
-ATTEMPTS = 3
 
-# the adaptive mode's sweep runs as two halves side by side; the second half starts with the last level of
-# the first as a settling level and drops its reading, so the levels after it follow the same step as in
-# one run (a level settles within its 9 ns, see the note on the drift of the top level)
+# each mode's sweep runs as two halves side by side (onetone.sweep_in_halves)
 SWEEP_DBM = [-16, -12, -6, -2, 0, 1, 2, 3]
 SWEEP_SPLIT = 5
 
-# each mode is aimed by one beat period of two tones after the same settling as a full run: its mean
-# power reads the total output within 0.015 dB of the full run's two tones (CI run of commit 805d831),
-# where the quasi-static first drive had missed by up to 0.1 dB either way. The full run then lands
-# within TOLERANCE_DB of the target, and its IMD3 is read as it is, never extrapolated
-AIM_WINDOW = 100e-9
-TOLERANCE_DB = 0.05
-SLOPE_RANGE = (0.5, 1.5)
+# each mode's two first runs stand BRACKET_DB of drive either side of the quasi-static drive from the mode's
+# own sweep, lowered by AIM_DB: that drive has given a total output 0.07 to 0.13 dB above the target over one
+# beat period after 30 ns (signoff sim at each corner on the circuits of 5da66dc), and 0.02 dB more after
+# 100 ns. A pair that does not bracket the target gets a third run aimed OVERSHOOT_DB past it; IMD3 is read
+# at the target by interpolation between the runs that bracket it (measure.two_tone_search), never
+# extrapolated
+AIM_DB = 0.12
+BRACKET_DB = 0.15
+OVERSHOOT_DB = 0.05
+ATTEMPTS = 3
 
 # full runs take the trapezoidal rule at 10 ps: at the same drive it gave IMD3 within 0.21 dB of Gear's
 # method at 5 ps at all three corners, always on the high (worse) side, in half the time; Gear's method at
@@ -55,54 +62,25 @@ def simulate(corner, code, adapt, total_input_dbm, name, tones=(LOWER, UPPER), s
     return read_wrdata(corner.folder / f"{name}.txt")
 
 
+def read_two_tone(wave, tones=(LOWER, UPPER), window=WINDOW):
+    """Two-tone figures of the load voltage v(sec) over one beat period (window) after SETTLE."""
+    spectrum = Spectrum(wave["time"], wave["v(sec)"], SETTLE, window, antiperiodic=True)
+    return two_tone(spectrum, *tones, load=50.0)
+
+
 def two_tone_run(corner, code, adapt, total_input_dbm, name):
-    wave = simulate(corner, code, adapt, total_input_dbm, name)
-    return two_tone(Spectrum(wave["time"], wave["v(sec)"], SETTLE, WINDOW), LOWER, UPPER, load=50.0)
+    return read_two_tone(simulate(corner, code, adapt, total_input_dbm, name))
 
 
-def aim_run(corner, code, adapt, total_input_dbm, name):
-    """Total output in dBm over one beat period after the full run's settling."""
-    wave = simulate(corner, code, adapt, total_input_dbm, name, stop=SETTLE + AIM_WINDOW)
-    return mean_power_dbm(wave["time"], wave["v(sec)"], 50.0, SETTLE, AIM_WINDOW)
+def search(pool, corner, code, adapt, target_dbm, first_dbm, label):
+    """IMD3 of one mode at the target total output, read between two runs that bracket it.
 
-
-def sweep_in_halves(pool, corner, code, adapt, name, levels, split):
-    """Output power of every level of a stepped sweep run as two halves side by side."""
-    first = pool.submit(onetone.sweep, corner, code, adapt, f"{name}_a", levels[:split])
-    second = pool.submit(onetone.sweep, corner, code, adapt, f"{name}_b", levels[split - 1:])
-    return lambda: np.concatenate([first.result()["pout"], second.result()["pout"][1:]])
-
-
-def local_slope(sweep_dbm, sweep_pout, drive_dbm, step_db=0.25):
-    """Change of the quasi-static two-tone total output per dB of drive, from the one-tone sweep."""
-    rise = (two_tone_total_dbm(sweep_dbm, sweep_pout, drive_dbm + step_db)
-            - two_tone_total_dbm(sweep_dbm, sweep_pout, drive_dbm - step_db))
-    return float(np.clip(rise / (2 * step_db), *SLOPE_RANGE))
-
-
-def search(corner, code, adapt, target_dbm, first_dbm, slope, label):
-    """Aim one mode at the target total output, then full runs until one lands within TOLERANCE_DB.
-
-    Returns the result of that run, its drive, the aiming run's total and the number of full runs.
+    Returns the figures there, the drive read the same way and the number of runs.
     """
-    aimed = aim_run(corner, code, adapt, first_dbm, f"twotone_{label}_aim")
-    drive = first_dbm + (target_dbm - aimed) / slope
-    runs = []
-    for attempt in range(ATTEMPTS):
-        result = two_tone_run(corner, code, adapt, drive, f"twotone_{label}_{attempt}")
-        runs.append((drive, result))
-        error = target_dbm - result.total_dbm
-        if abs(error) <= TOLERANCE_DB:
-            return result, drive, aimed, len(runs)
-
-        # secant through the last two points, the aiming run counted
-        previous_drive, previous_total = (runs[-2][0], runs[-2][1].total_dbm) if len(runs) > 1 else (first_dbm, aimed)
-        if drive != previous_drive:
-            slope = float(np.clip((result.total_dbm - previous_total) / (drive - previous_drive), *SLOPE_RANGE))
-        drive += error / slope
-    totals = ", ".join(f"{result.total_dbm:.3f}" for _, result in runs)
-    raise rfbench.BenchError(f"{label}: {len(runs)} runs gave totals of {totals} dBm, none within "
-                             f"{TOLERANCE_DB} dB of {target_dbm:.3f} dBm")
+    run = lambda drive, index: two_tone_run(corner, code, adapt, drive, f"twotone_{label}_{index}")
+    result, _, _, _, drive, runs = two_tone_search(run, first_dbm - AIM_DB, target_dbm, BRACKET_DB, OVERSHOOT_DB,
+                                                   ATTEMPTS, pool=pool)
+    return result, drive, runs
 
 
 def main():
@@ -113,25 +91,28 @@ def main():
     compare = corner.name in COMPARED_CORNERS or COMPARE_ALL
     modes = {"adaptive": 1, "fixed": 0} if compare else {"adaptive": 1}
 
-    # both modes start from the adaptive sweep's estimate; the fixed mode's lower gain is taken up by its aim
-    with ThreadPoolExecutor(max_workers=rfbench.workers(2)) as pool:
-        sweep_pout = sweep_in_halves(pool, corner, code, 1, "twotone_sweep", SWEEP_DBM, SWEEP_SPLIT)()
-        point = p1db(SWEEP_DBM, sweep_pout)
+    # every simulation goes through one pool; each mode has a sweep of its own for its first drive, both
+    # modes' sweeps and then both modes' pairs of runs side by side
+    with ThreadPoolExecutor(max_workers=rfbench.workers(4)) as pool, \
+            ThreadPoolExecutor(max_workers=len(modes)) as searches:
+        sweeps = {label: onetone.sweep_in_halves(pool, corner, code, adapt, f"twotone_sweep_{label}", SWEEP_DBM,
+                                                 SWEEP_SPLIT) for label, adapt in modes.items()}
+        pout = {label: sweep()["pout"] for label, sweep in sweeps.items()}
+        point = p1db(SWEEP_DBM, pout["adaptive"])
         target = point.output_dbm - BACK_OFF
-        first = two_tone_drive_dbm(SWEEP_DBM, sweep_pout, target)
-        slope = local_slope(SWEEP_DBM, sweep_pout, first)
-        searches = {label: pool.submit(search, corner, code, adapt, target, first, slope, label)
-                    for label, adapt in modes.items()}
-        found = {label: future.result() for label, future in searches.items()}
+        first = {label: two_tone_drive_dbm(SWEEP_DBM, pout[label], target) for label in modes}
+        found = {label: searches.submit(search, pool, corner, code, adapt, target, first[label], label)
+                 for label, adapt in modes.items()}
+        found = {label: future.result() for label, future in found.items()}
 
     rfbench.figure("trim_code", code)
     rfbench.figure("trim_iq_ma", iq * 1e3)
     rfbench.figure("p1db_dbm", point.output_dbm)
     rfbench.figure("target_dbm", target)
     for label in modes:
-        result, drive, aimed, runs = found[label]
+        result, drive, runs = found[label]
+        rfbench.figure(f"first_drive_{label}_dbm", first[label])
         rfbench.figure(f"drive_{label}_dbm", drive)
-        rfbench.figure(f"aim_{label}_dbm", aimed)
         rfbench.figure(f"runs_{label}", runs)
         rfbench.figure(f"pout_{label}_dbm", result.total_dbm)
     adaptive = found["adaptive"][0]

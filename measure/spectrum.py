@@ -37,16 +37,26 @@ class Spectrum:
     the median time step inside the window). The window must hold a whole
     number of periods of every tone that is looked up, and every lookup
     checks this.
+
+    With antiperiodic set, the window holds half a period of every tone looked up: the samples are
+    followed by their own negative, which is the waveform's next half period wherever every component
+    changes sign over the window. Two tones at odd multiples of a frequency f0, and all their odd-order
+    products, do so over 1/(2 f0); even-order products and DC do not, and leak into an odd bin of the
+    doubled window by 2/(pi d) of their amplitude, d bins away (about -57 dB from 4.8 GHz or from DC to
+    2.4 GHz with a 100 ns window). Only odd bins of the doubled window can be looked up.
     """
 
-    def __init__(self, time, values, start, duration, points=None):
+    def __init__(self, time, values, start, duration, points=None, antiperiodic=False):
         if points is None:
             points = window_points(time, start, duration)
         _, samples = resample(time, values, start, duration, points)
+        if antiperiodic:
+            samples = np.concatenate([samples, -samples])
         self.start = start
-        self.duration = duration
-        self.points = points
-        self.bins = np.fft.rfft(samples) / points
+        self.antiperiodic = antiperiodic
+        self.duration = 2 * duration if antiperiodic else duration
+        self.points = samples.size
+        self.bins = np.fft.rfft(samples) / self.points
 
     def bin_index(self, frequency):
         position = frequency * self.duration
@@ -59,6 +69,11 @@ class Spectrum:
         if index < 1 or index >= self.points // 2:
             raise CoherenceError(
                 f"{frequency:.9g} Hz is outside (0, {0.5 * self.points / self.duration:.6g}) Hz"
+            )
+        if self.antiperiodic and index % 2 == 0:
+            raise CoherenceError(
+                f"{frequency:.9g} Hz makes a whole number of periods in the {0.5 * self.duration:.9g} s "
+                f"window, so it does not change sign over it"
             )
         return index
 
@@ -203,16 +218,23 @@ def two_tone_imd3(time, values, lower, upper, load, start, duration, points=None
     return two_tone(Spectrum(time, values, start, duration, points), lower, upper, load)
 
 
-def two_tone_search(run, first_drive_dbm, target_dbm, bracket_db=0.15, overshoot_db=0.05, attempts=4):
+def two_tone_search(run, first_drive_dbm, target_dbm, bracket_db=0.15, overshoot_db=0.05, attempts=4, pool=None):
     """Two-tone runs until two of them bracket a total output of target_dbm, and the figures read there.
 
     run(drive_dbm, index) returns the TwoToneResult of one run at a total input of drive_dbm. The first two
-    runs stand bracket_db below and above first_drive_dbm. While none brackets the target, the next run is
-    aimed overshoot_db past it along the secant through the two runs nearest it, with the slope held at
-    0.2 or more. Returns what two_tone_at_total returns, the drive read the same way, and the number of runs.
+    runs stand bracket_db below and above first_drive_dbm; with an executor given as pool, every run goes
+    through it and the first two run side by side.
+    While none brackets the target, the next run is aimed overshoot_db past it along the secant through
+    the two runs nearest it, with the slope held at 0.2 or more. Returns what two_tone_at_total returns,
+    the drive read the same way, and the number of runs.
     """
     drives = [first_drive_dbm - bracket_db, first_drive_dbm + bracket_db]
-    runs = [run(drive, index) for index, drive in enumerate(drives)]
+    if pool is None:
+        runs = [run(drive, index) for index, drive in enumerate(drives)]
+    else:
+        futures = [pool.submit(run, drive, index) for index, drive in enumerate(drives)]
+        runs = [future.result() for future in futures]
+        run = lambda drive, index, single=run: pool.submit(single, drive, index).result()
     while True:
         totals = np.array([result.total_dbm for result in runs])
         if not np.all(np.isfinite(totals)):

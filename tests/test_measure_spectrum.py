@@ -1,4 +1,5 @@
 import math
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -112,6 +113,31 @@ def test_incoherent_tone_raises():
         spectrum.amplitude(2.4025e9)
     with pytest.raises(CoherenceError, match="outside"):
         spectrum.amplitude(1e15)
+
+
+@pytest.mark.parametrize("even, tolerance_db", [(0.0, 0.001), (0.01, 0.03)])
+def test_half_period_window_reads_two_tones_and_their_odd_products(even, tolerance_db):
+    """A window of one beat period, 100 ns, read as half of the 200 ns period of 2.395 and 2.405 GHz,
+    against the whole period. An odd-order stage reads the same; a balanced one whose even-order output
+    (DC, the beat and the second harmonics) is 40 dB below the tones, as large as its third-order
+    products, moves them by 0.02 dB through the leakage of the even-order output."""
+    time = uneven_time(START + DURATION, seed=5)
+    amplitude = 0.1
+    drive = amplitude * (np.cos(2 * np.pi * 2.395e9 * time) + np.cos(2 * np.pi * 2.405e9 * time + 1.0))
+    output = A1 * drive + even * A1 * drive**2 / amplitude + A3 * drive**3
+    whole = two_tone_imd3(time, output, 2.395e9, 2.405e9, LOAD, START, DURATION)
+    half = two_tone(Spectrum(time, output, START, 0.5 * DURATION, antiperiodic=True), 2.395e9, 2.405e9, LOAD)
+    for name in ("lower_tone_dbm", "upper_tone_dbm", "imd3_lower_dbm", "imd3_upper_dbm", "total_dbm"):
+        assert getattr(half, name) == pytest.approx(getattr(whole, name), abs=tolerance_db)
+
+
+def test_half_period_window_refuses_a_tone_that_does_not_change_sign():
+    time = uneven_time(START + DURATION, seed=6)
+    spectrum = Spectrum(time, np.cos(2 * np.pi * 2.4e9 * time), START, 0.5 * DURATION, antiperiodic=True)
+    with pytest.raises(CoherenceError, match="does not change sign"):
+        spectrum.amplitude(2.4e9)
+    # and leaks into the odd bin next to it by 2/pi
+    assert spectrum.amplitude(2.395e9) == pytest.approx(2 / math.pi, rel=2e-3)
 
 
 def third_order_run(tone_dbm):
@@ -253,3 +279,14 @@ def test_two_tone_search_refuses_a_garbled_run():
 
     with pytest.raises(MeasureError, match="total output"):
         two_tone_search(broken, -10.0, 0.0)
+
+
+
+def test_two_tone_search_runs_its_first_two_runs_side_by_side():
+    amplifier = CompressingAmplifier()
+    target = amplifier.total_dbm(-10.05)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        result, low, high, weight, drive, runs = two_tone_search(amplifier, -10.0, target, pool=pool)
+    assert runs == 2
+    assert amplifier.drives == pytest.approx([-10.15, -9.85])
+    assert drive == pytest.approx(-10.05, abs=0.001)
