@@ -79,7 +79,7 @@ processes (16.8 CPU-minutes) and ``make cellcheck`` 1.7 minutes at tt_2v5_27c.
 
 The ``cellcheck`` bench of the same configuration runs the same circuit with two equal tones at 2.395
 and 2.405 GHz, at four held vcg values and fixed drives, and reads them as the ``twotone`` bench does
-(30 ns of settling, then a 200 ns window). ``make cellcheck CORNER=tt_2v5_27c`` writes
+(100 ns of settling, then one beat period of 100 ns). ``make cellcheck CORNER=tt_2v5_27c`` writes
 build/cellmap/tt_2v5_27c-check.csv, which ``make cellmap-doc`` sets beside the calculation.
 
 The tables and the plot below are those of commit c51f50f, which chose the shaper's trajectory, and the

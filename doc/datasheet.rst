@@ -243,10 +243,9 @@ Electrical characteristics
 
 Every figure below comes from ``signoff run signoff/shapacg.toml`` at commit 5da66dc, at the three corners
 tt_2v5_27c (typical, 2.5 V, 27 C), ss_2v3_m40c (slow, 2.3 V, -40 C, worst-case passives) and ff_2v7_105c
-(fast, 2.7 V, 105 C, best-case passives). That run was made on a machine about twice as slow as the one
-of the sign-off cost, where the jobs of the twotone bench, of the system bench and of the stability bench
-at ss_2v3_m40c ran past their time-outs; their figures come from ``signoff sim`` of the same bench and
-corner on the same circuits, the system bench with the steps of at most 0.5 ns of commit 038daaf. RF figures are read at the 50 ohm load
+(fast, 2.7 V, 105 C, best-case passives), but those of the twotone, system and model benches and the
+stability bench at ss_2v3_m40c, which come from ``signoff sim`` of each bench and corner on the same
+circuits with the benches of commit dfa4a26 (note on the sign-off time-outs). RF figures are read at the 50 ohm load
 of the test board, whose baluns have a Q of 10 (1.19 dB of loss in the output balun). Unless a row says
 otherwise, pa_cell, cs_bias and trim_cmp are schematics with estimated wire loads, and env_det and
 cg_shaper are their extracted layouts. The limits are the specification's, and a row without a limit
@@ -293,25 +292,25 @@ RF performance, adaptive mode
    * - IMD3, worse sideband (dBc)
      - 2.395 and 2.405 GHz, total output 6 dB under P1dB
      - at most -30
-     - -41.78
-     - -41.53
-     - -39.71
+     - -42.49
+     - -41.32
+     - -39.12
    * - IMD3 sideband asymmetry (dB)
      - as above
      - at most 1.5 (stretch)
-     - 1.69
-     - 1.06
-     - 0.79
+     - 0.58
+     - 1.16
+     - 1.81
    * - IMD3 in fixed mode (dBc)
      - as above, tt only
      -
-     - -36.05
+     - -36.69
      -
      -
    * - IMD3 improvement over fixed mode (dB)
      - same output, tt only
      - at least 4
-     - 5.73
+     - 5.80
      -
      -
    * - peak VDS of the sg13_hv CG (V)
@@ -357,12 +356,13 @@ RF performance, adaptive mode
      - 0.802
      - 0.780
 
-The two-tone figures are read by the trapezoidal rule at 10 ps, which puts IMD3 0.10 to 0.21 dB worse than
-Gear's method at 5 ps (record of the Sign-off cost).
+The two-tone figures are read over one beat period after 100 ns of settling, and by the trapezoidal rule
+at 10 ps, which puts IMD3 0.10 to 0.21 dB worse than Gear's method at 5 ps (record of the Sign-off
+cost).
 
 The records in the rest of this paragraph were made on the cell before its common-mode damping (note on
-the common-mode stability of the cell), which took the improvement at tt_2v5_27c from 6.44 to 5.73 dB,
-and have not been made again. Outside CI the fixed mode was also run at the other corners (``make
+the common-mode stability of the cell), which took the improvement at tt_2v5_27c from 6.44 to 5.73 dB
+as the two-tone bench then read it (30 ns of settling, a 200 ns window), and have not been made again. Outside CI the fixed mode was also run at the other corners (``make
 twotone-corners`` at commit bdc2144): -40.59 dBc at ss_2v3_m40c and -35.56 dBc at ff_2v7_105c,
 improvements of 2.75 and 6.76 dB, so the slow corner stays under the 4 dB that the corners are held to
 (note on adaptive against fixed bias). At tt_2v5_27c the improvement is 5.47 dB at 2 MHz tone spacing and 7.71 dB at 20 MHz, against 6.33 dB at
@@ -669,11 +669,11 @@ The same bench then checks the fitted model against runs that it was not fitted 
 swept in adaptive mode as the one-tone bench drives it, up to the first level past its compression point,
 and the model with its own envelope path is swept through the same levels; the largest gain difference up
 to the macro's P1dB is printed (gain_error_macro_db). The model also runs the two-tone test of the
-specification in both modes: 2.395 and 2.405 GHz, 30 ns of settling and a 200 ns window, at a total output
-6 dB under the model's own P1dB in adaptive mode, read between two runs that bracket it. The adaptive mode
-uses the model's envelope path and the fixed mode holds vcg at the macro's fixed-mode value, so the
-improvement of adaptive over fixed bias (imd3_gain_db) is known at every corner, where the transistors'
-two-tone bench compares the modes at tt_2v5_27c only. All sweeps of this bench use levels of 12 ns read
+specification in both modes: 2.395 and 2.405 GHz, 100 ns of settling and one beat period of 100 ns, at a
+total output 6 dB under the model's own P1dB in adaptive mode, read between two runs that bracket it. The
+adaptive mode uses the model's envelope path and the fixed mode holds vcg at the macro's fixed-mode value,
+so the improvement of adaptive over fixed bias (imd3_gain_db) is known at every corner, where the
+transistors' two-tone bench compares the modes at tt_2v5_27c only. All sweeps of this bench use levels of 12 ns read
 over 5 ns, and the macro's sweep the trapezoidal rule at 20 ps (note on the cost of the model's block
 runs).
 

@@ -204,9 +204,10 @@ finding. The other corners come with the corner runs of the whole configuration.
    * - R27
      - CI would not have finished on a 2-core machine.
      - high
-     - Benches run at most as many simulations at once as there are cores. The two-tone bench aims each
-       mode with one beat period and runs one full window, the one-tone and vdspeak transients are
+     - Benches run at most as many simulations at once as there are cores. The two-tone bench runs each
+       mode's two runs side by side and reads one beat period, the one-tone and vdspeak transients are
        shorter, and the trim and model searches skip the first Newton attempt of their operating points.
+       On the slower machines of now the run still misses its budget (listed as ``signoff_budget``).
      - The table of Sign-off cost (clean-clone run under ``/usr/bin/time`` and the longest job on two
        cores)
    * - R28
@@ -268,3 +269,9 @@ finding. The other corners come with the corner runs of the whole configuration.
      - high
      - Common-mode damping at the CS sources (damp_cs) and drains.
      - ``stability`` (``stability_cm_k``, ``stability_cm_delta``)
+   * - R40
+     - On machines 2.3 times slower, jobs ran past their time-outs and CI failed.
+     - high
+     - Two-tone runs side by side reading one settled beat period, a shorter system timeline, fewer model
+       simulations at once, time-outs from loaded times.
+     - The record of Sign-off cost (``.ci/run`` in a fresh clone)

@@ -135,9 +135,9 @@ that, because the truncation error then holds the step near 5 ps.
      - one stepped sweep of 10 levels of 20 ns
      - 10 ps
    * - twotone
-     - stepped sweeps of 8 levels (adaptive) and 6 levels (fixed), each run as two halves side by side,
-       then in each mode two full runs of 230 ns side by side, and a third only where the two do not
-       bracket the target output
+     - in each mode a stepped sweep of 8 levels run as two halves side by side, then two runs of 200 ns
+       side by side, and a third only where the two do not bracket the target output (section on the
+       slower machine below)
      - 10 ps for the sweeps (Gear), 10 ps for the full runs (trapezoidal)
    * - vdspeak
      - in each mode a stepped sweep of 4 levels of 20 ns and one run of 30 ns at one drive
@@ -350,3 +350,128 @@ takes steps of at most 10 ns, and the faulty and the sound start-up then run thr
 The longest job, the two-tone bench at tt_2v5_27c with both modes, took 4 minutes 57 seconds and
 9.6 CPU-minutes when run alone on two cores (``taskset -c 0,1 signoff sim signoff/shapacg.toml twotone
 --corner tt_2v5_27c`` at commit bdc2144), against its time-out of 15 minutes.
+
+A machine 2.3 times slower
+--------------------------
+
+CI passed on commit c495734 in 1180 s and failed on commit 204d64a after 2763 s. ``.ci/run`` of 204d64a in
+a fresh clone with an empty HOME on the machine of this section (8 cores) took 44 minutes 27 seconds and
+275.7 core-minutes (user 16411.6 s, system 128.7 s, without what the killed jobs would have taken), and
+ended in SIGNOFF FAIL: the two-tone jobs ran past their 15 minutes at every corner, the system jobs past
+their 12 and the stability job at ss_2v3_m40c past its 4 (note on the sign-off time-outs). Every row that
+was measured was met, the planted faults were caught, and env_det and cg_shaper passed. The table gives the
+job-minutes of each bench in that run, from the first and last file times of each job's folder (a killed
+job counts up to its last file), and the time of one job of the bench alone (``/usr/bin/time -v`` around
+``signoff sim build/... BENCH --corner``, with up to seven simulations of other benches beside it).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - job-minutes in the run of 204d64a
+     - one job alone (minutes, CPU-minutes)
+     - time-out now (minutes)
+   * - trim (120 jobs)
+     - 73.4
+     - 0.55, 0.55 (one sample at tt_2v5_27c, ngspice alone)
+     - 4
+   * - onetone (6 jobs)
+     - 47.1
+     - 7.9 at ss_2v3_m40c with its 2.3 V job beside it, 7.8 each
+     - 20
+   * - twotone (3 jobs, killed)
+     - 27.8
+     - 7.2 at tt_2v5_27c, 27.3; 9.9 at ss_2v3_m40c, 18.9; 8.0 at ff_2v7_105c, 15.1 (commit dfa4a26)
+     - 25
+   * - envelope
+     - 18.7
+     - 7.5 at ss_2v3_m40c, 7.5
+     - 20
+   * - model
+     - 16.1
+     - 3.6 at tt_2v5_27c, 5.4, three simulations at once (commit dfa4a26)
+     - 12
+   * - vdspeak
+     - 15.6
+     - 4.0 at ss_2v3_m40c, 7.4
+     - 10
+   * - stability
+     - 10.2
+     - 2.8 at ss_2v3_m40c, 2.8
+     - 8
+   * - startup
+     - 5.2
+     - 1.4 at ss_2v3_m40c, 1.4
+     - 4
+   * - system (3 jobs, killed)
+     - under 1 (the deck writes its files at the end)
+     - 17.5 at ss_2v3_m40c, 17.5 (commit 038daaf); 8.1, 11.4 and 8.0 at tt, ss and ff, 8.0, 11.3 and 7.8
+       (commit dfa4a26)
+     - 25
+
+Two-tone window. A run of 230 ns at tt_2v5_27c in each mode (the drives of the run of 204d64a, -6.002 and
+-6.236 dBm), read over windows of one beat period of 100 ns as half of the tones' 200 ns period, shows
+that the first 100 ns are still settling, in IMD3 of the worse sideband (lower, upper) and total output:
+
+.. list-table::
+   :header-rows: 1
+
+   * - window from (ns)
+     - adaptive (dBc)
+     - adaptive total (dBm)
+     - fixed (dBc)
+     - fixed total (dBm)
+   * - 30
+     - -40.98, -44.32
+     - 7.855
+     - -36.21, -37.00
+     - 7.856
+   * - 60
+     - -42.11, -43.13
+     - 7.860
+     - -36.10, -37.41
+     - 7.854
+   * - 90
+     - -42.54, -42.78
+     - 7.868
+     - -36.27, -37.78
+     - 7.863
+   * - 110
+     - -42.50, -42.97
+     - 7.881
+     - -36.37, -37.32
+     - 7.862
+   * - 130
+     - -42.49, -42.98
+     - 7.881
+     - -36.34, -37.38
+     - 7.863
+
+Over the whole 200 ns from 30 ns, as the bench read it before, the same runs gave -41.82 and -36.06 dBc,
+which average the settling in. The bench now reads one beat period after 100 ns of settling. The
+antiperiodic reading is exact for the tones and all odd-order products; on a third-order polynomial with
+even-order output 40 dB under the tones it reads the products within 0.02 dB of the whole period
+(tests/test_measure_spectrum.py). With the trapezoidal rule the run's step stays at 10 ps: at 15 ps the
+adaptive IMD3 moved by 0.36 and 0.66 dB and at 20 ps by 1.9 and 2.9 dB, and the run at 20 ps took 197
+CPU-seconds against 231 at 15 ps.
+
+Each mode's first drive is the quasi-static drive from its own sweep less 0.12 dB, and its two runs stand
+0.15 dB either side of it. That drive had landed 0.07 to 0.13 dB of output above the target in the aiming
+runs of ``signoff sim`` at each corner on the circuits of 5da66dc; with it, the first pairs at every
+corner bracketed the target (two runs a mode).
+
+The system bench's run at ss_2v3_m40c had 44,664 time points, 16,723 of them in its 80 ns of RF at about
+6 ps and the rest in the trim at up to 0.5 ns, most of the quiet stretches at the limit. Its RF levels
+are now 15 ns each and start 2.1 us sooner; steps of at most 2 ns halved the points of the first
+1.5 us, but with at most 1 ns, and with no limit, the cosimulation stopped at 3.70 us at ss_2v3_m40c
+(time reversal), so the limit stays.
+
+Under the load of a whole run a job takes longer than alone: at the start of a run the six one-tone jobs
+run beside the three two-tone jobs, 14 simulations on 8 cores, and the two-tone job at ss_2v3_m40c, with
+9.5 CPU-minutes on its longest path, then takes about 17 minutes. The jobs of the two-tone, one-tone,
+system and envelope benches therefore run past the 15 minutes that a job may take, and their time-outs
+are set at about 1.5 times their time under that load, up to 25 minutes. The whole run is about twice the
+150 core-minutes of the budget. Both are listed in signoff/pending. The savings that remain are in the
+trim bench (about 70 core-minutes for its 120 samples, about 1 second a strobe step in the reset and 1.3
+seconds in the operating point's gmin stepping) and in the one-tone bench's six jobs.
+

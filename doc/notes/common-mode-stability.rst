@@ -214,9 +214,11 @@ With the damping in, the system bench's run stopped at 3.70 us at ss_2v3_m40c (t
 cosimulation) and at 3.73 us at ff_2v7_105c (time step too small), each just after a clock edge of the
 trim. Removing any one of the three damping parts, the 50 fF route of damp_cs, or one of its four wires
 let the same run through, as did reltol 1e-4 or steps of at most 0.5 ns, so the stop is the solver's at
-that instant. The bench now takes steps of at most 0.5 ns (commit 038daaf), which costs about 3% of its
-time, and passes at every corner: 0.42% and 13.79 dB at tt_2v5_27c (the same as with 1 ns), 0.09% and
-14.98 dB at ss_2v3_m40c, 0.63% and 12.52 dB at ff_2v7_105c.
+that instant. The bench now takes steps of at most 0.5 ns (commit 038daaf) and passes at every corner:
+0.42% and 13.79 dB at tt_2v5_27c (the same as with 1 ns), 0.09% and 14.98 dB at ss_2v3_m40c, 0.63% and
+12.52 dB at ff_2v7_105c. The 0.5 ns steps are not cheap: the trim's quiet stretches then take about two
+thirds of the run's time points, and the run of 038daaf took 17 minutes 29 seconds alone at ss_2v3_m40c
+(note on the sign-off time-outs).
 
 Crossings
 ---------

@@ -22,11 +22,10 @@ is found at test by a successive-approximation search against a reference curren
 
 ## Results
 
-The figures below come from `signoff run signoff/shapacg.toml` at commit 5da66dc, on a machine about
-twice as slow as the one of the sign-off cost. There the jobs of the twotone bench, of the system bench
-and of the stability bench at ss_2v3_m40c ran past their time-outs, and their figures come from `signoff
-sim` of the same bench and corner on the same circuits (the system bench with the 0.5 ns steps of commit
-038daaf). Every row that was measured was met at every corner, but the project's model row at
+The figures below come from `signoff run signoff/shapacg.toml` at commit 5da66dc, but those of the
+twotone, system and model benches and of the stability bench at ss_2v3_m40c, which come from `signoff sim`
+of each bench and corner on the same circuits with the benches of commit dfa4a26 (note on the sign-off
+time-outs). Every row that was measured was met at every corner, but the project's model row at
 ss_2v3_m40c, which is listed in `signoff/pending`, and the three planted faults were caught. env_det and
 cg_shaper are simulated from their extracted layouts in every bench of the driver, with the package of
 the test board; the other blocks are schematics. The worst value over the corners is given, with the
@@ -35,8 +34,8 @@ corner where it occurred.
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | P1dB at 2.3 V | at least 12 dBm | 12.94 dBm | ff_2v7_105c | met |
-| IMD3 at P1dB - 6 dB, adaptive | at most -30 dBc | -39.71 dBc | ff_2v7_105c | met |
-| IMD3 improvement, adaptive over fixed | at least 4 dB | 5.73 dB | tt_2v5_27c | met |
+| IMD3 at P1dB - 6 dB, adaptive | at most -30 dBc | -39.12 dBc | ff_2v7_105c | met |
+| IMD3 improvement, adaptive over fixed | at least 4 dB | 5.80 dB | tt_2v5_27c | met |
 | PAE at P1dB | at least 20% | 21.75% | ff_2v7_105c | met |
 | Iq error after trim, 40 samples per corner | at most 5% | 3.06% | tt_2v5_27c sample 25 | met |
 | Iq error in fixed mode after the same trim, 40 samples per corner | at most 5% | 3.16% | tt_2v5_27c sample 1 | met |
@@ -56,7 +55,7 @@ corner where it occurred.
 | headroom at which the vcg driver still regulates | at most 0.15 V | 0.143 V | ss_2v3_m40c | met |
 | damping of vcg after a supply step, both modes | at least 0.5 | 0.59 | ff_2v7_105c | met |
 | small-signal gain at the slow corner (stretch) | at least 14 dB | 14.97 dB | ss_2v3_m40c | met |
-| IMD3 sideband asymmetry (stretch) | at most 1.5 dB | 1.69 dB | tt_2v5_27c | missed, printed |
+| IMD3 sideband asymmetry (stretch) | at most 1.5 dB | 1.81 dB | ff_2v7_105c | missed, printed |
 | gain of the Verilog-A model against the transistors, every drive up to P1dB | at most 0.5 dB | 0.148 dB | ss_2v3_m40c | met |
 | P1dB of the model with its envelope path, corner supply | at least 12 dBm | 13.42 dBm | ss_2v3_m40c | met |
 | improvement of the model's adaptive over its fixed mode (project row) | at least 4 dB | 1.10 dB | ss_2v3_m40c | missed, listed |
@@ -72,8 +71,14 @@ over their shares at ss_2v3_m40c, and the whole path is within its 4 ns. At its 
 stable in common mode as well as in differential mode from 0.1 to 10 GHz, through the common-mode damping
 at its CS sources and drains (note on the common-mode stability of the cell). Below 0.1 GHz it is only
 conditionally stable at its own pins (K 0.40 at 10 MHz, stretch row stability_low), which the gate
-network of the next stage must address. The two-tone figures are read by the trapezoidal rule at 10 ps,
-which put IMD3 0.10 to 0.21 dB worse than Gear's method at 5 ps (record of the sign-off cost).
+network of the next stage must address. The two-tone figures are read over one beat period after 100 ns
+of settling, by the trapezoidal rule at 10 ps, which put IMD3 0.10 to 0.21 dB worse than Gear's method at
+5 ps (record of the sign-off cost).
+
+Sign-off misses its own budget on the machines it now runs on, which are about 2.3 times slower than the
+one the budget was set on: a whole run takes about twice the 150 core-minutes, and under its load the
+twotone, onetone, system and envelope jobs run past the 15 minutes that a job may take, so their time-outs
+are 20 to 25 minutes (signoff_budget in `signoff/pending`, note on the sign-off time-outs).
 
 The transistors' fixed mode at ss_2v3_m40c and ff_2v7_105c (`make twotone-corners`) was last run at
 commit bdc2144, before the common-mode damping: 2.75 and 6.76 dB of improvement, against the model's
