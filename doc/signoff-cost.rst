@@ -475,3 +475,12 @@ are set at about 1.5 times their time under that load, up to 25 minutes. The who
 trim bench (about 70 core-minutes for its 120 samples, about 1 second a strobe step in the reset and 1.3
 seconds in the operating point's gmin stepping) and in the one-tone bench's six jobs.
 
+``.ci/run`` of commit 1405c44 (the benches of dfa4a26) in a fresh clone with an empty HOME on the same
+machine took 45 minutes 28 seconds and 292.8 core-minutes (user 17436.7 s, system 131.3 s) and ended in
+SIGNOFF OPEN, its one open item the listed model row at ss_2v3_m40c; env_det and cg_shaper passed, and the
+planted faults were caught (333 s). The spec check took 37.3 minutes. Every job finished within its
+time-out; the longest of each bench, from its folder's file times: twotone 15.4 minutes (ss_2v3_m40c;
+13.5 at tt_2v5_27c, 12.8 at ff_2v7_105c), system 12.0 (ss_2v3_m40c), onetone 11.1, envelope 6.2, model
+5.0, vdspeak 5.0, stability 4.1, flow 3.3, startup 1.7, trim 1.7 (77.5 job-minutes over its 120 samples).
+The figures equal those of the ``signoff sim`` runs above.
+

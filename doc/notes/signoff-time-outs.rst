@@ -43,7 +43,8 @@ Fix
 What is still open
 ------------------
 
-The whole run does not fit the budget of the Sign-off cost on this machine: its core-minutes are about
-twice the 150 allowed, and the two-tone, one-tone, system and envelope jobs run past 15 minutes under the
-load of a whole run, so their time-outs are set above it. These are listed in signoff/pending. The next
-savings are named in the record of the Sign-off cost.
+``.ci/run`` of commit 1405c44 in a fresh clone ended in SIGNOFF OPEN in 45 minutes 28 seconds, every job
+within its time-out. The whole run still does not fit the budget of the Sign-off cost on this machine:
+292.8 core-minutes against 150, and the two-tone job at ss_2v3_m40c took 15.4 minutes under the load of the
+run, so the two-tone, one-tone, system and envelope time-outs are set above 15 minutes. Both are listed in
+signoff/pending (signoff_budget). The next savings are named in the record of the Sign-off cost.

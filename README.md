@@ -76,9 +76,10 @@ of settling, by the trapezoidal rule at 10 ps, which put IMD3 0.10 to 0.21 dB wo
 5 ps (record of the sign-off cost).
 
 Sign-off misses its own budget on the machines it now runs on, which are about 2.3 times slower than the
-one the budget was set on: a whole run takes about twice the 150 core-minutes, and under its load the
-twotone, onetone, system and envelope jobs run past the 15 minutes that a job may take, so their time-outs
-are 20 to 25 minutes (signoff_budget in `signoff/pending`, note on the sign-off time-outs).
+one the budget was set on: `.ci/run` of commit 1405c44 took 45 minutes 28 seconds and 292.8 core-minutes
+against 150, and under its load the two-tone job at ss_2v3_m40c took 15.4 minutes against the 15 that a
+job may take, so the twotone, onetone, system and envelope time-outs are 20 to 25 minutes (signoff_budget
+in `signoff/pending`, note on the sign-off time-outs).
 
 The transistors' fixed mode at ss_2v3_m40c and ff_2v7_105c (`make twotone-corners`) was last run at
 commit bdc2144, before the common-mode damping: 2.75 and 6.76 dB of improvement, against the model's
