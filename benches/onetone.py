@@ -25,21 +25,34 @@ def stepped_source(levels, timing, frequency=rfbench.CARRIER):
     return f"bsrc src 0 v = pwl(time, {points}) * sin(6.283185307*{frequency:.6g}*time)"
 
 
-def sweep(corner, code, adapt, name, levels=LEVELS_DBM, level_time=LEVEL_TIME, window=WINDOW):
-    """Run the stepped sweep and return per-level output power, DC power and node statistics."""
+READ = ("v(sec) i(vdd) i(vddrf) i(vdvdd) v(rfout_p) v(rfout_n) v(xdut.xpa.mid_p) v(xdut.xpa.mid_n) v(xdut.vcg) "
+        "v(xdut.gate_p)").split()
+
+
+def sweep(corner, code, adapt, name, levels=LEVELS_DBM, level_time=LEVEL_TIME, window=WINDOW, probes=()):
+    """Run the stepped sweep and return per-level output power, DC power and node statistics.
+
+    probes are more vectors to write; with them the result also holds the waveforms ("wave") and each
+    level's window ("windows").
+    """
     timing = SteppedSweep(len(levels), level_time, RAMP, window)
     deck = rfbench.harness(corner, stepped_source(levels, timing), code=code, adapt=adapt,
                            title="shapacg stepped one-tone sweep", options=rfbench.RF_OPTIONS)
+    vectors = " ".join(READ + [probe for probe in dict.fromkeys(probes) if probe not in READ])
     deck += "\n".join([
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(sec) i(vdd) i(vddrf) i(vdvdd) v(rfout_p) v(rfout_n) v(xdut.xpa.mid_p) v(xdut.xpa.mid_n) v(xdut.vcg) v(xdut.gate_p)",
+        f"save {vectors}",
         f"tran {STEP:.3g} {timing.stop:.4g} 0 {STEP:.3g}",
-        f"wrdata {name}.txt v(sec) i(vdd) i(vddrf) i(vdvdd) v(rfout_p) v(rfout_n) v(xdut.xpa.mid_p) v(xdut.xpa.mid_n) v(xdut.vcg) v(xdut.gate_p)",
+        f"wrdata {name}.txt {vectors}",
         ".endc", ".end"]) + "\n"
     rfbench.run(corner, name, deck)
-    return read_levels(read_wrdata(corner.folder / f"{name}.txt"), timing, corner.vdd, corner.dvdd)
+    wave = read_wrdata(corner.folder / f"{name}.txt")
+    result = read_levels(wave, timing, corner.vdd, corner.dvdd)
+    if probes:
+        result["wave"], result["windows"] = wave, list(timing.windows())
+    return result
 
 
 def sweep_in_halves(pool, corner, code, adapt, name, levels, split):

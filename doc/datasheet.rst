@@ -49,10 +49,10 @@ Block diagram
    * - cs_bias
      - VGS/R reference with start-up, 5-bit DAC with a switched half step, vcs diode, switched replica of the
        CS pair, 4 : 1 sense loads, the shaper's steering tail and the fixed-mode share, both set by the
-       complement of the code
+       complement of the code; every gate on dvdd is sg13_hv
      - schematic
    * - trim_cmp
-     - StrongARM comparator with an SR output on dvdd
+     - StrongARM comparator with an SR latch on vdd and an sg13_hv output buffer on dvdd
      - schematic
    * - sar_trim
      - successive-approximation trim controller, sg13g2 standard cells

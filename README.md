@@ -98,8 +98,8 @@ and the main curves.
 | pa_cell | circuits/pa_cell.spice | schematic | CS pair of 2 x 20 units of 20 um, CG pair of 2 x 500 um, 1 kohm / 8 pF feedback, input DC blocks, vcs feeds, second-harmonic trap capacitors at the CS sources and vcg (5.1 and 4.1 pF, resonating near 4.8 GHz with the bond wires of trap_cs and trap_cg), common-mode damping (80 ohm across the CS trap's plate, 2.7 ohm and 20 pF to damp_cs, 0.3 pF from each drain to a 300 ohm return to vcg) |
 | env_det | circuits/env_det.spice, layout/env_det.py | drawn, extracted | hv source followers on both CS gates with 2.5 kohm loads, a matched reference follower on the gates' common mode, two-section RC filters |
 | cg_shaper | circuits/cg_shaper.spice, layout/cg_shaper.py | drawn, extracted | two-stage lv pmos preamplifier, pmos steering pair on a cascoded level node of rsil, replica CG follower, symmetric OTA driving a pmos pass device and an nmos sink on vcg |
-| cs_bias | circuits/cs_bias.spice | schematic | vgs/r reference with start-up, 5-bit DAC with half step, vcs diode, switched replica of the CS pair, 4 : 1 sense loads, the shaper's steering tail and the fixed-mode share, both iu/4 or iu/5 times (32 - code) |
-| trim_cmp | circuits/trim_cmp.spice | schematic | clocked preamplifier, delayed StrongARM latch, SR output on dvdd |
+| cs_bias | circuits/cs_bias.spice | schematic | vgs/r reference with start-up, 5-bit DAC with half step, vcs diode, switched replica of the CS pair, 4 : 1 sense loads, the shaper's steering tail and the fixed-mode share, both iu/4 or iu/5 times (32 - code); every gate on dvdd is sg13_hv |
+| trim_cmp | circuits/trim_cmp.spice | schematic | clocked preamplifier, delayed StrongARM latch, SR latch on vdd, sg13_hv output buffer on dvdd |
 | sar_trim | rtl/sar_trim.sv, flow/ | RTL, routed | successive-approximation trim controller with a reloadable code, placed and routed on sg13g2 cells by the stock OpenROAD flow |
 | pa_cell model | model/pa_cell_model.va | Verilog-A | gain, compression and AM-PM against drive and vcg, and a first-order envelope path to vcg, fitted at each corner by the model bench |
 | shapacg | circuits/shapacg.spice | schematic | top level, wiring and estimated wire loads of the undrawn nets |
