@@ -711,8 +711,11 @@ Limits of use
   rejected by the trim procedure (listed as open).
 * Load: 50 ohm through an output balun that presents 150 to 170 ohm differential at the drains, with its
   centre tap on vdd. Other loads, and the load's mismatch, are not characterised.
-* Drive: the peak drain-source voltages hold their limits of 3.63 V (sg13_hv) and 1.32 V (sg13_lv) at
-  12 dBm output and 2.7 V. Driven 6 dB past its P1dB at 2.7 V, the CS drain reaches 1.34 V at
+* Drive: at 12 dBm output and 2.7 V the peak drain-source voltage of every sg13_hv and sg13_lv device of
+  the macro holds its limit of 3.63 V or 1.32 V, in both modes; the largest are the CG and CS devices'
+  own. Every gate on dvdd is sg13_hv, because dvdd reaches 1.32 V, the sg13_lv limit, at the top of its
+  range and moves by tens of mV against vss under drive. sar_trim's standard cells, which run on dvdd,
+  are not part of that run. Driven 6 dB past its P1dB at 2.7 V, the CS drain reaches 1.34 V at
   ff_2v7_105c, so the input should not be driven past compression at the high supply.
 * Stability: the cell is unconditionally stable from 0.1 to 10 GHz with the baluns of the test board
   (Q = 10), and at its own RF pins in differential and in common mode, at both vcg levels, with damp_cs

@@ -275,3 +275,9 @@ finding. The other corners come with the corner runs of the whole configuration.
      - Two-tone runs side by side reading one settled beat period, a shorter system timeline, fewer model
        simulations at once, time-outs from loaded times.
      - The record of Sign-off cost (``.ci/run`` in a fresh clone)
+   * - R41
+     - sg13_lv devices outside the RF pair exceeded 1.32 V: the reference's xr1 (1.57 V) and the gates on
+       dvdd (1.35 V).
+     - high
+     - A diode drops xr1's drain; the gates on dvdd are sg13_hv.
+     - ``vdspeak`` (``vds_lv_all``, ``vds_hv_all``)
