@@ -1,13 +1,10 @@
 .subckt cs_bias vcs vcg sense_rep itrim ibsh itail trim_en adapt_en half code4 code3 code2 code1 code0 vdd dvdd vss
 
 * vgs/r reference, 25 ua
-* 2.8/1 um runs near its zero-tc point at 25 ua: the current falls 5.3% from -40 to 105 c at tt, 2.5% of
-* it rppd's 170 ppm/k. xr1's drain sits one xr1c vgs below rb (1.4 to 1.6 v, past the sg13_lv limit of
-* 1.32 v), at 0.42 to 0.54 v over the corners
-xr1 rx ra vss vss sg13_lv_nmos w=2.8u l=1u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; its vgs sets the current
-xr1c rb rb rx vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; xr2's twin at the same current and source level, so its vgs cancels xr2's
+* 2.5/1 um sits near the zero-tc point at 25 ua, so the current follows only rppd's 170 ppm/k
+xr1 rb ra vss vss sg13_lv_nmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; its vgs sets the current
 xr2 ibsh rb ra vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; hv, its drain sits near vdd - vsg
-xrref ra vss vss rppd w=1u l=74u ; 19.2 k, 0.47 v / 25 ua with xr1 at 0.5 v of drain, where its vgs is 30 mv above that at 1.4 v
+xrref ra vss vss rppd w=1u l=72.8u ; 19 k, 0.47 v / 25 ua
 xr3 ibsh ibsh vdd vdd sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; long pmos pair for the 1 : 1 mirror, its gate is also the shaper's bias (ibsh)
 xr4 rb ibsh vdd vdd sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; same as xr3
 
@@ -121,35 +118,34 @@ xlc vdd lref vss rppd w=20u l=6.14u ; two units in series, 166.7 ohm for itrim
 xld lref itrim vss rppd w=20u l=6.14u ; second series unit
 
 * trim_en to vdd
-* one pull-down against a weak pull-up, no latch and no gate on dvdd: trim_en's 1.08 v (ss) turns xl1 on
-* hard against 4 to 5 ua, and out of trim nothing draws current. lsa rises in about 20 ns when trim_en falls
+xi1 ten_b trim_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter on dvdd
+xi2 ten_b trim_en dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos for equal edges
 xl1 lsa trim_en vss vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; strong, only 1.08 v of gate at ss
-xl3 lsa vss vdd vdd sg13_hv_pmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, 4 to 5 ua while trimming
+xl2 lsb ten_b vss vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; same as xl1
+xl3 lsa lsb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak cross-coupled load so the pull-downs win
+xl4 lsb lsa vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as xl3
 
 * replica cascode gate
 xg1 rcg lsa vcg vdd sg13_hv_pmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; passes vcg while trimming
-xg2 rcg lsa vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the replica cascode off out of trim
+xg2 rcg ten_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the replica cascode off out of trim
 
 * shaper currents
-* every gate across dvdd is sg13_hv: at ff_2v7_105c dvdd is 1.32 v, the sg13_lv limit itself, and under
-* drive the chip's dvdd moves by tens of mv against vss behind its wire. at 1.08 v and -40 c (ss) an hv
-* inverter still switches at half of dvdd, in 0.7 ns falling and 1.8 ns rising into 25 ff
-xa1 ad_b adapt_en vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; hv inverter on dvdd, see above
-xa2 ad_b adapt_en dvdd dvdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos for equal edges
+xa1 ad_b adapt_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter on dvdd
+xa2 ad_b adapt_en dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos for equal edges
 * steering tail of the shaper, adaptive mode only: iu/4 (32 - code), the complement of the trim code
 * the code is the cell's own corner: it is high where the cs devices are slow and cold (19 at ss_2v3_m40c,
 * 11 at tt_2v5_27c, 5 at ff_2v7_105c), which is where the cell expands least, so the vcg span shrinks there
 * (0.13, 0.21 and 0.26 v) instead of following rsil, whose process spread cancels its temperature drift
-xn0 cb0 code0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; code inverters, hv on dvdd
-xp0 cb0 code0 dvdd dvdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos
-xn1 cb1 code1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as xn0
-xp1 cb1 code1 dvdd dvdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as xp0
-xn2 cb2 code2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as xn0
-xp2 cb2 code2 dvdd dvdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as xp0
-xn3 cb3 code3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as xn0
-xp3 cb3 code3 dvdd dvdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as xp0
-xn4 cb4 code4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as xn0
-xp4 cb4 code4 dvdd dvdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as xp0
+xn0 cb0 code0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; code inverters, minimum size on dvdd
+xp0 cb0 code0 dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos
+xn1 cb1 code1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as xn0
+xp1 cb1 code1 dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as xp0
+xn2 cb2 code2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as xn0
+xp2 cb2 code2 dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as xp0
+xn3 cb3 code3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as xn0
+xp3 cb3 code3 dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as xp0
+xn4 cb4 code4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as xn0
+xp4 cb4 code4 dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as xp0
 xt0 itail nb t0 vss sg13_hv_nmos w=0.625u l=2u ng=1 as=0.2125p ad=0.2125p ps=1.93u pd=1.93u ; one tail unit, iu/4 = 1.6 ua, always on
 xt1 itail nb t1 vss sg13_hv_nmos w=0.625u l=2u ng=1 as=0.2125p ad=0.2125p ps=1.93u pd=1.93u ; one unit, on for code bit 0 low
 xu1 t1 cb0 bt vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch of the unit

@@ -1,8 +1,8 @@
 .subckt trim_cmp sense_rep sense_ref cmp_clk cmp_out vdd dvdd vss
 
 * clock level shifter
-xclk_inv_p clk_b cmp_clk dvdd dvdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; hv inverter on dvdd, which reaches the sg13_lv limit at ff and rides the vss wires' bounce under drive
-xclk_inv_n clk_b cmp_clk vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half of xclk_inv_p
+xclk_inv_p clk_b cmp_clk dvdd dvdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum inverter on dvdd
+xclk_inv_n clk_b cmp_clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter on dvdd
 xshift_pull_b shift_b cmp_clk vss vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; only 1.08 v of gate drive at ss -40 c, so wide against the loads
 xshift_pull shift clk_b vss vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; same as shift_pull_b
 xshift_load_b shift_b shift vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, long so the pull-downs always win
@@ -66,19 +66,16 @@ xflag_ref_p flag_ref latch_ref vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p
 xflag_ref_n flag_ref latch_ref vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; same as xflag_rep_n
 
 * sr latch and output buffer
-* the latch and the first buffer are on vdd like the rest of the block, where the hv devices have their full
-* overdrive; only the last buffer is on dvdd, hv as every device there (dvdd reaches the sg13_lv limit at ff
-* and rides the vss wires' bounce under drive), and its gates swing to vdd, so it shifts the level down
-xset_hold_b hold_b flag_rep vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; overpowers the 0.5u hold pmos
+xset_hold_b hold_b flag_rep vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; hv for the vdd gate, and it overpowers the 0.5u lv pmos
 xset_hold hold flag_ref vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as set_hold_b
-xhold_p hold hold_b vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small latch device, overpowered by the set devices
-xhold_n hold hold_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small latch device
-xhold_b_p hold_b hold vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small latch device, overpowered by the set devices
-xhold_b_n hold_b hold vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small latch device
-xout_b_p out_b hold vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small first buffer keeps the latch load light
-xout_b_n out_b hold vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of xout_b_p
-xout_p cmp_out out_b dvdd dvdd sg13_hv_pmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; twice an inverter that rises in 1.8 ns into 25 ff at 1.08 v and -40 c (ss)
-xout_n cmp_out out_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half of xout_p
+xhold_p hold hold_b dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum latch device, overpowered by the hv set devices
+xhold_n hold hold_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum latch device
+xhold_b_p hold_b hold dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum latch device, overpowered by the hv set devices
+xhold_b_n hold_b hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum latch device
+xout_b_p out_b hold dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small first buffer keeps the latch load light
+xout_b_n out_b hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small first buffer keeps the latch load light
+xout_p cmp_out out_b dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 25 ff load in under 0.3 ns
+xout_n cmp_out out_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half of xout_p
 
 * wire load estimate
 cwire_shift shift vss 5f ; estimated wire, a long net across the block

@@ -49,10 +49,10 @@ Block diagram
    * - cs_bias
      - VGS/R reference with start-up, 5-bit DAC with a switched half step, vcs diode, switched replica of the
        CS pair, 4 : 1 sense loads, the shaper's steering tail and the fixed-mode share, both set by the
-       complement of the code; every gate on dvdd is sg13_hv
+       complement of the code
      - schematic
    * - trim_cmp
-     - StrongARM comparator with an SR latch on vdd and an sg13_hv output buffer on dvdd
+     - StrongARM comparator with an SR output on dvdd
      - schematic
    * - sar_trim
      - successive-approximation trim controller, sg13g2 standard cells
@@ -245,11 +245,13 @@ Every figure below comes from ``signoff run signoff/shapacg.toml`` at commit 5da
 tt_2v5_27c (typical, 2.5 V, 27 C), ss_2v3_m40c (slow, 2.3 V, -40 C, worst-case passives) and ff_2v7_105c
 (fast, 2.7 V, 105 C, best-case passives), but those of the twotone, system and model benches and the
 stability bench at ss_2v3_m40c, which come from ``signoff sim`` of each bench and corner on the same
-circuits with the benches of commit dfa4a26 (note on the sign-off time-outs). RF figures are read at the 50 ohm load
+circuits with the benches of commit dfa4a26 (note on the sign-off time-outs), and those of the two project
+rows on every device's drain-source voltage, from ``signoff sim`` of vdspeak on the circuits of 521dfd5. RF figures are read at the 50 ohm load
 of the test board, whose baluns have a Q of 10 (1.19 dB of loss in the output balun). Unless a row says
 otherwise, pa_cell, cs_bias and trim_cmp are schematics with estimated wire loads, and env_det and
 cg_shaper are their extracted layouts. The limits are the specification's, and a row without a limit
-is given for information. Every row was met but the model's improvement at ss_2v3_m40c, which is listed
+is given for information. Every row was met but the model's improvement at ss_2v3_m40c and the largest sg13_lv drain-source
+voltage, which are listed
 as open, and the run caught its three planted faults.
 
 RF performance, adaptive mode
@@ -325,6 +327,18 @@ RF performance, adaptive mode
      - 1.07
      - 0.99
      - 1.14
+   * - largest peak VDS of any sg13_hv device of the macro (V)
+     - 12 dBm output, 2.7 V, both modes (project row)
+     - at most 3.63
+     - 2.82
+     - 2.90
+     - 2.76
+   * - largest peak VDS of any sg13_lv device of the macro (V)
+     - 12 dBm output, 2.7 V, both modes (project row)
+     - at most 1.32
+     - 1.43 (open)
+     - 1.57 (open)
+     - 1.35 (open)
    * - least Rollett K, differential, through the test board's baluns
      - 0.1 to 10 GHz, both modes
      - above 1
@@ -711,12 +725,14 @@ Limits of use
   rejected by the trim procedure (listed as open).
 * Load: 50 ohm through an output balun that presents 150 to 170 ohm differential at the drains, with its
   centre tap on vdd. Other loads, and the load's mismatch, are not characterised.
-* Drive: at 12 dBm output and 2.7 V the peak drain-source voltage of every sg13_hv and sg13_lv device of
-  the macro holds its limit of 3.63 V or 1.32 V, in both modes; the largest are the CG and CS devices'
-  own. Every gate on dvdd is sg13_hv, because dvdd reaches 1.32 V, the sg13_lv limit, at the top of its
-  range and moves by tens of mV against vss under drive. sar_trim's standard cells, which run on dvdd,
-  are not part of that run. Driven 6 dB past its P1dB at 2.7 V, the CS drain reaches 1.34 V at
-  ff_2v7_105c, so the input should not be driven past compression at the high supply.
+* Drive: at 12 dBm output and 2.7 V the peak drain-source voltage of every sg13_hv device of the macro
+  holds 3.63 V in both modes, and the CS devices hold 1.32 V. Two groups of sg13_lv devices
+  do not, which is listed as open (note on the drain-source voltages outside the RF pair): the VGS/R
+  reference's xr1 sits at 1.43 V at tt_2v5_27c and 1.57 V at ss_2v3_m40c at DC, and at ff_2v7_105c,
+  where dvdd is 1.32 V and moves against vss under drive, the sg13_lv gates on dvdd reach 1.35 V. The
+  figures are signoff sim of vdspeak at each corner on the circuits of 521dfd5. sar_trim's standard
+  cells, which run on dvdd, are not part of that run. Driven 6 dB past its P1dB at 2.7 V, the CS drain
+  reaches 1.34 V at ff_2v7_105c, so the input should not be driven past compression at the high supply.
 * Stability: the cell is unconditionally stable from 0.1 to 10 GHz with the baluns of the test board
   (Q = 10), and at its own RF pins in differential and in common mode, at both vcg levels, with damp_cs
   bonded. Below 0.1 GHz both modes at its own pins are only conditionally stable (Package and

@@ -25,8 +25,9 @@ is found at test by a successive-approximation search against a reference curren
 The figures below come from `signoff run signoff/shapacg.toml` at commit 5da66dc, but those of the
 twotone, system and model benches and of the stability bench at ss_2v3_m40c, which come from `signoff sim`
 of each bench and corner on the same circuits with the benches of commit dfa4a26 (note on the sign-off
-time-outs). Every row that was measured was met at every corner, but the project's model row at
-ss_2v3_m40c, which is listed in `signoff/pending`, and the three planted faults were caught. env_det and
+time-outs), and those of the two project rows on every device's drain-source voltage, which come from
+`signoff sim` of vdspeak at each corner on the circuits of commit 521dfd5. Every row that was measured was met at every corner, but the project's model row at
+ss_2v3_m40c and the project row on every sg13_lv device's drain-source voltage, which are listed in `signoff/pending`, and the three planted faults were caught. env_det and
 cg_shaper are simulated from their extracted layouts in every bench of the driver, with the package of
 the test board; the other blocks are schematics. The worst value over the corners is given, with the
 corner where it occurred.
@@ -42,6 +43,8 @@ corner where it occurred.
 | Iq error before trim (printed) | | 16.21% | ss_2v3_m40c | measured |
 | peak VDS of the sg13_hv CG at 12 dBm, 2.7 V | at most 3.63 V | 2.90 V | ss_2v3_m40c | met |
 | peak VDS of the sg13_lv CS at 12 dBm, 2.7 V | at most 1.32 V | 1.14 V | ff_2v7_105c | met |
+| largest peak VDS of any sg13_hv device of the macro at 12 dBm, 2.7 V (project row) | at most 3.63 V | 2.90 V | ss_2v3_m40c | met |
+| largest peak VDS of any sg13_lv device of the macro at 12 dBm, 2.7 V (project row) | at most 1.32 V | 1.57 V | ss_2v3_m40c | missed, listed |
 | supply current undriven, 2.5 V | at most 28 mA | 15.16 mA | tt_2v5_27c | met |
 | Rollett K, 0.1 to 10 GHz, differential, through the baluns and at the cell's own RF pins | at least 1 | 1.024 | ss_2v3_m40c | met |
 | abs(Delta), 0.1 to 10 GHz, differential, through the baluns and at the cell's own RF pins | at most 1 | 0.974 | ss_2v3_m40c | met |
@@ -98,8 +101,8 @@ and the main curves.
 | pa_cell | circuits/pa_cell.spice | schematic | CS pair of 2 x 20 units of 20 um, CG pair of 2 x 500 um, 1 kohm / 8 pF feedback, input DC blocks, vcs feeds, second-harmonic trap capacitors at the CS sources and vcg (5.1 and 4.1 pF, resonating near 4.8 GHz with the bond wires of trap_cs and trap_cg), common-mode damping (80 ohm across the CS trap's plate, 2.7 ohm and 20 pF to damp_cs, 0.3 pF from each drain to a 300 ohm return to vcg) |
 | env_det | circuits/env_det.spice, layout/env_det.py | drawn, extracted | hv source followers on both CS gates with 2.5 kohm loads, a matched reference follower on the gates' common mode, two-section RC filters |
 | cg_shaper | circuits/cg_shaper.spice, layout/cg_shaper.py | drawn, extracted | two-stage lv pmos preamplifier, pmos steering pair on a cascoded level node of rsil, replica CG follower, symmetric OTA driving a pmos pass device and an nmos sink on vcg |
-| cs_bias | circuits/cs_bias.spice | schematic | vgs/r reference with start-up, 5-bit DAC with half step, vcs diode, switched replica of the CS pair, 4 : 1 sense loads, the shaper's steering tail and the fixed-mode share, both iu/4 or iu/5 times (32 - code); every gate on dvdd is sg13_hv |
-| trim_cmp | circuits/trim_cmp.spice | schematic | clocked preamplifier, delayed StrongARM latch, SR latch on vdd, sg13_hv output buffer on dvdd |
+| cs_bias | circuits/cs_bias.spice | schematic | vgs/r reference with start-up, 5-bit DAC with half step, vcs diode, switched replica of the CS pair, 4 : 1 sense loads, the shaper's steering tail and the fixed-mode share, both iu/4 or iu/5 times (32 - code) |
+| trim_cmp | circuits/trim_cmp.spice | schematic | clocked preamplifier, delayed StrongARM latch, SR output on dvdd |
 | sar_trim | rtl/sar_trim.sv, flow/ | RTL, routed | successive-approximation trim controller with a reloadable code, placed and routed on sg13g2 cells by the stock OpenROAD flow |
 | pa_cell model | model/pa_cell_model.va | Verilog-A | gain, compression and AM-PM against drive and vcg, and a first-order envelope path to vcg, fitted at each corner by the model bench |
 | shapacg | circuits/shapacg.spice | schematic | top level, wiring and estimated wire loads of the undrawn nets |
