@@ -56,11 +56,7 @@ def mos_devices(text, top, prefix, nets):
     devices = []
 
     def walk(name, path, mapping):
-        if name not in cells:
-            raise rfbench.BenchError(f"{path} is an instance of {name}, which the netlists do not define")
         ports, instances = cells[name]
-        if set(mapping) != set(ports):
-            raise rfbench.BenchError(f"{path}: the nets given do not match the ports of {name}")
 
         def net(node):
             return mapping.get(node, node if node == "0" else f"{path}.{node}")
@@ -74,14 +70,16 @@ def mos_devices(text, top, prefix, nets):
                 devices.append((child, model, net(nodes[0]), net(nodes[2])))
             elif model in PASSIVES:
                 continue
+            elif model not in cells:
+                raise rfbench.BenchError(f"{child} is an instance of {model}, which the netlists do not define")
+            elif len(cells[model][0]) != len(nodes):
+                raise rfbench.BenchError(f"{child}: {len(nodes)} nodes against {len(cells[model][0])} ports of {model}")
             else:
-                child_ports = cells.get(model, ([],))[0]
-                if model in cells and len(child_ports) != len(nodes):
-                    raise rfbench.BenchError(f"{child}: {len(nodes)} nodes against {len(child_ports)} ports of {model}")
-                walk(model, child, dict(zip(child_ports, (net(node) for node in nodes))))
+                walk(model, child, dict(zip(cells[model][0], (net(node) for node in nodes))))
 
-    ports = cells.get(top, ([],))[0]
-    walk(top, prefix, {port: nets.get(port, port) for port in ports})
+    if top not in cells:
+        raise rfbench.BenchError(f"the netlists do not define the top {top}")
+    walk(top, prefix, {port: nets.get(port, port) for port in cells[top][0]})
     return devices
 
 
@@ -98,7 +96,3 @@ def read_text(path):
     except OSError as error:
         raise rfbench.BenchError(f"netlist {path} can't be read: {error}") from None
 
-
-def rating(model):
-    """110% of the device's rated drain-source voltage, the specification's limit."""
-    return 1.32 if "_lv_" in model else 3.63

@@ -83,11 +83,10 @@ def main():
     # every device's peak in both modes, largest first, for the record
     with open(corner.folder / "vdspeak_devices.csv", "w", newline="") as out:
         writer = csv.writer(out)
-        writer.writerow(["device", "model", "drain", "source", "adaptive_v", "fixed_v", "limit_v"])
+        writer.writerow(["device", "model", "drain", "source", "adaptive_v", "fixed_v"])
         rows = sorted(zip(adaptive[3], fixed[3]), key=lambda pair: -max(pair[0][0], pair[1][0]))
         for (peak_a, path, model, drain, source), (peak_f, *_) in rows:
-            writer.writerow([path, model, drain, source, f"{peak_a:.4f}", f"{peak_f:.4f}",
-                             f"{devices.rating(model):g}"])
+            writer.writerow([path, model, drain, source, f"{peak_a:.4f}", f"{peak_f:.4f}"])
 
     rfbench.figure("trim_code", code)
     rfbench.figure("trim_iq_ma", iq * 1e3)

@@ -38,6 +38,7 @@ def test_an_unclosed_subcircuit_stops_the_walk():
         devices.mos_devices(CASE.replace(".ends top", ""), "top", "xdut", {})
 
 
-def test_the_limits_are_the_specifications():
-    assert devices.rating("sg13_lv_nmos") == 1.32
-    assert devices.rating("sg13_hv_pmos") == 3.63
+
+def test_an_undefined_top_stops_the_walk():
+    with pytest.raises(rfbench.BenchError, match="top notop"):
+        devices.mos_devices(CASE, "notop", "xdut", {})
