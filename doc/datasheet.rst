@@ -405,13 +405,13 @@ Bias, trim and supply current
      -
      -
    * - quiescent current error after trim (%)
-     - worst of 40 mismatch samples
+     - worst of 40 mismatch samples, each trimmed at that corner
      - at most 5
      - 3.06
      - 2.58
      - 2.98
    * - the same in fixed mode, one trim in adaptive mode (%)
-     - worst of 40 mismatch samples
+     - worst of 40 mismatch samples, each trimmed at that corner
      - at most 5
      - 3.16
      - 2.63
@@ -622,7 +622,9 @@ sign-off benches; curves labelled model are runs of the Verilog-A model fitted a
 Trim procedure
 --------------
 
-The quiescent current is trimmed once at test, with the macro undriven and in adaptive mode.
+The quiescent current is trimmed once at test, with the macro undriven and in adaptive mode. The quiescent
+current holds within 5% at the temperature and supply of the trim. A code found at one temperature does not
+hold it within 5% from -40 to 105 C.
 
 1. Apply vdd (2.3 to 2.7 V) and dvdd (1.08 to 1.32 V), hold adapt_en high and the RF input undriven,
    and run clk at 5 MHz.
@@ -639,8 +641,9 @@ The quiescent current is trimmed once at test, with the macro undriven and in ad
 7. Read code[4:0] and store it off chip.
 
 The result is the nearest DAC step to the target, because half is low during the search and high
-afterwards. The DAC current is I_u (36 + code + half/2), which corrects untrimmed errors from about -30% to
-+30% with steps of 2.1% at the nominal code and 2.8% at code 0.
+afterwards. The DAC current is I_u (36 + code + half/2), with steps of 2.1% of it at code 11 and 2.8% at
+code 0. The quiescent current follows the DAC current less than in proportion, so the trim corrects a
+narrower range of untrimmed errors than the DAC's -30% to +30%, in smaller steps.
 
 Storing and reloading the code
 ------------------------------
