@@ -35,6 +35,9 @@ def strobe_source():
 # in a settled stretch (at trtol 7, 4 of 40 mismatch samples at ss_2v3_m40c; at trtol 30, one step of the 120
 # samples of the CI run of 6c939e3). The stopped step ran through with at most 0.2 ns per point, so a step
 # that stops early is run again once with at most RETRY_STEP per point, and the bench prints how many were.
+# The rerun starts after a reset: a tran that follows a stopped one without it kicked vcs by 50 mV in its
+# first nanosecond and strobed the wrong decision (sample 29 at ss_2v3_m40c, note on the drain-source
+# voltages outside the RF pair); after the reset its nodes held within 0.5 mV of the operating point.
 RETRY_STEP = 0.2e-9
 
 
@@ -44,6 +47,7 @@ def search_control(label, threshold):
     step = lambda weight: [f"tran 1n {stop:.4g}",
                            f"let reached = time[length(time) - 1]",
                            f"if reached lt {stop - EDGE:.4g}",
+                           "reset",
                            f"tran 1n {stop:.4g} 0 {RETRY_STEP:.3g}",
                            "let retries = retries + 1",
                            "end",

@@ -1,10 +1,13 @@
 .subckt cs_bias vcs vcg sense_rep itrim ibsh itail trim_en adapt_en half code4 code3 code2 code1 code0 vdd dvdd vss
 
 * vgs/r reference, 25 ua
-* 2.5/1 um sits near the zero-tc point at 25 ua, so the current follows only rppd's 170 ppm/k
-xr1 rb ra vss vss sg13_lv_nmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; its vgs sets the current
+* 2.8/1 um runs near its zero-tc point at 25 ua: the current falls 5.3% from -40 to 105 c at tt, 2.5% of
+* it rppd's 170 ppm/k. xr1's drain sits one xr1c vgs below rb (1.4 to 1.6 v, past the sg13_lv limit of
+* 1.32 v), at 0.42 to 0.54 v over the corners
+xr1 rx ra vss vss sg13_lv_nmos w=2.8u l=1u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; its vgs sets the current
+xr1c rb rb rx vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; xr2's twin at the same current and source level, so its vgs cancels xr2's
 xr2 ibsh rb ra vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; hv, its drain sits near vdd - vsg
-xrref ra vss vss rppd w=1u l=72.8u ; 19 k, 0.47 v / 25 ua
+xrref ra vss vss rppd w=1u l=74u ; 19.2 k, 0.47 v / 25 ua with xr1 at 0.5 v of drain, where its vgs is 30 mv above that at 1.4 v
 xr3 ibsh ibsh vdd vdd sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; long pmos pair for the 1 : 1 mirror, its gate is also the shaper's bias (ibsh)
 xr4 rb ibsh vdd vdd sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; same as xr3
 
