@@ -1,9 +1,9 @@
 .subckt cs_bias vcs vcg sense_rep itrim ibsh itail trim_en adapt_en half code4 code3 code2 code1 code0 vdd dvdd vss
 
 * vgs/r reference, 25 ua
-* 2.8/1 um runs near its zero-tc point at 25 ua: the current falls 5.3% from -40 to 105 c at tt, 2.5% of
-* it rppd's 170 ppm/k. xr1's drain sits one xr1c vgs below rb (1.4 to 1.6 v, past the sg13_lv limit of
-* 1.32 v), at 0.42 to 0.54 v over the corners
+* 2.8/1 um runs near its zero-tc point at 25 ua: the current falls 5.3% from -40 to 105 c at tt, of which
+* rppd's 170 ppm/k gives 2.5%. xr1's drain sits one xr1c vgs below rb (1.4 to 1.6 v, past the sg13_lv
+* limit of 1.32 v), at 0.42 to 0.54 v over the corners
 xr1 rx ra vss vss sg13_lv_nmos w=2.8u l=1u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; its vgs sets the current
 xr1c rb rb rx vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; xr2's twin at the same current and source level, so its vgs cancels xr2's
 xr2 ibsh rb ra vss sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; hv, its drain sits near vdd - vsg

@@ -221,11 +221,11 @@ requirements of the integration, because the traps and the supply decoupling are
      - 0.01 ohm
 
 The inductances take a mutual coupling of 0.3 between the wires of one pin. The figures of this section
-come from the traps and stability benches of the sign-off run of commit 5da66dc, and at ss_2v3_m40c from
-``signoff sim`` of the stability bench on the same commit. The traps hold the CS sources under 1.7 ohm
+come from the traps and stability benches of ``signoff run signoff/shapacg.toml`` on the circuits of
+commit 21fac4b. The traps hold the CS sources under 1.7 ohm
 and vcg under 1.8 ohm at 4.8 GHz with the wires 10% short or long at every corner. An unbonded trap_cs
 leaves the CS sources on the vss wires and the damping branch (2.6 to 3.1 ohm at 4.8 GHz), and an unbonded
-trap_cg leaves vcg without any capacitor (45 to 48 ohm), so neither pin may be left open. damp_cs carries
+trap_cg leaves vcg without any capacitor (44 to 48 ohm), so neither pin may be left open. damp_cs carries
 the common-mode damping of the CS sources, and an unbonded damp_cs pad was not run. The supply pads carry
 0.2 pF of pad and ESD capacitance on the chip's side of their wires, and the benches give each logic input
 the same.
@@ -241,18 +241,17 @@ impedance at the RF pins below 0.1 GHz.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff run signoff/shapacg.toml`` at commit 5da66dc, at the three corners
-tt_2v5_27c (typical, 2.5 V, 27 C), ss_2v3_m40c (slow, 2.3 V, -40 C, worst-case passives) and ff_2v7_105c
-(fast, 2.7 V, 105 C, best-case passives), but those of the twotone, system and model benches and the
-stability bench at ss_2v3_m40c, which come from ``signoff sim`` of each bench and corner on the same
-circuits with the benches of commit dfa4a26 (note on the sign-off time-outs), and those of the two project
-rows on every device's drain-source voltage, from ``signoff sim`` of vdspeak on the circuits of 521dfd5. RF figures are read at the 50 ohm load
+Every figure below comes from ``signoff run signoff/shapacg.toml`` on the circuits of commit 21fac4b, with
+the trim bench as it was before that commit's fix, at the three corners tt_2v5_27c (typical, 2.5 V, 27 C),
+ss_2v3_m40c (slow, 2.3 V, -40 C, worst-case passives) and ff_2v7_105c (fast, 2.7 V, 105 C, best-case
+passives), but those of the trim rows (the quiescent current's error before and after trim), which come
+from ``signoff sim`` of trim at each corner at commit 21fac4b. RF figures are read at the 50 ohm load
 of the test board, whose baluns have a Q of 10 (1.19 dB of loss in the output balun). Unless a row says
 otherwise, pa_cell, cs_bias and trim_cmp are schematics with estimated wire loads, and env_det and
 cg_shaper are their extracted layouts. The limits are the specification's, and a row without a limit
-is given for information. Every row was met but the model's improvement at ss_2v3_m40c and the largest sg13_lv drain-source
-voltage, which are listed
-as open, and the run caught its three planted faults.
+is given for information. Every row was met but the model's improvement at ss_2v3_m40c and the largest
+sg13_lv drain-source voltage at ff_2v7_105c, which are listed as open, and the run caught its three
+planted faults.
 
 RF performance, adaptive mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -270,49 +269,49 @@ RF performance, adaptive mode
    * - output P1dB (dBm)
      - vdd 2.3 V
      - at least 12
-     - 13.60
-     - 13.23
-     - 12.94
+     - 13.58
+     - 13.21
+     - 12.88
    * - output P1dB (dBm)
      - corner supply
      -
-     - 13.91
-     - 13.23
-     - 13.51
+     - 13.89
+     - 13.21
+     - 13.44
    * - small-signal gain (dB)
      - corner supply
      -
-     - 13.81
-     - 14.97
-     - 12.53
+     - 13.79
+     - 14.95
+     - 12.49
    * - PAE at P1dB, whole macro's supply (%)
      - corner supply
      - at least 20
-     - 25.55
-     - 25.86
-     - 21.75
+     - 25.47
+     - 25.79
+     - 21.55
    * - IMD3, worse sideband (dBc)
      - 2.395 and 2.405 GHz, total output 6 dB under P1dB
      - at most -30
-     - -42.49
-     - -41.32
-     - -39.12
+     - -42.35
+     - -40.55
+     - -38.69
    * - IMD3 sideband asymmetry (dB)
      - as above
      - at most 1.5 (stretch)
-     - 0.58
-     - 1.16
-     - 1.81
+     - 0.74
+     - 2.76
+     - 2.75
    * - IMD3 in fixed mode (dBc)
      - as above, tt only
      -
-     - -36.69
+     - -36.73
      -
      -
    * - IMD3 improvement over fixed mode (dB)
      - same output, tt only
      - at least 4
-     - 5.80
+     - 5.62
      -
      -
    * - peak VDS of the sg13_hv CG (V)
@@ -325,8 +324,8 @@ RF performance, adaptive mode
      - 12 dBm output, 2.7 V, worse mode
      - at most 1.32
      - 1.07
-     - 0.99
-     - 1.14
+     - 0.98
+     - 1.13
    * - largest peak VDS of any sg13_hv device of the macro (V)
      - 12 dBm output, 2.7 V, both modes (project row)
      - at most 3.63
@@ -336,15 +335,15 @@ RF performance, adaptive mode
    * - largest peak VDS of any sg13_lv device of the macro (V)
      - 12 dBm output, 2.7 V, both modes (project row)
      - at most 1.32
-     - 1.43 (open)
-     - 1.57 (open)
+     - 1.23
+     - 1.12
      - 1.35 (open)
    * - least Rollett K, differential, through the test board's baluns
      - 0.1 to 10 GHz, both modes
      - above 1
      - 1.64
      - 1.58
-     - 1.69
+     - 1.70
    * - least Rollett K, differential, at the cell's own RF pins
      - 0.1 to 10 GHz, both modes
      - above 1
@@ -401,45 +400,45 @@ Bias, trim and supply current
    * - supply current, undriven (mA)
      - 2.5 V, after trim
      - at most 28
-     - 15.16
+     - 15.12
      -
      -
    * - quiescent current error after trim (%)
      - worst of 40 mismatch samples, each trimmed at that corner
      - at most 5
-     - 3.06
-     - 2.58
-     - 2.98
+     - 2.73
+     - 2.44
+     - 2.81
    * - the same in fixed mode, one trim in adaptive mode (%)
      - worst of 40 mismatch samples, each trimmed at that corner
      - at most 5
-     - 3.16
-     - 2.63
-     - 2.66
+     - 3.26
+     - 2.86
+     - 3.51
    * - quiescent current error at code 11, before trim (%)
      - worst of 40 mismatch samples
      -
-     - 5.99
-     - 16.21
-     - 14.90
+     - 5.42
+     - 14.66
+     - 14.11
    * - cell current after a supply ramp from zero, share of 12 mA
      - code 11
      - 0.5 to 1.5
-     - 1.004
-     - 0.898
-     - 1.092
+     - 1.001
+     - 0.896
+     - 1.084
    * - quiescent current error, macro with sar_trim acting (%)
      - its own trim, tt only
      - at most 5
-     - 0.42
+     - 0.12
      -
      -
    * - small-signal gain, macro with sar_trim acting (dB)
      - after its own trim
      - at least 10
-     - 13.79
-     - 14.98
-     - 12.52
+     - 13.77
+     - 15.04
+     - 12.56
 
 Envelope path and vcg
 ~~~~~~~~~~~~~~~~~~~~~
@@ -469,27 +468,27 @@ Envelope path and vcg
    * - vcg high (V)
      - undriven, adaptive mode
      -
-     - 2.031
-     - 2.007
-     - 2.002
+     - 2.028
+     - 2.004
+     - 1.993
    * - vcg low (V)
      - fixed mode
      -
-     - 1.817
-     - 1.812
-     - 1.791
+     - 1.814
+     - 1.810
+     - 1.784
    * - vcg movement with vdd (mV/V)
      - adaptive mode, vdd to vdd + 0.2 V
      - within 100
-     - -2.9
+     - -2.8
      - 12.8
-     - -5.2
+     - -5.1
    * - vcg movement with vdd (mV/V)
      - fixed mode
      - within 100
-     - -13.6
-     - -4.1
-     - -15.6
+     - -13.3
+     - -3.9
+     - -15.3
    * - headroom at which the vcg driver still regulates (V)
      - ss only
      - at most 0.15
@@ -499,7 +498,7 @@ Envelope path and vcg
    * - damping of vcg after a 50 mV supply step
      - worse of the two modes
      - at least 0.5
-     - 0.62
+     - 0.59
      - 0.68
      - 0.59
 
@@ -520,7 +519,7 @@ Model and logic
      - largest difference, every drive up to P1dB, five held vcg
      - at most 0.5
      - 0.126
-     - 0.148
+     - 0.150
      - 0.097
    * - model AM-PM against the transistors (deg)
      - largest difference over the whole sweep
@@ -531,21 +530,21 @@ Model and logic
    * - model P1dB with its envelope path (dBm)
      - corner supply
      - at least 12 (project row)
-     - 14.10
-     - 13.42
-     - 13.72
+     - 14.07
+     - 13.40
+     - 13.65
    * - model IMD3 improvement, adaptive over fixed (dB)
      - model's own P1dB - 6 dB, 10 MHz spacing
      - at least 4 (project row)
-     - 6.47
-     - 1.10
-     - 4.22
+     - 6.42
+     - 1.09
+     - 4.16
    * - model gain against the macro's one-tone sweep (dB)
      - largest difference, every drive up to the macro's P1dB, adaptive mode
      - at most 0.5 (stretch)
-     - 0.249
-     - 0.157
-     - 0.217
+     - 0.250
+     - 0.156
+     - 0.220
    * - failed checks of the SAR logic bench
      - RTL in Icarus
      - 0
@@ -577,9 +576,9 @@ Model and logic
      -
      -
 
-The model's P1dB lies within 0.21 dB of the transistors' at the corner supply (13.91, 13.23 and 13.51 dBm
-in the one-tone bench). On transistors the two-tone bench gives an improvement of 5.73 dB at tt_2v5_27c,
-against the model's 6.47 dB. The model's improvement is 1.10 dB at ss_2v3_m40c and 4.22 dB at
+The model's P1dB lies within 0.21 dB of the transistors' at the corner supply (13.89, 13.21 and 13.44 dBm
+in the one-tone bench). On transistors the two-tone bench gives an improvement of 5.62 dB at tt_2v5_27c,
+against the model's 6.42 dB. The model's improvement is 1.09 dB at ss_2v3_m40c and 4.16 dB at
 ff_2v7_105c, each about 1 dB under its figure before the common-mode damping; the transistors' fixed mode
 at those corners was not run on the damped cell (2.75 and 6.76 dB before it, ``make twotone-corners`` at
 commit bdc2144). The model leaves out the memory of the CS gates' bias network. Its row is missed at
@@ -594,8 +593,9 @@ Typical curves
 The curves are drawn by doc/curves.py (``make curves``) from the run folder of the sign-off run of commit
 5da66dc and from ``make model-records`` at commit 630c527, on the same circuits
 (doc/generated/model-records.rst), whose fitted model parameters equal those of the sign-off run at every
-corner. Transistor curves are those of the
-sign-off benches; curves labelled model are runs of the Verilog-A model fitted at that corner.
+corner. Transistor curves are those of the sign-off benches; curves labelled model are runs of the
+Verilog-A model fitted at that corner. They were not drawn again on the reference of commit 21fac4b;
+the tables above give that commit's figures.
 
 .. figure:: curves_onetone.png
 
@@ -729,12 +729,11 @@ Limits of use
 * Load: 50 ohm through an output balun that presents 150 to 170 ohm differential at the drains, with its
   centre tap on vdd. Other loads, and the load's mismatch, are not characterised.
 * Drive: at 12 dBm output and 2.7 V the peak drain-source voltage of every sg13_hv device of the macro
-  holds 3.63 V in both modes, and the CS devices hold 1.32 V. Two groups of sg13_lv devices
-  do not, which is listed as open (note on the drain-source voltages outside the RF pair): the VGS/R
-  reference's xr1 sits at 1.43 V at tt_2v5_27c and 1.57 V at ss_2v3_m40c at DC, and at ff_2v7_105c,
-  where dvdd is 1.32 V and moves against vss under drive, the sg13_lv gates on dvdd reach 1.35 V. The
-  figures are signoff sim of vdspeak at each corner on the circuits of 521dfd5. sar_trim's standard
-  cells, which run on dvdd, are not part of that run. Driven 6 dB past its P1dB at 2.7 V, the CS drain
+  holds 3.63 V in both modes, and every sg13_lv device holds 1.32 V at tt_2v5_27c and ss_2v3_m40c. At
+  ff_2v7_105c, where dvdd is 1.32 V and moves against vss under drive, the sg13_lv gates on dvdd reach
+  1.35 V (trim_cmp's output buffer), which is listed as open (note on the drain-source voltages outside
+  the RF pair). The figures are the sign-off run of the circuits of 21fac4b. sar_trim's standard cells,
+  which run on dvdd, are not part of that run. Driven 6 dB past its P1dB at 2.7 V, the CS drain
   reaches 1.34 V at ff_2v7_105c, so the input should not be driven past compression at the high supply.
 * Stability: the cell is unconditionally stable from 0.1 to 10 GHz with the baluns of the test board
   (Q = 10), and at its own RF pins in differential and in common mode, at both vcg levels, with damp_cs

@@ -276,7 +276,7 @@ finding. The other corners come with the corner runs of the whole configuration.
        simulations at once, time-outs from loaded times.
      - The record of Sign-off cost (``.ci/run`` in a fresh clone)
    * - R41
-     - sg13_lv devices outside the RF pair exceeded 1.32 V: xr1 (1.57 V) and the gates on dvdd (1.35 V).
+     - sg13_lv devices outside the RF pair exceeded 1.32 V: xr1 (1.57 V), gates on dvdd (1.35 V).
      - high
-     - Open and listed: the fixes tried moved the listed IMD3 asymmetry.
+     - xr1 under a diode-connected twin of xr2 (0.54 V); gates on dvdd listed as open.
      - ``vdspeak`` (``vds_lv_all``, ``vds_hv_all``)

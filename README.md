@@ -22,54 +22,53 @@ is found at test by a successive-approximation search against a reference curren
 
 ## Results
 
-The figures below come from `signoff run signoff/shapacg.toml` at commit 5da66dc, but those of the
-twotone, system and model benches and of the stability bench at ss_2v3_m40c, which come from `signoff sim`
-of each bench and corner on the same circuits with the benches of commit dfa4a26 (note on the sign-off
-time-outs), and those of the two project rows on every device's drain-source voltage, which come from
-`signoff sim` of vdspeak at each corner on the circuits of commit 521dfd5. Every row that was measured was met at every corner, but the project's model row at
-ss_2v3_m40c and the project row on every sg13_lv device's drain-source voltage, which are listed in `signoff/pending`, and the three planted faults were caught. env_det and
+The figures below come from `signoff run signoff/shapacg.toml` on the circuits of commit 21fac4b with the
+trim bench as it was before that commit's fix, but those of the trim rows, which come from `signoff sim` of
+trim at each corner at commit 21fac4b. Every row that was measured was met at every corner, but the
+project's model row at ss_2v3_m40c and the project row on every sg13_lv device's drain-source voltage at
+ff_2v7_105c, which are listed in `signoff/pending`, and the three planted faults were caught. env_det and
 cg_shaper are simulated from their extracted layouts in every bench of the driver, with the package of
 the test board; the other blocks are schematics. The worst value over the corners is given, with the
 corner where it occurred.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| P1dB at 2.3 V | at least 12 dBm | 12.94 dBm | ff_2v7_105c | met |
-| IMD3 at P1dB - 6 dB, adaptive | at most -30 dBc | -39.12 dBc | ff_2v7_105c | met |
-| IMD3 improvement, adaptive over fixed | at least 4 dB | 5.80 dB | tt_2v5_27c | met |
-| PAE at P1dB | at least 20% | 21.75% | ff_2v7_105c | met |
-| Iq error after trim, 40 samples per corner | at most 5% | 3.06% | tt_2v5_27c sample 25 | met |
-| Iq error in fixed mode after the same trim, 40 samples per corner | at most 5% | 3.16% | tt_2v5_27c sample 1 | met |
-| Iq error before trim (printed) | | 16.21% | ss_2v3_m40c | measured |
+| P1dB at 2.3 V | at least 12 dBm | 12.88 dBm | ff_2v7_105c | met |
+| IMD3 at P1dB - 6 dB, adaptive | at most -30 dBc | -38.69 dBc | ff_2v7_105c | met |
+| IMD3 improvement, adaptive over fixed | at least 4 dB | 5.62 dB | tt_2v5_27c | met |
+| PAE at P1dB | at least 20% | 21.55% | ff_2v7_105c | met |
+| Iq error after trim, 40 samples per corner, each trimmed at that corner | at most 5% | 2.81% | ff_2v7_105c sample 20 | met |
+| Iq error in fixed mode after the same trim, 40 samples per corner | at most 5% | 3.51% | ff_2v7_105c sample 33 | met |
+| Iq error before trim (printed) | | 14.66% | ss_2v3_m40c | measured |
 | peak VDS of the sg13_hv CG at 12 dBm, 2.7 V | at most 3.63 V | 2.90 V | ss_2v3_m40c | met |
-| peak VDS of the sg13_lv CS at 12 dBm, 2.7 V | at most 1.32 V | 1.14 V | ff_2v7_105c | met |
+| peak VDS of the sg13_lv CS at 12 dBm, 2.7 V | at most 1.32 V | 1.13 V | ff_2v7_105c | met |
 | largest peak VDS of any sg13_hv device of the macro at 12 dBm, 2.7 V (project row) | at most 3.63 V | 2.90 V | ss_2v3_m40c | met |
-| largest peak VDS of any sg13_lv device of the macro at 12 dBm, 2.7 V (project row) | at most 1.32 V | 1.57 V | ss_2v3_m40c | missed, listed |
-| supply current undriven, 2.5 V | at most 28 mA | 15.16 mA | tt_2v5_27c | met |
+| largest peak VDS of any sg13_lv device of the macro at 12 dBm, 2.7 V (project row) | at most 1.32 V | 1.35 V | ff_2v7_105c | missed, listed |
+| supply current undriven, 2.5 V | at most 28 mA | 15.12 mA | tt_2v5_27c | met |
 | Rollett K, 0.1 to 10 GHz, differential, through the baluns and at the cell's own RF pins | at least 1 | 1.024 | ss_2v3_m40c | met |
 | abs(Delta), 0.1 to 10 GHz, differential, through the baluns and at the cell's own RF pins | at most 1 | 0.974 | ss_2v3_m40c | met |
 | Rollett K, 0.1 to 10 GHz, common mode at the cell's own RF pins (project row) | at least 1 | 1.031 | ss_2v3_m40c | met |
 | abs(Delta), 0.1 to 10 GHz, common mode at the cell's own RF pins (project row) | at most 1 | 0.802 | ss_2v3_m40c | met |
-| Iq after a supply ramp, share of 12 mA | 0.5 to 1.5 | 0.898 | ss_2v3_m40c | met |
-| whole macro with sar_trim, Iq error after its own trim | at most 5% | 0.42% | tt_2v5_27c | met |
-| whole macro with sar_trim, small-signal gain | at least 10 dB | 12.52 dB | ff_2v7_105c | met |
+| Iq after a supply ramp, share of 12 mA | 0.5 to 1.5 | 0.896 | ss_2v3_m40c | met |
+| whole macro with sar_trim, Iq error after its own trim | at most 5% | 0.12% | tt_2v5_27c | met |
+| whole macro with sar_trim, small-signal gain | at least 10 dB | 12.56 dB | ff_2v7_105c | met |
 | envelope lag from rfin to vcg at the 10 MHz beat | at most 4 ns | 3.92 ns | ss_2v3_m40c | met |
-| vcg movement with vdd, both modes | within 100 mV/V | -15.6 mV/V | ff_2v7_105c | met |
+| vcg movement with vdd, both modes | within 100 mV/V | -15.3 mV/V | ff_2v7_105c | met |
 | headroom at which the vcg driver still regulates | at most 0.15 V | 0.143 V | ss_2v3_m40c | met |
-| damping of vcg after a supply step, both modes | at least 0.5 | 0.59 | ff_2v7_105c | met |
-| small-signal gain at the slow corner (stretch) | at least 14 dB | 14.97 dB | ss_2v3_m40c | met |
-| IMD3 sideband asymmetry (stretch) | at most 1.5 dB | 1.81 dB | ff_2v7_105c | missed, printed |
-| gain of the Verilog-A model against the transistors, every drive up to P1dB | at most 0.5 dB | 0.148 dB | ss_2v3_m40c | met |
-| P1dB of the model with its envelope path, corner supply | at least 12 dBm | 13.42 dBm | ss_2v3_m40c | met |
-| improvement of the model's adaptive over its fixed mode (project row) | at least 4 dB | 1.10 dB | ss_2v3_m40c | missed, listed |
-| gain of the model against the macro's own sweep (stretch) | at most 0.5 dB | 0.249 dB | tt_2v5_27c | met |
+| damping of vcg after a supply step, both modes | at least 0.5 | 0.59 | tt_2v5_27c and ff_2v7_105c | met |
+| small-signal gain at the slow corner (stretch) | at least 14 dB | 14.95 dB | ss_2v3_m40c | met |
+| IMD3 sideband asymmetry (stretch) | at most 1.5 dB | 2.76 dB | ss_2v3_m40c | missed, printed |
+| gain of the Verilog-A model against the transistors, every drive up to P1dB | at most 0.5 dB | 0.150 dB | ss_2v3_m40c | met |
+| P1dB of the model with its envelope path, corner supply | at least 12 dBm | 13.40 dBm | ss_2v3_m40c | met |
+| improvement of the model's adaptive over its fixed mode (project row) | at least 4 dB | 1.09 dB | ss_2v3_m40c | missed, listed |
+| gain of the model against the macro's own sweep (stretch) | at most 0.5 dB | 0.250 dB | tt_2v5_27c | met |
 | failed checks of the SAR logic bench | 0 | 0 | | met |
 | unknown outputs after reset | 0 | 0 | | met |
 | violations left by the OpenROAD flow | 0 | 0 | | met |
 | setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 19.10 ns and 0.125 ns | | met |
 
 The envelope path's allocations per node are printed as stretch rows: the detector's source (0.66 ns
-against 0.5 ns), env (1.78 ns against 1.7 ns) and the shaper's level node (2.96 ns against 2.5 ns) are
+against 0.5 ns), env (1.78 ns against 1.7 ns) and the shaper's level node (2.97 ns against 2.5 ns) are
 over their shares at ss_2v3_m40c, and the whole path is within its 4 ns. At its own RF pins the cell is
 stable in common mode as well as in differential mode from 0.1 to 10 GHz, through the common-mode damping
 at its CS sources and drains (note on the common-mode stability of the cell). Below 0.1 GHz it is only
@@ -79,14 +78,14 @@ of settling, by the trapezoidal rule at 10 ps, which put IMD3 0.10 to 0.21 dB wo
 5 ps (record of the sign-off cost).
 
 Sign-off misses its own budget on the machines it now runs on, which are about 2.3 times slower than the
-one the budget was set on: `.ci/run` of commit 1405c44 took 45 minutes 28 seconds and 292.8 core-minutes
-against 150, and under its load the two-tone job at ss_2v3_m40c took 15.4 minutes against the 15 that a
-job may take, so the twotone, onetone, system and envelope time-outs are 20 to 25 minutes (signoff_budget
-in `signoff/pending`, note on the sign-off time-outs).
+one the budget was set on: `.ci/run` of commit 37d7b53 took 56 minutes 21 seconds and 349.1 core-minutes
+against 150, and under its load the two-tone jobs took 17.9 to 20.6 minutes and the one-tone jobs up to
+16.2 minutes against the 15 that a job may take, so the twotone, onetone, system and envelope time-outs
+are 20 to 25 minutes (signoff_budget in `signoff/pending`, note on the sign-off time-outs).
 
 The transistors' fixed mode at ss_2v3_m40c and ff_2v7_105c (`make twotone-corners`) was last run at
 commit bdc2144, before the common-mode damping: 2.75 and 6.76 dB of improvement, against the model's
-2.02 and 5.43 dB then (1.10 and 4.22 dB now). The slow corner misses the 4 dB that the corners are held
+2.02 and 5.43 dB then (1.09 and 4.16 dB now). The slow corner misses the 4 dB that the corners are held
 to after the attempts recorded in doc/notes/imd3-adaptive-gain.rst. Runs outside CI are recorded in doc/:
 the linearity map of pa_cell, the crossings of the ranges (where the CS device peaks at 1.34 V when driven
 6 dB past P1dB at ff_2v7_105c and 2.7 V, and where the trim ends at code 31 at the fast hot crossing, both
