@@ -723,8 +723,8 @@ Limits of use
 * Supplies: vdd 2.3 to 2.7 V, dvdd 1.08 to 1.32 V. Temperature: -40 to 105 C. The macro was run at the
   three corners of the table in every sign-off run, and once at each crossing of the ranges (slow and
   cold at 2.3 V with best-case passives, fast and hot at 2.3 V with worst-case passives) at commit
-  571f368, before the layouts, and again on the circuits of commit 456a7df (note on the crossings of the
-  ranges). At the fast hot crossing the trim now ends at code 31 with trim_sat raised, so a part there is
+  571f368, before the layouts, again on the circuits of commit 456a7df, and on those of commit 1814921
+  (note on the crossings of the ranges). At the fast hot crossing the trim now ends at code 31 with trim_sat raised, so a part there is
   rejected by the trim procedure (listed as open).
 * Load: 50 ohm through an output balun that presents 150 to 170 ohm differential at the drains, with its
   centre tap on vdd. Other loads, and the load's mismatch, are not characterised.
@@ -734,7 +734,7 @@ Limits of use
   1.35 V (trim_cmp's output buffer), which is listed as open (note on the drain-source voltages outside
   the RF pair). The figures are the sign-off run of the circuits of 21fac4b. sar_trim's standard cells,
   which run on dvdd, are not part of that run. Driven 6 dB past its P1dB at 2.7 V, the CS drain
-  reaches 1.34 V at ff_2v7_105c, so the input should not be driven past compression at the high supply.
+  reaches 1.33 V at ff_2v7_105c, so the input should not be driven past compression at the high supply.
 * Stability: the cell is unconditionally stable from 0.1 to 10 GHz with the baluns of the test board
   (Q = 10), and at its own RF pins in differential and in common mode, at both vcg levels, with damp_cs
   bonded. Below 0.1 GHz both modes at its own pins are only conditionally stable (Package and

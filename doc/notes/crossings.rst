@@ -136,3 +136,47 @@ the driver's own supply row is held by the envelope bench at the three corners.
 
 At 2.7 V and P1dB + 6 dB (``overdrive``) the peak VDS of the sg13_hv CG is 3.32, 3.33 and 3.18 V at tt, ss
 and ff, and that of the sg13_lv CS 1.28, 1.16 and 1.34 V, the last still over 1.32 V.
+
+With the reference of commit 21fac4b
+------------------------------------
+
+The reference's xr1 now sits under a diode-connected twin of xr2, with a longer rref (note on the
+drain-source voltages outside the RF pair), and the choice of rref rests on how the MOS devices and the
+resistor pair at each corner. The same ``make crossings`` was run again on the circuits and benches of
+commit 1814921 (12 minutes 19 seconds, 12.5 CPU-minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - ss, 2.3 V, -40 C, bcs
+     - ff, 2.3 V, 105 C, wcs
+   * - idle: supply current
+     - 16.8 mA
+     - 12.4 mA
+   * - startup: Iq after the ramp, share of 12 mA
+     - 1.09
+     - 0.83
+   * - stability: least K, least common-mode damping
+     - 1.015, 0.68
+     - 1.029, 0.53
+   * - trim: code, error after trim, error in fixed mode, untrimmed error
+     - 6, 1.04%, 2.19%, +9.3%
+     - 31, 0.01%, 0.29%, -16.8%
+   * - trim without itrim: code, trim_sat
+     - 0, 1
+     - 0, 1
+   * - env_det block: lag of env, ripple rejection
+     - 0.98 ns, 34.0 dB
+     - 1.40 ns, 40.5 dB
+   * - cg_shaper block: vcg high, vcg low, supply movement
+     - 1.77 V, 1.58 V, -11 mV/V
+     - 2.17 V, 2.11 V, +360 mV/V
+   * - onetone: P1dB, PAE at P1dB, gain
+     - 12.97 dBm, 24.2%, 14.1 dB
+     - 12.55 dBm, 23.0%, 13.3 dB
+
+The fast hot crossing still trims to code 31 with trim_sat raised (listed in signoff/pending), the
+current itself within 0.01% of 12 mA; the reference change did not move it off the end of the range. At
+2.7 V and P1dB + 6 dB (``overdrive``) the peak VDS of the sg13_hv CG is 3.36, 3.37 and 3.20 V at tt, ss
+and ff, and that of the sg13_lv CS 1.26, 1.13 and 1.33 V, the last still over 1.32 V (listed).

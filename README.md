@@ -87,7 +87,7 @@ The transistors' fixed mode at ss_2v3_m40c and ff_2v7_105c (`make twotone-corner
 commit bdc2144, before the common-mode damping: 2.75 and 6.76 dB of improvement, against the model's
 2.02 and 5.43 dB then (1.09 and 4.16 dB now). The slow corner misses the 4 dB that the corners are held
 to after the attempts recorded in doc/notes/imd3-adaptive-gain.rst. Runs outside CI are recorded in doc/:
-the linearity map of pa_cell, the crossings of the ranges (where the CS device peaks at 1.34 V when driven
+the linearity map of pa_cell, the crossings of the ranges (where the CS device peaks at 1.33 V when driven
 6 dB past P1dB at ff_2v7_105c and 2.7 V, and where the trim ends at code 31 at the fast hot crossing, both
 listed as open), the model's long records, the tone spacing and the cost of sign-off, each made on the
 circuits that it names. doc/datasheet.rst is the reference manual, with the package, the trim procedure
