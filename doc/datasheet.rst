@@ -373,16 +373,15 @@ The two-tone figures are read over one beat period after 100 ns of settling, and
 at 10 ps, which puts IMD3 0.10 to 0.21 dB worse than Gear's method at 5 ps (record of the Sign-off
 cost).
 
-The records in the rest of this paragraph were made on the cell before its common-mode damping (note on
-the common-mode stability of the cell), which took the improvement at tt_2v5_27c from 6.44 to 5.73 dB
-as the two-tone bench then read it (30 ns of settling, a 200 ns window), and have not been made again. Outside CI the fixed mode was also run at the other corners (``make
-twotone-corners`` at commit bdc2144): -40.59 dBc at ss_2v3_m40c and -35.56 dBc at ff_2v7_105c,
-improvements of 2.75 and 6.76 dB, so the slow corner stays under the 4 dB that the corners are held to
-(note on adaptive against fixed bias). At tt_2v5_27c the improvement is 5.47 dB at 2 MHz tone spacing and 7.71 dB at 20 MHz, against 6.33 dB at
-10 MHz. At 10 MHz it lies between 2.4 and 12.5 dB from 12 to 5 dB under P1dB and turns negative from 4 dB
-under P1dB up (``make spacing`` on the circuits and benches of commit cff6ed9,
-doc/generated/spacing-tt_2v5_27c.rst). The record took 1 hour 18 minutes on two processes beside other
-jobs (133 CPU-minutes).
+Outside CI the fixed mode was also run at the other corners (``make twotone-corners`` at commit bdc2144,
+on the cell before its common-mode damping, which took the improvement at tt_2v5_27c from 6.44 to
+5.73 dB as the two-tone bench then read it, and not made again): -40.59 dBc at ss_2v3_m40c and
+-35.56 dBc at ff_2v7_105c, improvements of 2.75 and 6.76 dB, so the slow corner stays under the 4 dB that
+the corners are held to (note on adaptive against fixed bias). At tt_2v5_27c the improvement is 4.98 dB
+at 2 MHz tone spacing and 5.51 dB at 20 MHz, against 5.34 dB at 10 MHz, read after 30 ns of settling over
+whole periods. At 10 MHz it lies between 2.1 and 8.7 dB from 12 to 5 dB under P1dB and turns negative from
+4 dB under P1dB up (``make spacing`` on the circuits and benches of commit 1814921,
+doc/generated/spacing-tt_2v5_27c.rst). The record took 1 hour 50 minutes on two processes.
 
 Bias, trim and supply current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -449,6 +449,6 @@ tt_2v5_27c), with the fixed-mode share that follows the code and the model bench
      - 0.73 dB
      - 5.43 dB
 
-At tt_2v5_27c the improvement is 5.47 dB at 2 MHz tone spacing and 7.71 dB at 20 MHz (``make spacing``,
-doc/generated/spacing-tt_2v5_27c.rst).
+At tt_2v5_27c the improvement is 4.98 dB at 2 MHz tone spacing and 5.51 dB at 20 MHz (``make spacing`` on
+commit 1814921, doc/generated/spacing-tt_2v5_27c.rst).
 
